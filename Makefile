@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------------------------
+# Makefile  build, benches and checks of antler_buffer
+# ------------------------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG  := signoff/antler_buffer.toml
+export TMPDIR ?= /tmp
+
+.PHONY: all run test unit stimulus stimulus-check signoff pending clean
+
+all: ctrl
+
+include synth/ctrl.mk
+
+# ------------------------------------------------------------------------------------------------
+# Generated bench stimulus
+# ------------------------------------------------------------------------------------------------
+
+stimulus:
+	$(PYTHON) scripts/macro_stimulus.py --out benches/inc
+
+stimulus-check:
+	rm -rf build/stimulus && mkdir -p build/stimulus
+	$(PYTHON) scripts/macro_stimulus.py --out build/stimulus > /dev/null
+	for file in build/stimulus/*.inc; do cmp $$file benches/inc/$$(basename $$file) || exit 1; done
+
+# ------------------------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------------------------
+
+run: ctrl
+	signoff sim $(CONFIG) macro --corner tt --samples 0
+
+unit:
+	$(PYTHON) tests/run.py
+
+signoff: ctrl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: ctrl stimulus-check unit ctrl-check signoff
+
+clean:
+	rm -rf build

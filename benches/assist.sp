@@ -1,0 +1,22 @@
+* ------------------------------------------------------------------------------------------------
+* assist.sp  NBL depth, WL - BL and unselected cells
+* ------------------------------------------------------------------------------------------------
+
+.param assist = {vdd <= 1.5 ? 1 : 0}
+.include benches/inc/write_column.sp
+.include benches/inc/word_lines_decoder.sp
+
+.save v(wl0) v(bl) v(blb)
+.save v(xarr.xrow1.q)  v(xarr.xrow1.qb)  v(xarr.xrow2.q)  v(xarr.xrow2.qb)  v(xarr.xrow3.q)  v(xarr.xrow3.qb)
+.save v(xarr.xrow4.q)  v(xarr.xrow4.qb)  v(xarr.xrow5.q)  v(xarr.xrow5.qb)  v(xarr.xrow6.q)  v(xarr.xrow6.qb)
+.save v(xarr.xrow7.q)  v(xarr.xrow7.qb)  v(xarr.xrow8.q)  v(xarr.xrow8.qb)  v(xarr.xrow9.q)  v(xarr.xrow9.qb)
+.save v(xarr.xrow10.q) v(xarr.xrow10.qb) v(xarr.xrow11.q) v(xarr.xrow11.qb) v(xarr.xrow12.q) v(xarr.xrow12.qb)
+.save v(xarr.xrow13.q) v(xarr.xrow13.qb) v(xarr.xrow14.q) v(xarr.xrow14.qb) v(xarr.xrow15.q) v(xarr.xrow15.qb)
+
+* the write and the precharge after it
+.control
+tran 10p 19n
+.endc
+.include benches/inc/assist_measure.sp
+
+.end

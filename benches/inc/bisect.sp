@@ -1,0 +1,155 @@
+* ------------------------------------------------------------------------------------------------
+* bisect.sp  threshold search by alterparam over whole transients
+* ------------------------------------------------------------------------------------------------
+
+.control
+
+* ------------------------------------------------------------------------------------------------
+* Settings
+* ------------------------------------------------------------------------------------------------
+* The deck sets bisect_param, bisect_lo, bisect_hi, bisect_steps, bisect_tran, bisect_tstop,
+* bisect_node, bisect_supply, bisect_fraction, bisect_figure, bisect_gain and bisect_ref. A run
+* passes when bisect_node ends above bisect_fraction of bisect_supply, and passes above the
+* threshold x. The figure is bisect_gain * (x - bisect_ref * supply), with x taken midway in the
+* last interval. With bisect_bound set, no pass at bisect_hi prints the figure at bisect_hi as a
+* bound. Any other failure prints no figure and quits with 1 (code 1 settings, 2 simulation,
+* 3 no pass at bisect_hi, 4 a pass at bisect_lo).
+set bisect_status = 0
+let bisect_sentinel = -1e30
+
+let bisect_a = bisect_sentinel
+let bisect_a = $bisect_lo + 0
+let bisect_b = bisect_sentinel
+let bisect_b = $bisect_hi + 0
+let bisect_n = bisect_sentinel
+let bisect_n = $bisect_steps + 0
+let bisect_k = bisect_sentinel
+let bisect_k = $bisect_fraction + 0
+let bisect_g = bisect_sentinel
+let bisect_g = $bisect_gain + 0
+let bisect_r = bisect_sentinel
+let bisect_r = $bisect_ref + 0
+let bisect_t = bisect_sentinel
+let bisect_t = $bisect_tstop + 0
+let bisect_bad = (bisect_a = bisect_sentinel) + (bisect_b = bisect_sentinel) + (bisect_n = bisect_sentinel) + (bisect_k = bisect_sentinel) + (bisect_g = bisect_sentinel) + (bisect_r = bisect_sentinel) + (bisect_t = bisect_sentinel)
+if bisect_bad gt 0
+  set bisect_status = 1
+else
+  if bisect_b le bisect_a
+    set bisect_status = 1
+  end
+  if bisect_n lt 1
+    set bisect_status = 1
+  end
+end
+if $?bisect_param = 0
+  set bisect_status = 1
+end
+if $?bisect_node = 0
+  set bisect_status = 1
+end
+if $?bisect_supply = 0
+  set bisect_status = 1
+end
+if $?bisect_tran = 0
+  set bisect_status = 1
+end
+if $?bisect_figure = 0
+  set bisect_status = 1
+end
+
+set bisect_x = "$&bisect_a"
+set bisect_low = "$&bisect_a"
+set bisect_high = "$&bisect_b"
+set bisect_count = "$&bisect_n"
+set bisect_share = "$&bisect_k"
+set bisect_gain_v = "$&bisect_g"
+set bisect_ref_v = "$&bisect_r"
+set bisect_end = "$&bisect_t"
+set bisect_vsup = 0
+
+* ------------------------------------------------------------------------------------------------
+* Trials: the upper end, the lower end, then the halvings
+* ------------------------------------------------------------------------------------------------
+let bisect_trials = bisect_n + 2
+set bisect_trial_count = "$&bisect_trials"
+set bisect_index = 0
+if $bisect_status = 0
+  repeat $bisect_trial_count
+    if $bisect_status = 0
+      if $bisect_index = 0
+        set bisect_x = $bisect_high
+      else
+        if $bisect_index = 1
+          set bisect_x = $bisect_low
+        else
+          let bisect_m = ($bisect_low + $bisect_high) / 2
+          set bisect_x = "$&bisect_m"
+        end
+      end
+
+      alterparam $bisect_param = $bisect_x
+      reset
+      tran $bisect_tran
+
+      * judge the run, or mark it failed if it stopped early or lacks a node
+      let bisect_last = bisect_sentinel
+      let bisect_last = v($bisect_node)[length(v($bisect_node)) - 1]
+      let bisect_sup = bisect_sentinel
+      let bisect_sup = v($bisect_supply)[length(v($bisect_supply)) - 1]
+      let bisect_stop = bisect_sentinel
+      let bisect_stop = time[length(time) - 1]
+      let bisect_bad = (bisect_last = bisect_sentinel) + (bisect_sup = bisect_sentinel) + (bisect_stop lt 0.999 * $bisect_end)
+      if bisect_bad gt 0
+        set bisect_status = 2
+      else
+        set bisect_vsup = "$&bisect_sup"
+        let bisect_pass = bisect_last gt $bisect_share * bisect_sup
+        if $bisect_index = 0
+          if bisect_pass = 0
+            set bisect_status = 3
+          end
+        else
+          if $bisect_index = 1
+            if bisect_pass = 1
+              set bisect_status = 4
+            end
+          else
+            if bisect_pass = 1
+              set bisect_high = $bisect_x
+            else
+              set bisect_low = $bisect_x
+            end
+          end
+        end
+      end
+      destroy all
+    end
+    let bisect_i = $bisect_index + 1
+    set bisect_index = "$&bisect_i"
+  end
+end
+
+* ------------------------------------------------------------------------------------------------
+* Figure
+* ------------------------------------------------------------------------------------------------
+if $bisect_status = 0
+  let bisect_fig = $bisect_gain_v * (($bisect_low + $bisect_high) / 2 - $bisect_ref_v * $bisect_vsup)
+  echo "$bisect_figure = $&bisect_fig"
+else
+  if $bisect_status = 3
+    if $?bisect_bound
+      let bisect_fig = $bisect_gain_v * ($bisect_high - $bisect_ref_v * $bisect_vsup)
+      echo "$bisect_figure = $&bisect_fig"
+      echo "bisect: no pass up to $bisect_high, the figure is a bound"
+    else
+      echo "bisect: no pass up to $bisect_high"
+      quit 1
+    end
+  else
+    echo "bisect: search failed, code $bisect_status"
+    quit 1
+  end
+end
+
+.endc

@@ -1,0 +1,28 @@
+* ------------------------------------------------------------------------------------------------
+* write_margin.sp  write margin by word-line level search
+* ------------------------------------------------------------------------------------------------
+
+.include benches/inc/write_column.sp
+.include benches/inc/word_lines_level.sp
+
+.save v(xarr.xrow0.qb) v(vdda)
+
+* Each trial is a whole write with row 0 at VDD + wl_rise, judged after E3 and the precharge. The
+* margin is the largest drop below VDD that still writes. Up to 0.2 V above VDD is searched, so a
+* cell that needs more prints -200 mV.
+.control
+set bisect_param = wl_rise
+set bisect_lo = -1.0
+set bisect_hi = 0.2
+set bisect_steps = 8
+set bisect_tran = "20p 19n"
+set bisect_tstop = 19e-9
+set bisect_node = xarr.xrow0.qb
+set bisect_supply = vdda
+set bisect_fraction = 0.5
+set bisect_figure = write_margin_mv
+set bisect_gain = -1000
+set bisect_ref = 0
+set bisect_bound
+.endc
+.include benches/inc/bisect.sp

@@ -1,0 +1,88 @@
+* ------------------------------------------------------------------------------------------------
+* saoff.sp  sense amplifier input offset, untrimmed
+* ------------------------------------------------------------------------------------------------
+
+.include netlists/column.sp
+.include netlists/array.sp
+
+.param diff   = 0
+.param tedge  = 100e-12
+.param vcm    = {vdd - 0.1}
+.param preset = -0.1
+
+* ------------------------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vvdda  vdda   0 {vdd}
+vbench vbench 0 {vdd}
+
+* ------------------------------------------------------------------------------------------------
+* Column with its 16 cells, every word line low
+* ------------------------------------------------------------------------------------------------
+xcol bl blb pre_n wde boost sae d dout vdd 0 column
+xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
+
+* ------------------------------------------------------------------------------------------------
+* Bitline sources
+* ------------------------------------------------------------------------------------------------
+* Each bitline is set through 2 kohm around VDD - 0.1 V. The first SAE cycle reads a -100 mV
+* preset, so DOUT starts at 0, and the second reads the trial difference.
+vbl_src  bl_src  0 pwl(0 {vcm+preset/2} 5e-9 {vcm+preset/2} {5e-9+tedge} {vcm+diff/2})
+vblb_src blb_src 0 pwl(0 {vcm-preset/2} 5e-9 {vcm-preset/2} {5e-9+tedge} {vcm-diff/2})
+rbl  bl_src  bl  2k
+rblb blb_src blb 2k
+
+* ------------------------------------------------------------------------------------------------
+* Controller outputs: bench edge, buf_2, then the controller's buf_8
+* ------------------------------------------------------------------------------------------------
+* Each line carries the other 15 columns and 7 fF of wire (column pins by charge at tt: PRE_N
+* 4.1 fF, SAE 12.5 fF, WDE 1.5 fF, BOOST 3.6 fF).
+vpre_src pre_src 0 pwl(0 0 1e-9 0 {1e-9+tedge} {vdd})
+xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
+xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
+cpre pre_n 0 69f
+
+vsae_src sae_src 0 pwl(0 0 3e-9 0 {3e-9+tedge} {vdd} 4.5e-9 {vdd} {4.5e-9+tedge} 0 7e-9 0 {7e-9+tedge} {vdd} 8.5e-9 {vdd} {8.5e-9+tedge} 0)
+xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
+xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
+csae sae 0 194f
+
+vidle_src idle_src 0 0
+xwde_buf idle_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
+xwde_drv wde_a    0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
+cwde wde 0 30f
+xbst_buf idle_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
+xbst_drv bst_a    0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
+cbst boost 0 62f
+xd_buf   idle_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------------------------
+* DOUT load
+* ------------------------------------------------------------------------------------------------
+xdout_ff 0 dout 0 0 vbench vbench dout_q sky130_fd_sc_hd__dfxtp_1
+cdout dout 0 10f
+
+.save v(dout) v(vdd)
+
+* ------------------------------------------------------------------------------------------------
+* Offset search
+* ------------------------------------------------------------------------------------------------
+* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it.
+.control
+set bisect_param = diff
+set bisect_lo = -0.06
+set bisect_hi = 0.06
+set bisect_steps = 10
+set bisect_tran = "10p 9.5e-9"
+set bisect_tstop = 9.5e-9
+set bisect_node = dout
+set bisect_supply = vdd
+set bisect_fraction = 0.5
+set bisect_figure = offset_mv
+set bisect_gain = 1000
+set bisect_ref = 0
+.endc
+.include benches/inc/bisect.sp
+
+.end

@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------------------------
+# access_pattern.py  access sequences and slot timing of the macro benches
+# ------------------------------------------------------------------------------------------------
+"""Access sequences shared by the stimulus writer and the read checker."""
+
+# ------------------------------------------------------------------------------------------------
+# Slot timing (ns)
+# ------------------------------------------------------------------------------------------------
+
+PHASE_NS = 5.0
+SLOT_NS = 4 * PHASE_NS
+FIRST_EDGE_NS = 5.0          # first rising clock edge, during reset
+RESET_RELEASE_NS = 7.5       # between the first two edges
+FIRST_SLOT_NS = 10.0         # E0 of slot 0
+WORDS = 16
+BITS = 16
+
+
+def slot_start_ns(slot):
+    """E0 of a slot at the clock source."""
+    return FIRST_SLOT_NS + SLOT_NS * slot
+
+
+def checker_word(row):
+    """Checkerboard word: bit (row, column) = (row + column) mod 2."""
+    return sum(((row + column) % 2) << column for column in range(BITS))
+
+
+def unique_word(row):
+    """A different word at every address, each nibble the address or its inverse."""
+    inverse = ~row & 0xF
+    return row | (inverse << 4) | (row << 8) | (inverse << 12)
+
+
+# ------------------------------------------------------------------------------------------------
+# Sequences: lists of (kind, row, data), kind 'w', 'r' or 'idle'
+# ------------------------------------------------------------------------------------------------
+
+def checkerboard():
+    """Checkerboard, 16 reads, inverse, 16 reads; every read toggles all DOUT bits."""
+    mask = (1 << BITS) - 1
+    slots = [("w", row, checker_word(row)) for row in range(WORDS)]
+    slots += [("r", row, None) for row in range(WORDS)]
+    slots += [("w", row, checker_word(row) ^ mask) for row in range(WORDS)]
+    # the second pass starts at row 1 so that its first read differs from the last of the first
+    slots += [("r", (row + 1) % WORDS, None) for row in range(WORDS)]
+    return slots
+
+
+def words():
+    """A different word into each address, then every address read back."""
+    slots = [("w", row, unique_word(row)) for row in range(WORDS)]
+    slots += [("r", row, None) for row in range(WORDS)]
+    return slots
+
+
+def alternate():
+    """Writes and reads alternating, each read of the word just written, data toggling."""
+    slots = []
+    for index in range(12):
+        data = 0x5555 if index % 2 == 0 else 0xAAAA
+        slots.append(("w", index, data))
+        slots.append(("r", index, None))
+    return slots
+
+
+def standby():
+    """One write, then the clock stops."""
+    return [("w", 0, 0x5555)]
+
+
+PATTERNS = {
+    "checkerboard": checkerboard,
+    "words": words,
+    "alternate": alternate,
+    "standby": standby,
+}
+
+
+def expected_reads(slots):
+    """(slot index, row, expected word) for every read, from the writes before it."""
+    memory = {}
+    reads = []
+    for index, (kind, row, data) in enumerate(slots):
+        if kind == "w":
+            memory[row] = data
+        elif kind == "r":
+            if row not in memory:
+                raise ValueError(f"slot {index} reads row {row} before any write")
+            reads.append((index, row, memory[row]))
+    return reads

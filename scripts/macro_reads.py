@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# macro_reads.py  bits read right and read access of a macro run
+# ------------------------------------------------------------------------------------------------
+"""Score the reads of a macro bench from its wrdata file.
+
+Usage: macro_reads.py PATTERN [FILE]; FILE defaults to $SIGNOFF_DIR/macro_reads.dat.
+Prints bits_right and read_access_ns, or nothing and exits 2 on bad input.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import access_pattern as ap  # noqa: E402
+
+SETTLE_BAND = 0.1           # share of the supply around the final rail
+SAMPLE_BEFORE_END_NS = 0.5  # DOUT is sampled this long before the next slot's E0
+EDGE_WINDOW_NS = 3.0        # the access edge lies this close after the nominal E0
+
+
+class BadInput(Exception):
+    pass
+
+
+def read_table(path):
+    """wrdata file with vector names and one time column."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BadInput(f"cannot read {path}: {error}")
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 3:
+        raise BadInput(f"{path}: too few lines")
+    names = [name.strip() for name in lines[0].split()]
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BadInput(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number")
+        if any(math.isnan(value) for value in values):
+            raise BadInput(f"{path}:{number}: nan")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    needed = ["time", "clk", "vdd"] + [f"dout{bit}" for bit in range(ap.BITS)]
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise BadInput(f"{path}: missing columns {' '.join(missing)}")
+    time = columns["time"]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise BadInput(f"{path}: time does not increase")
+    return columns
+
+
+def value_at(time, values, t):
+    """Linear interpolation; t must lie inside the record."""
+    if t < time[0] or t > time[-1]:
+        raise BadInput(f"time {t * 1e9:.3f} ns outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (t - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def rising_edges(time, values, level):
+    edges = []
+    for index in range(1, len(time)):
+        a, b = values[index - 1], values[index]
+        if a < level <= b:
+            share = (level - a) / (b - a)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def settle_time(time, values, start, stop, rail, band):
+    """Last moment in [start, stop] at which values enter the band around rail for good."""
+    last_out = None
+    for index in range(len(time)):
+        t = time[index]
+        if t < start:
+            continue
+        if t > stop:
+            break
+        if abs(values[index] - rail) > band:
+            last_out = index
+    if last_out is None:
+        return start
+    if last_out + 1 >= len(time) or time[last_out + 1] > stop:
+        return None
+    a, b = values[last_out], values[last_out + 1]
+    edge = rail - band if rail > a else rail + band
+    share = (edge - a) / (b - a) if b != a else 1.0
+    return time[last_out] + share * (time[last_out + 1] - time[last_out])
+
+
+def score(columns, slots):
+    time = columns["time"]
+    supply = sorted(columns["vdd"])[len(columns["vdd"]) // 2]
+    if supply <= 0:
+        raise BadInput("supply column is not positive")
+    edges = rising_edges(time, columns["clk"], supply / 2)
+    reads = ap.expected_reads(slots)
+    if not reads:
+        raise BadInput("pattern has no read")
+
+    bits_right = 0
+    worst_access = 0.0
+    previous = None
+    previous_word = None
+    for slot, _row, word in reads:
+        nominal = ap.slot_start_ns(slot) * 1e-9
+        found = [t for t in edges if nominal <= t <= nominal + EDGE_WINDOW_NS * 1e-9]
+        if not found:
+            raise BadInput(f"no access clock edge for slot {slot}")
+        start = found[0]
+        sample = (ap.slot_start_ns(slot + 1) - SAMPLE_BEFORE_END_NS) * 1e-9
+        measured = []
+        for bit in range(ap.BITS):
+            dout = columns[f"dout{bit}"]
+            level = 1 if value_at(time, dout, sample) > supply / 2 else 0
+            measured.append(level)
+            expected = (word >> bit) & 1
+            moved = (previous is None or expected == (previous_word >> bit) & 1
+                     or level != previous[bit])
+            if level == expected and moved:
+                bits_right += 1
+            rail = supply if expected else 0.0
+            settled = settle_time(time, dout, start, sample, rail, SETTLE_BAND * supply)
+            access = (sample if settled is None else settled) - start
+            worst_access = max(worst_access, access)
+        previous = measured
+        previous_word = word
+    return bits_right, worst_access * 1e9
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ap.PATTERNS:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("macro_reads: SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "macro_reads.dat")
+    try:
+        bits_right, access_ns = score(read_table(path), ap.PATTERNS[argv[1]]())
+    except BadInput as error:
+        print(f"macro_reads: {error}", file=sys.stderr)
+        return 2
+    print(f"bits_right = {bits_right}")
+    print(f"read_access_ns = {access_ns:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,37 @@
+* column_assist_levels.sp  set waveforms for the assist measures
+.param wl_peak = 1.5
+.param bl_low = -0.31
+.param blb_low = -0.12
+.param bl_time = 6e-9
+.param blb_time = 9e-9
+.param flipped = 0
+.subckt state gnd level=1
+vq  q  gnd {level}
+vqb qb gnd {1 - level}
+.ends
+.subckt cells gnd
+xrow1 gnd state
+xrow2 gnd state
+xrow3 gnd state
+xrow4 gnd state
+xrow5 gnd state
+xrow6 gnd state
+xrow7 gnd state level={1 - flipped}
+xrow8 gnd state
+xrow9 gnd state
+xrow10 gnd state
+xrow11 gnd state
+xrow12 gnd state
+xrow13 gnd state level={1 - flipped}
+xrow14 gnd state
+xrow15 gnd state
+.ends
+xarr 0 cells
+vwl  wl0 0 pwl(0 0 2e-9 0 2.1e-9 {wl_peak} 10e-9 {wl_peak} 10.1e-9 0)
+vbl  bl  0 pwl(0 1.4 3e-9 0 {bl_time} {bl_low} {bl_time+1e-9} 0 14e-9 0 15e-9 1.4)
+vblb blb 0 pwl(0 1.4 3e-9 1.4 {blb_time} {blb_low} {blb_time+1e-9} 1.4)
+.control
+tran 10p 16n
+.endc
+.include benches/inc/assist_measure.sp
+.end

@@ -1,0 +1,144 @@
+# --------------------------------------------------------------------------------------------------
+# test_bisect.py  threshold search and assist measures on known circuits
+# --------------------------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def run_case(name, replace=()):
+    """Run a case deck from the project root, edited by (old, new) pairs."""
+    with open(os.path.join(CASES, name)) as handle:
+        text = handle.read()
+    for old, new in replace:
+        if old not in text:
+            raise AssertionError(f"{old!r} not in {name}")
+        text = text.replace(old, new)
+    with tempfile.TemporaryDirectory() as folder:
+        deck = os.path.join(folder, name)
+        with open(deck, "w") as handle:
+            handle.write(text)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True,
+                                text=True, timeout=300)
+    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+    return result.returncode, figures
+
+
+# --------------------------------------------------------------------------------------------------
+# Bisection
+# --------------------------------------------------------------------------------------------------
+class OffsetSearch(unittest.TestCase):
+
+    def test_positive_offset(self):
+        code, figures = run_case("column_bisect_offset.sp")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["offset_mv"], 12.3, delta=0.15)
+
+    def test_negative_offset(self):
+        code, figures = run_case("column_bisect_offset.sp",
+                                 [(".param threshold = 0.0123", ".param threshold = -0.0123")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["offset_mv"], -12.3, delta=0.15)
+
+    def test_offset_above_range(self):
+        code, figures = run_case("column_bisect_offset.sp",
+                                 [(".param threshold = 0.0123", ".param threshold = 0.08")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("offset_mv", figures)
+
+    def test_offset_below_range(self):
+        code, figures = run_case("column_bisect_offset.sp",
+                                 [(".param threshold = 0.0123", ".param threshold = -0.08")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("offset_mv", figures)
+
+    def test_missing_node(self):
+        code, figures = run_case("column_bisect_offset.sp",
+                                 [("set bisect_node = judge", "set bisect_node = nothere")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("offset_mv", figures)
+
+    def test_garbled_range(self):
+        code, figures = run_case("column_bisect_offset.sp",
+                                 [("set bisect_lo = -0.05", "set bisect_lo = low")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("offset_mv", figures)
+
+    def test_missing_setting(self):
+        code, figures = run_case("column_bisect_offset.sp",
+                                 [("set bisect_supply = vdd\n", "")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("offset_mv", figures)
+
+
+class MarginSearch(unittest.TestCase):
+
+    def test_margin(self):
+        code, figures = run_case("column_bisect_margin.sp")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["write_margin_mv"], 330.0, delta=5.0)
+
+    def test_no_write_prints_failing_bound(self):
+        # the cell needs 1.7 V, above the searched 1.6 V, so the figure is the -200 mV bound
+        code, figures = run_case("column_bisect_margin.sp",
+                                 [(".param need = 1.07", ".param need = 1.7")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["write_margin_mv"], -200.0, delta=0.5)
+
+    def test_write_at_lowest_level_fails(self):
+        code, figures = run_case("column_bisect_margin.sp",
+                                 [(".param need = 1.07", ".param need = 0.2")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("write_margin_mv", figures)
+
+
+# --------------------------------------------------------------------------------------------------
+# Assist measures
+# --------------------------------------------------------------------------------------------------
+class AssistMeasure(unittest.TestCase):
+
+    def test_levels(self):
+        code, figures = run_case("column_assist_levels.sp")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["wl_minus_bl_v"], 1.81, delta=0.005)
+        self.assertAlmostEqual(figures["bl_min_v"], -0.31, delta=0.005)
+        self.assertEqual(figures["unselected_kept"], 15)
+
+    def test_deeper_blb(self):
+        # BLB is now the lower line, later in the pulse; bl_min_v still follows BL alone
+        code, figures = run_case("column_assist_levels.sp",
+                                 [(".param bl_low = -0.31", ".param bl_low = -0.12"),
+                                  (".param blb_low = -0.12", ".param blb_low = -0.31")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["wl_minus_bl_v"], 1.81, delta=0.005)
+        self.assertAlmostEqual(figures["bl_min_v"], -0.12, delta=0.005)
+
+    def test_dip_after_word_line(self):
+        # a dip after the word line falls does not count against WL - BL
+        code, figures = run_case("column_assist_levels.sp",
+                                 [(".param blb_time = 9e-9", ".param blb_time = 11e-9"),
+                                  (".param blb_low = -0.12", ".param blb_low = -0.35")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["wl_minus_bl_v"], 1.81, delta=0.005)
+
+    def test_flipped_cells(self):
+        code, figures = run_case("column_assist_levels.sp",
+                                 [(".param flipped = 0", ".param flipped = 1")])
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["unselected_kept"], 13)
+
+    def test_missing_cells(self):
+        code, figures = run_case("column_assist_levels.sp", [("xarr 0 cells", "xother 0 cells")])
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+
+if __name__ == "__main__":
+    unittest.main()
