@@ -27,9 +27,11 @@ xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
 * Bitline sources
 * ------------------------------------------------------------------------------------------------
 * Each bitline is set through 2 kohm around VDD - 0.1 V. The first SAE cycle reads a -100 mV
-* preset, so DOUT starts at 0, and the second reads the trial difference.
-vbl_src  bl_src  0 pwl(0 {vcm+preset/2} 5e-9 {vcm+preset/2} {5e-9+tedge} {vcm+diff/2})
-vblb_src blb_src 0 pwl(0 {vcm-preset/2} 5e-9 {vcm-preset/2} {5e-9+tedge} {vcm-diff/2})
+* preset, so DOUT starts at 0, and the second reads the trial difference. Each SAE pulse lasts
+* 3 ns or more, as in a read, because near the threshold the latch resolves slowly and a short
+* pulse would measure its speed and keep the preset.
+vbl_src  bl_src  0 pwl(0 {vcm+preset/2} 7e-9 {vcm+preset/2} {7e-9+tedge} {vcm+diff/2})
+vblb_src blb_src 0 pwl(0 {vcm-preset/2} 7e-9 {vcm-preset/2} {7e-9+tedge} {vcm-diff/2})
 rbl  bl_src  bl  2k
 rblb blb_src blb 2k
 
@@ -43,7 +45,7 @@ xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
 cpre pre_n 0 69f
 
-vsae_src sae_src 0 pwl(0 0 3e-9 0 {3e-9+tedge} {vdd} 4.5e-9 {vdd} {4.5e-9+tedge} 0 7e-9 0 {7e-9+tedge} {vdd} 8.5e-9 {vdd} {8.5e-9+tedge} 0)
+vsae_src sae_src 0 pwl(0 0 3e-9 0 {3e-9+tedge} {vdd} 6e-9 {vdd} {6e-9+tedge} 0 10e-9 0 {10e-9+tedge} {vdd} 14e-9 {vdd} {14e-9+tedge} 0)
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
 csae sae 0 194f
@@ -74,8 +76,8 @@ set bisect_param = diff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
 set bisect_steps = 10
-set bisect_tran = "10p 9.5e-9"
-set bisect_tstop = 9.5e-9
+set bisect_tran = "10p 15e-9"
+set bisect_tstop = 15e-9
 set bisect_node = dout
 set bisect_supply = vdd
 set bisect_fraction = 0.5

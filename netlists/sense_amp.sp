@@ -20,16 +20,18 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 * StrongARM latch
 * ------------------------------------------------------------------------------------------------
 
-* input pair, 4 x 0.4 um (1.6 um2) each, the largest that the bitline load allows
+* input pair, 4 x 0.4 um (1.6 um2) each, the top of the bitline load budget
 xin1 int1 BL  tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 int2 BLB tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail
+* Tail, straight from the SAE line. A local SAE buffer with a sharp edge raised the offset sigma
+* to about 15 mV, because a slower tail turn-on integrates the input longer before the latch
+* regenerates.
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* out_n falls when BL is above BLB
-* cross-coupled pair, as large as the inputs because its mismatch adds about as much offset,
-* and short enough to resolve within 0.8 ns at ss, 1.4 V, -40 C
+* Cross-coupled pair, out_n falls when BL is above BLB. It is as large as the inputs because its
+* mismatch adds about as much offset, and short enough to resolve within 0.8 ns at ss, 1.4 V,
+* -40 C.
 xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -20,10 +20,15 @@ yosys read_verilog -sv rtl/antler_ctrl.sv
 yosys hierarchy -check -top antler_ctrl
 yosys synth -top antler_ctrl -flatten
 yosys dfflibmap -liberty $liberty {*}$avoid
-# Mapping with buffering and sizing, since nothing downstream repairs fanout before the SPICE
-# netlist is written. The write-request decode alone drives 17 data and address muxes.
-set abc_script "+strash;&get -n;&fraig -x;&put;scorr;dc2;dretime;strash;&get -n;&dch -f;&nf -D 2500;&put;buffer -p -N 6;upsize -D 2500;dnsize -D 2500;stime -p"
-yosys abc -liberty $liberty -script $abc_script {*}$avoid
+
+# Map with buffering and sizing, because nothing repairs fanout before the SPICE netlist is
+# written. Without it the write-request decode, a nor4bb_1 driving 20 mux selects, rises in
+# about 1.5 ns at tt and misses the flops' setup.
+set abc_steps {
+  strash {&get -n} {&fraig -x} &put scorr dc2 dretime strash {&get -n} {&dch -f}
+  {&nf -D 2500} &put {buffer -p -N 6} {upsize -D 2500} {dnsize -D 2500} {stime -p}
+}
+yosys abc -liberty $liberty -script +[join $abc_steps ";"] {*}$avoid
 yosys opt_clean -purge
 
 # ------------------------------------------------------------------------------------------------
@@ -34,9 +39,30 @@ yosys opt_clean -purge
 # SPICE netlist are one netlist. Each control line's port wire is renamed to an inner net, the
 # port is made again and insbuf turns the new connection into a buf_8. Ports are remade in
 # declaration order, which leaves the port list in its original order.
+
+# Cell families of the library by drive strength, for example o21ai: 0 1 2 4
+set handle [open $liberty]
+set families [dict create]
+foreach {match base strength} [regexp -all -inline {cell\s*\(\s*"?(sky130_fd_sc_hd__\w+)_(\d+)"?\s*\)} [read $handle]] {
+  dict lappend families $base $strength
+}
+close $handle
+
 yosys cd antler_ctrl
 foreach port {PRE_N WLE WDE BOOST SAE} {
   set inner [string tolower $port]_drive
+
+  # ABC sizes for the clock period and leaves the gate ahead of each buf_8 at drive 0 or 1,
+  # which adds about 0.4 ns at ss, 1.4 V, -40 C. Such a gate is taken to drive 2.
+  dict for {base strengths} $families {
+    if {[lsearch $strengths 2] < 0} continue
+    foreach weak {0 1} {
+      if {[lsearch $strengths $weak] >= 0} {
+        yosys chtype -map ${base}_$weak ${base}_2 w:$port %ci1
+      }
+    }
+  }
+
   yosys rename $port $inner
   yosys delete -port w:$inner
   yosys add -output $port 1
@@ -46,6 +72,10 @@ foreach port {PRE_N WLE WDE BOOST SAE} {
 
 # A_Q and D_Q leave from flops of drive 2
 yosys chtype -set sky130_fd_sc_hd__dfrtp_2 w:A_Q w:D_Q %u %ci1 t:sky130_fd_sc_hd__dfrtp_1 %i
+
+# output cells in place
+yosys select -assert-count 5 w:PRE_N w:WLE w:WDE w:BOOST w:SAE %u %u %u %u %ci1 t:sky130_fd_sc_hd__buf_8 %i
+yosys select -assert-count 20 w:A_Q w:D_Q %u %ci1 t:sky130_fd_sc_hd__dfrtp_2 %i
 yosys cd
 
 # ------------------------------------------------------------------------------------------------

@@ -1,0 +1,98 @@
+# antler_buffer
+
+antler_buffer is a 16-word by 16-bit single-port 6T SRAM macro on SKY130, made for the header and
+descriptor scratchpad of a network-interface chip. Its main figure is a clean write at 1.4 V, slow
+corner, -40 C, made possible by a negative-bitline (NBL) write assist that is kicked through a
+cap_mim_m3_1 capacitor. The assist is bounded by the reliability limit on WL minus BL (1.98 V) and
+by the forward bias of the bitline junction when hot (BL at least -0.40 V). The macro runs from 1.4
+to 1.95 V and from -40 to 125 C, with one access every 20 ns (four phases of a 200 MHz clock).
+
+The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 devices, and the controller
+is synthesisable SystemVerilog on sky130_fd_sc_hd.
+
+## 1 Block diagram
+
+The controller sequences every access, and the macro holds no timing of its own beyond gate delays.
+
+```
+ CLK, RST_N, CEN, WEN, A[3:0], D[15:0], ASSIST
+        |
+ +------v------------+  A_Q[3:0]  +-------------+  WL[15:0]  +---------------------------+
+ | antler_ctrl       |----------->| rowdec      |----------->| array, 16 x 16 bitcells   |
+ | (sky130_fd_sc_hd) |  WLE       | predecoders |            | (VDDA, VSS)               |
+ | phase counter     |----------->| WL drivers  |            +-------------+-------------+
+ +--+-----+-----+----+  PRE_N --->| PRE_N gate  |                  BL, BLB x16
+    |PRE_N|WDE  |BOOST, SAE, D_Q  +-------------+    +--------------v--------------+
+    +-----+-----+---------------------------------->| column x16                  |
+                                                     | precharge and equalizer     |
+                                                     | write driver, Cboost, NBL   |
+                                                     | latch sense amp, SR latch   |--> DOUT[15:0]
+                                                     +-----------------------------+
+```
+
+The macro has no column multiplexer, so every cell on a raised word line is written or read. During
+a write the only disturbed cells are the 15 unselected cells of each column, whose pass gates see
+the negative bitline.
+
+## 2 Blocks
+
+Each block is one file under `netlists/`. The table gives the files and their ports.
+
+| block | file | ports |
+|---|---|---|
+| bitcell | bitcell.sp | BL BLB WL VDDA VSS |
+| array | array.sp | BL0..BL15 BLB0..BLB15 WL0..WL15 VDDA VSS |
+| row decoder | rowdec.sp | A0..A3 WLE PRE_N WL0..WL15 VDD VSS |
+| precharge | precharge.sp | BL BLB PRE_N VDD |
+| write driver | write_driver.sp | BL BLB D WDE BOOST VDD VSS |
+| sense amplifier | sense_amp.sp | BL BLB SAE DOUT VDD VSS |
+| column | column.sp | BL BLB PRE_N WDE BOOST SAE D DOUT VDD VSS |
+| macro | antler_buffer.sp | A_Q0..3 D_Q0..15 PRE_N WLE WDE BOOST SAE DOUT0..15 VDD VDDA VSS |
+| controller | rtl/antler_ctrl.sv | CLK RST_N CEN WEN A[3:0] D[15:0] ASSIST, and the macro's inputs |
+
+## 3 Access timing
+
+The controller counts four phases of 5 ns. E0 is the rising clock edge that samples the request,
+and E0.5 is the falling edge half a phase later. The events of each access are listed below.
+
+| edge | read | write |
+|---|---|---|
+| E0 (0 ns) | A_Q registered, PRE_N high, WLE high | A_Q and D_Q registered, PRE_N high, WDE high |
+| E0.5 (2.5 ns) | SAE high, WLE low | WLE high |
+| E1 (5 ns) | | BOOST high when ASSIST is high |
+| E2 (10 ns) | | WLE low |
+| E3 (15 ns) | SAE low, PRE_N low | BOOST and WDE low, PRE_N low |
+
+On a write the word line opens half a phase after the address is registered, so the predecoders
+have settled before any row opens. The row decoder gates WLE with PRE_N, so no word line rises
+while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V only.
+
+## 4 Results
+
+RESULTS_TABLE
+
+## 5 Sign-off
+
+The project needs the `signoff` command of this machine, which is its sign-off. `signoff run` on
+each configuration in `signoff/` judges every row of the specification at its corners. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item stands in `signoff/pending` with its reason, and nothing in this release is signed off while
+that list holds a row. `signoff/antler_buffer.limits.toml` is a copy of the locked limits and is
+never edited here.
+
+## 6 Use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys, Icarus Verilog,
+the sky130A kit under PDK_ROOT and `signoff` on the path):
+
+| command | what it does |
+|---|---|
+| `make run` | synthesises the controller and runs the macro bench at tt, printing its figures |
+| `make test` | what CI runs: build, unit tests, the controller check, `signoff run` on every configuration, and the pending list |
+
+`make stimulus` writes the PWL sources and the array's initial state under `benches/inc/` from
+`scripts/macro_stimulus.py`; those files are generated and committed with their generator, and
+`make test` checks that they are up to date. One bench at one corner runs with
+`signoff sim signoff/antler_buffer.toml BENCH --corner tt --samples 0`.
+
+CI_TIME
