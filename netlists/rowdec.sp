@@ -77,8 +77,12 @@ xn   Y    A     VSS  VSS  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87  as=
 * ------------------------------------------------------------------------------------------------
 * The high predecode line (B) is at the top of the stack, because it carries WLE.
 .subckt rowdec_nand2_row A B Y VDD VSS
-xpa  Y    A     VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xpb  Y    B     VDD  VDD  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Weak, long pull-ups on purpose. A fast rising input couples the word-line driver's gate charge
+* into the word line and lifts it about 80 mV above VDD as it falls, which breaks WL - BL <= 1.98 V
+* at 1.95 V. The slow edge lets the driver's NMOS sink that charge and costs about 0.3 ns of
+* word-line fall.
+xpa  Y    A     VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xpb  Y    B     VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xnb  Y    B     mid  VSS  sky130_fd_pr__nfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58
 xna  mid  A     VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58
 .ends rowdec_nand2_row

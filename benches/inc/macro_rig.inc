@@ -4,7 +4,7 @@
 
 .include build/ctrl/antler_ctrl.spice
 .include netlists/antler_buffer.sp
-.include benches/inc/array_state.inc
+.include benches/inc/initial_state.inc
 
 .param assist = {vdd <= 1.5 ? 1 : 0}
 
