@@ -61,6 +61,17 @@ ABC sized the gates ahead of the output buf_8 cells at their weakest drive, so r
 2.09 ns after E0 at ss_cold. The synthesis script raises each of those gates to drive 2, which
 brings read WLE to 1.57 ns and falling clock to SAE to 1.68 ns (synthesised netlist in ngspice).
 
+2.4 Data register missed setup at ss_cold
+-----------------------------------------
+
+The first macro run at ss_cold read 328 bits of 512 right, with DOUT 5 to 9 and 15 stuck high
+(``signoff sim signoff/antler_buffer.toml macro --corner ss_cold,sf_cold``). The controller had
+been mapped against the tt Liberty. Its write request was a nor4bb_1 decode of the 2-bit phase
+counter, followed by two clkbuf_1 ahead of six multiplexer selects, and it reached the D_Q flops
+about 0.2 ns after the E0 edge at ss, 1.4 V, -40 C, so those bits kept their first value. The phase
+counter is now a one-hot ring, so the request is one gate from a flop, and the controller is
+mapped and sized against the ss_n40C_1v40 Liberty.
+
 3 Column periphery
 ==================
 

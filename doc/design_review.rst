@@ -63,7 +63,9 @@ named, and ``signoff/pending`` lists it.
      - serious
      - At sf, -40 C, 1.51 V the ASSIST pin is low while VDD rose only 0.11 V, so the write margin
        drops 0.17 to 0.20 V below its assisted value.
-     - The cell is sized for at least 100 mV of write margin there.
+     - The cell is sized for at least 100 mV of write margin there. A private cell deck gave 395 mV
+       worst of 20 at fs, 1.51 V, -40 C. In this kit fs is the write-weak process (slow nfet, fast
+       pfet), so the crossing runs at fs and ss.
      - Project rows function_1v51 and write_margin_1v51, pending until corners are closed.
    * - R7
      - serious
@@ -122,3 +124,26 @@ named, and ``signoff/pending`` lists it.
        Reads keep WLE at E0, because the word line falls again at E0.5.
      - The controller's Icarus check of the edge table. The words bench writes consecutive
        addresses whose decodes differ in every bit (7 to 8) on transistors.
+   * - D1
+     - serious
+     - The plan feeds the plate inverter from the clamp-gate node through two inverters. That is
+       three inversions, so the plate would rise when BOOST rises and kick the bitline up.
+     - The plate chain has four stages, so the plate follows the clamp gate, and the clamp turns off
+       before the plate falls.
+     - assist and wm benches (signoff run), bl_min_v at every corner.
+   * - D2
+     - serious
+     - At 1.95 V only 30 mV lie between VDD and the 1.98 V limit on WL minus BL. A fast row-gate edge
+       lifts the word line about 80 mV above VDD as it falls, giving 2.03 V.
+     - The row NAND pull-ups are weak and long (0.42/0.30), so the word-line driver's NMOS sinks
+       the coupled charge. Worst point 1.966 V.
+     - assist_wl_minus_bl at all 30 points (signoff run).
+   * - D3
+     - serious
+     - The controller mapped against the tt Liberty decodes the write request from a 2-bit phase
+       counter through a nor4bb_1 and two clkbuf_1. At ss, 1.4 V, -40 C it reaches the D_Q flops
+       after E0, so six data bits never load and the checkerboard reads 328 of 512 bits right.
+     - The phase counter is a one-hot ring of flops, and the controller is mapped and sized
+       against the ss_n40C_1v40 Liberty.
+     - function row at ss_cold and sf_cold (macro bench, signoff run). The flow's setup slack at
+       the slow corner comes with the flow, which is pending.

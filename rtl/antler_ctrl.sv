@@ -20,21 +20,23 @@ module antler_ctrl (
 );
 
   // ----------------------------------------------------------------------------------------------
-  // Phase counter
+  // Phase ring
   // ----------------------------------------------------------------------------------------------
 
-  // Reset to the last phase, so that the first rising edge after reset is E0 of an access slot.
-  logic [1:0] phase;
+  // One-hot phase ring, reset to the last phase so that the first rising edge after reset is E0
+  // of an access slot. Each phase is a flop output, because a decoded counter put a wide gate
+  // ahead of the 20 address and data loads and missed setup at ss, 1.4 V, -40 C.
+  logic [3:0] phase;
 
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) phase <= 2'd3;
-    else        phase <= phase + 2'd1;
+    if (!RST_N) phase <= 4'b1000;
+    else        phase <= {phase[2:0], phase[3]};
 
   logic e0, e1, e2, e3;
-  assign e0 = (phase == 2'd3);
-  assign e1 = (phase == 2'd0);
-  assign e2 = (phase == 2'd1);
-  assign e3 = (phase == 2'd2);
+  assign e0 = phase[3];
+  assign e1 = phase[0];
+  assign e2 = phase[1];
+  assign e3 = phase[2];
 
   logic read_request, write_request;
   assign read_request  = e0 && !CEN &&  WEN;

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------------------------
 
 CTRL_BUILD   := build/ctrl
-CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# mapped and sized against the slowest corner of the macro, ss at 1.4 V and -40 C
+CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v40.lib
 
 .PHONY: ctrl ctrl-check
 

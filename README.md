@@ -20,7 +20,7 @@ The controller sequences every access, and the macro holds no timing of its own 
  +------v------------+  A_Q[3:0]  +-------------+  WL[15:0]  +---------------------------+
  | antler_ctrl       |----------->| rowdec      |----------->| array, 16 x 16 bitcells   |
  | (sky130_fd_sc_hd) |  WLE       | predecoders |            | (VDDA, VSS)               |
- | phase counter     |----------->| WL drivers  |            +-------------+-------------+
+ | phase ring        |----------->| WL drivers  |            +-------------+-------------+
  +--+-----+-----+----+  PRE_N --->| PRE_N gate  |                  BL, BLB x16
     |PRE_N|WDE  |BOOST, SAE, D_Q  +-------------+    +--------------v--------------+
     +-----+-----+---------------------------------->| column x16                  |
@@ -69,7 +69,45 @@ while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V
 
 ## 4 Results
 
-RESULTS_TABLE
+Every row of the specification is listed below with its limit and the typical-corner figure. The
+full set of corners and mismatch samples is judged by `signoff run` in CI, whose log prints every
+figure. "Schematic" means the hand-written netlists with estimated wire loads and junction areas,
+simulated in ngspice; nothing is extracted yet and no model exists yet. Each run named in the table
+is `signoff sim signoff/antler_buffer.toml BENCH --corner tt` with the bench named, at the row's own
+supply, temperature and sample count.
+
+| row | limit | figure at tt | conditions | bench | source |
+|---|---|---|---|---|---|
+| function_tt | at least 512 bits | 512 bits | 1.8 V, 27 C | macro | schematic |
+| function | at least 512 bits, every corner | 512 bits at tt | every corner in CI | macro | schematic |
+| read_access | at most 8 ns | 3.54 ns | 1.8 V, 27 C | macro | schematic (column not drawn yet) |
+| write_margin | at least 250 mV | 693 mV, worst of 20 | 1.4 V, -40 C | wm | schematic |
+| read_snm | at least 120 mV | 336 mV, worst of 20 | 1.95 V, 125 C | snm | schematic |
+| assist_wl_minus_bl | at most 1.98 V | 1.963 V, worst of 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic (column not drawn yet) |
+| assist_bl_min | at least -0.40 V | -0.322 V, worst of 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic (column not drawn yet) |
+| unselected_kept | at least 15 cells | 15 cells at all 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic |
+| sa_offset_sigma | at most 8 mV | 5.27 mV, sigma of 30 | 1.8 V, 27 C | saoff | schematic |
+| standby_leakage | at most 10 uA | 1.49 uA (array 1.31, periphery 0.18) | ff_hot only, 1.95 V, 125 C | leak | schematic |
+| supply_power | at most 0.6 mW | 0.257 mW | 1.8 V, 27 C | power | schematic |
+| model_read_access | at most 15% | not built | | model | model |
+| ctrl_bench | 0 failures | not built | | ctrl | logic |
+| ctrl_reset | 0 outputs | not built (`make ctrl-check` passes, 60 of 60) | | ctrl | logic |
+| flow_setup_slack | at least 0 ns | not built | | flow | routed |
+| flow_hold_slack | at least 0 ns | not built | | flow | routed |
+| flow_route_violations | 0 | not built | | flow | routed |
+| write_margin_no_assist (stretch) | at least 150 mV | 440 mV, worst of 20 | 1.4 V, -40 C | wm_noassist | schematic |
+| standby_leakage_stretch (stretch) | at most 3 uA | 1.49 uA | ff_hot only | leak | schematic |
+| function_words (project) | at least 256 bits | 256 bits | 1.8 V, 27 C | words | schematic |
+
+The standby rows are run at ff_hot alone, as the specification names that corner, so their figure
+is from `--corner ff_hot`. A few figures beyond tt were taken the same way while designing. The
+write margin is 609 mV worst of 20 at fs_hot (the write-weak process, `--corner fs_hot` at 1.4 V,
+-40 C). Over all 30 assist points the worst WL minus BL is 1.966 V (ss_cold, 1.95 V, -40 C) and the
+deepest written bitline -0.362 V (ff_hot, 1.5 V, -40 C), from `--corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`. The read SNM is 286 mV worst of 20 at its weakest
+corner, sf_cold (run at 1.95 V, 125 C). MACRO_COLD
+
+The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## 5 Sign-off
 
