@@ -105,7 +105,8 @@ write margin is 609 mV worst of 20 at fs_hot (the write-weak process, `--corner 
 -40 C). Over all 30 assist points the worst WL minus BL is 1.966 V (ss_cold, 1.95 V, -40 C) and the
 deepest written bitline -0.362 V (ff_hot, 1.5 V, -40 C), from `--corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`. The read SNM is 286 mV worst of 20 at its weakest
-corner, sf_cold (run at 1.95 V, 125 C). MACRO_COLD
+corner, sf_cold (run at 1.95 V, 125 C). The macro bench at the two slow corners, `--corner ss_cold,sf_cold`, read all 512 bits right with a
+read access of 5.45 ns (ss_cold) and 5.15 ns (sf_cold), and the deepest NBL node was -0.241 V.
 
 The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -133,4 +134,9 @@ the sky130A kit under PDK_ROOT and `signoff` on the path):
 `make test` checks that they are up to date. One bench at one corner runs with
 `signoff sim signoff/antler_buffer.toml BENCH --corner tt --samples 0`.
 
-CI_TIME
+## 7 Run time
+
+The macro bench is the longest run: 1290 ns of the whole macro, controller included, took 20 CPU-minutes
+at tt (`signoff sim signoff/antler_buffer.toml macro --corner tt`) and 28 minutes at ss_cold with three
+runs side by side. CI runs about 460 simulations in all, most of them the mismatch samples of the
+write-margin and offset benches. CI prints its own wall time as its last line.
