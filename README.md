@@ -88,7 +88,7 @@ supply, temperature and sample count.
 | unselected_kept | at least 15 cells | 15 cells at all 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic |
 | sa_offset_sigma | at most 8 mV | 5.27 mV, sigma of 30 | 1.8 V, 27 C | saoff | schematic |
 | standby_leakage | at most 10 uA | 1.49 uA (array 1.31, periphery 0.18) | ff_hot only, 1.95 V, 125 C | leak | schematic |
-| supply_power | at most 0.6 mW | 0.257 mW | 1.8 V, 27 C | power | schematic |
+| supply_power | at most 0.6 mW | 0.244 mW (periphery 0.240, array 0.005) | 1.8 V, 27 C | power | schematic |
 | model_read_access | at most 15% | not built | | model | model |
 | ctrl_bench | 0 failures | not built | | ctrl | logic |
 | ctrl_reset | 0 outputs | not built (`make ctrl-check` passes, 60 of 60) | | ctrl | logic |
@@ -107,6 +107,25 @@ deepest written bitline -0.362 V (ff_hot, 1.5 V, -40 C), from `--corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`. The read SNM is 286 mV worst of 20 at its weakest
 corner, sf_cold (run at 1.95 V, 125 C). The macro bench at the two slow corners, `--corner ss_cold,sf_cold`, read all 512 bits right with a
 read access of 5.45 ns (ss_cold) and 5.15 ns (sf_cold), and the deepest NBL node was -0.241 V.
+
+The whole `signoff run` of commit 1b55dcf, run by `.ci/run` in a fresh clone with an empty HOME,
+ended SIGNOFF OPEN, with every failing item on the pending list. Its worst figures over all corners
+and samples (schematic) are listed below.
+
+| row | worst figure | limit |
+|---|---|---|
+| function | 512 bits at every corner | at least 512 |
+| read_access | 5.45 ns (ss_cold) | at most 8 ns |
+| write_margin | 585 mV (ss_cold, worst of 20) | at least 250 mV |
+| read_snm | 286 mV (sf_cold, worst of 20) | at least 120 mV |
+| assist_wl_minus_bl | 1.966 V (ss_cold, 1.95 V, -40 C) | at most 1.98 V |
+| assist_bl_min | -0.362 V (ff_hot, 1.5 V, -40 C) | at least -0.40 V |
+| unselected_kept | 15 cells | at least 15 |
+| sa_offset_sigma | 7.04 mV (ff_hot, 30 samples) | at most 8 mV |
+| write_margin_no_assist (stretch) | 323 mV (fs_hot, worst of 20) | at least 150 mV |
+
+The planted decoder fault (`tests/faults/rowdec_a3_tied_low.patch`) failed function_words in that
+run, as it must.
 
 The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -139,4 +158,6 @@ the sky130A kit under PDK_ROOT and `signoff` on the path):
 The macro bench is the longest run: 1290 ns of the whole macro, controller included, took 20 CPU-minutes
 at tt (`signoff sim signoff/antler_buffer.toml macro --corner tt`) and 28 minutes at ss_cold with three
 runs side by side. CI runs about 460 simulations in all, most of them the mismatch samples of the
-write-margin and offset benches. CI prints its own wall time as its last line.
+write-margin and offset benches, and the planted fault reruns the words bench. The CI run of commit
+1b55dcf took 3721 s of wall time on 8 cores, over the 30-minute target: the spec check took 51
+minutes and the fault 11 minutes after it. CI prints its own wall time as its last line.
