@@ -22,8 +22,7 @@ yosys synth -top antler_ctrl -flatten
 yosys dfflibmap -liberty $liberty {*}$avoid
 
 # Map with buffering and sizing, because nothing repairs fanout before the SPICE netlist is
-# written. Without it the write-request decode, a nor4bb_1 driving 20 mux selects, rises in
-# about 1.5 ns at tt and misses the flops' setup.
+# written. The write-request gate drives the 20 address and data multiplexer selects.
 set abc_steps {
   strash {&get -n} {&fraig -x} &put scorr dc2 dretime strash {&get -n} {&dch -f}
   {&nf -D 2500} &put {buffer -p -N 6} {upsize -D 2500} {dnsize -D 2500} {stime -p}
