@@ -7,7 +7,9 @@
 * ------------------------------------------------------------------------------------------------
 .subckt bitcell_half Q QB BL WL VDDA VSS
 
-* Every device is drawn above minimum size (L 0.18 um, W at least 0.5 um) to cut Vth mismatch.
+* Every device is sized above minimum (L 0.18 um, W at least 0.5 um) to cut Vth mismatch. Drain
+* and source areas are those of an isolated device, since the cell is not drawn.
+
 * pull-down, 1.8 times the access device for read SNM at hot fast corners
 xpd Q  QB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.0  l=0.18 ad=0.29  as=0.29  pd=2.58 ps=2.58
 

@@ -5,13 +5,13 @@
 * Pull-ups that can be off in standby are high-threshold devices, since pfet_01v8 leaks about
 * 0.2 uA/um at ff, 1.95 V, 125 C.
 .subckt sa_inv A Y VDD VSS
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5  l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5  l=0.15 ad=1.015 as=0.5075 pd=8.16 ps=4.08
 .ends sa_inv
 
 .subckt sa_keeper A Y VDD VSS
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends sa_keeper
 
 .subckt sense_amp BL BLB SAE DOUT VDD VSS
@@ -20,28 +20,29 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 * StrongARM latch
 * ------------------------------------------------------------------------------------------------
 
-* input pair, 4 x 0.4 um (1.6 um2) each, the top of the bitline load budget
-xin1 int1 BL  tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.40 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 int2 BLB tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Input pair, 10 x 0.4 um (4 um2) each, sized for the offset sigma at about twice the bitline load
+* first planned.
+xin1 int1 BL  tail VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.40 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xin2 int2 BLB tail VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.40 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * Tail, straight from the SAE line. A local SAE buffer with a sharp edge raised the offset sigma
 * to about 15 mV, because a slower tail turn-on integrates the input longer before the latch
 * regenerates.
-xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.74 pd=7.16 ps=14.32
 
 * Cross-coupled pair, out_n falls when BL is above BLB. It is as large as the inputs because its
 * mismatch adds about as much offset, and short enough to resolve within 0.8 ns at ss, 1.4 V,
 * -40 C.
-xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlp2 out_p out_n VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
+xlp2 out_p out_n VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
 
 * reset to VDD while SAE is low
-xrs1 out_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrs2 out_p SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrs3 int1  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrs4 int2  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrs1 out_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrs2 out_p SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrs3 int1  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+xrs4 int2  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 
 * ------------------------------------------------------------------------------------------------
 * Output latch and driver
@@ -54,11 +55,11 @@ xbufn out_n set   VDD VSS sa_inv
 xbufp out_p reset VDD VSS sa_inv
 
 * DOUT into a flop D pin and 10 fF of wire
-xup   DOUT   out_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xup   DOUT   out_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16  as=0.58  pd=9.16 ps=4.58
 xdown DOUT   reset VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * mirror node, the same devices on the other side
-xupb   dout_n out_p VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xupb   dout_n out_p VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16  as=0.58  pd=9.16 ps=4.58
 xdownb dout_n set   VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 xkeep1 DOUT   dout_n VDD VSS sa_keeper

@@ -13,10 +13,10 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l={plen} ad={wp*0.29} as={wp*0
 .ends wd_inv
 
 .subckt wd_nor2 A B Y VDD VSS
-xna Y   A VSS VSS sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xnb Y   B VSS VSS sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpa mid A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-xpb Y   B mid VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+xna Y   A VSS VSS sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.0928 as=0.1856 pd=0.93 ps=1.86
+xnb Y   B VSS VSS sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.0928 as=0.1856 pd=0.93 ps=1.86
+xpa mid A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.10
+xpb Y   B mid VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.10 ps=1.55
 .ends wd_nor2
 
 * ------------------------------------------------------------------------------------------------
@@ -35,7 +35,7 @@ xpdbl  BL  gbl  nbl VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=
 xpdblb BLB gblb nbl VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp, wider than the pull-downs so that it adds little to the write path
-xclamp nbl clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp nbl clamp_g VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=0.58 pd=9.16 ps=4.58
 
 * BOOST buffer, its output is the clamp gate (high at rest)
 xbst BOOST clamp_g VDD VSS wd_inv wn=1.0 wp=2.0
@@ -48,11 +48,9 @@ xdly2  dly1    dly2  VDD VSS wd_inv wn=0.84 wp=1.68
 xdly3  dly2    dly3  VDD VSS wd_inv wn=1.0  wp=3.0
 xplate dly3    plate VDD VSS wd_inv wn=4.0  wp=4.0
 
-* boost capacitor, 10.8 to 15.7 fF. It gives -0.36 V at ff and fs, 1.5 V, -40 C, cap high, with
-* the sense-amp gates on the bitline, and about -0.25 V at ss and sf, 1.4 V, -40 C, cap low.
+* boost capacitor, 10.8 to 15.7 fF over the kit's cap corners. It is sized so that the written-0
+* bitline stays above -0.40 V at ff and fs, 1.5 V, -40 C, cap high, with the drawn column and its
+* sense-amp gates on the bitline.
 xcb nbl plate sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-
-* NBL node wire, about 15 um of metal
-cnbl nbl VSS 2f
 
 .ends write_driver
