@@ -13,9 +13,14 @@
 .save v(xarr.xrow10.q) v(xarr.xrow10.qb) v(xarr.xrow11.q) v(xarr.xrow11.qb) v(xarr.xrow12.q) v(xarr.xrow12.qb)
 .save v(xarr.xrow13.q) v(xarr.xrow13.qb) v(xarr.xrow14.q) v(xarr.xrow14.qb) v(xarr.xrow15.q) v(xarr.xrow15.qb)
 
+* time step, scaled by step_scale for the convergence check
+.param step_scale = 1
+.csparam step_factor = {step_scale}
+
 * the write and the precharge after it
 .control
-tran 10p 19n
+let tran_step = 10e-12 * step_factor
+tran $&tran_step 19n
 .endc
 .include benches/inc/assist_measure.sp
 

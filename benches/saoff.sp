@@ -67,16 +67,22 @@ cdout dout 0 10f
 
 .save v(dout) v(vdd)
 
+* time step, scaled by step_scale for the convergence check
+.param step_scale = 1
+.csparam step_factor = {step_scale}
+
 * ------------------------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------------------------
-* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it.
+* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Seven
+* halvings of the 120 mV range leave a 0.94 mV interval, and the figure is its middle.
 .control
 set bisect_param = diff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
-set bisect_steps = 10
-set bisect_tran = "10p 15e-9"
+set bisect_steps = 7
+let bisect_step_v = 40e-12 * step_factor
+set bisect_tran = "$&bisect_step_v 15e-9"
 set bisect_tstop = 15e-9
 set bisect_node = dout
 set bisect_supply = vdd

@@ -35,12 +35,17 @@ eforce    force 0 sweep 0 {vdd}
 rforce_qb force xcell.qb 1m
 rforce_q  force xcell.q  1e15
 
+* sweep step, scaled by step_scale for the convergence check
+.param step_scale = 1
+.csparam step_factor = {step_scale}
+
 .control
+let sweep_step = 0.002 * step_factor
 set wr_singlescale
 set wr_vecnames
 
 * half a: Q against forced QB
-dc vsweep 0 1 0.002
+dc vsweep 0 1 $&sweep_step
 let in_a  = v(xcell.qb)
 let out_a = v(xcell.q)
 set half_a = $curplot
@@ -48,7 +53,7 @@ set half_a = $curplot
 * half b: QB against forced Q
 alter rforce_qb = 1e15
 alter rforce_q  = 1m
-dc vsweep 0 1 0.002
+dc vsweep 0 1 $&sweep_step
 let in_b  = v(xcell.q)
 let out_b = v(xcell.qb)
 let in_a  = {$half_a}.in_a

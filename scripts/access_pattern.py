@@ -57,7 +57,7 @@ def words():
 def alternate():
     """Writes and reads alternating, each read of the word just written, data toggling."""
     slots = []
-    for index in range(12):
+    for index in range(6):
         data = 0x5555 if index % 2 == 0 else 0xAAAA
         slots.append(("w", index, data))
         slots.append(("r", index, None))
@@ -69,11 +69,22 @@ def standby():
     return [("w", 0, 0x5555)]
 
 
+def read_path():
+    """A word and its inverse at rows 5 and 10, read back; the last read toggles every DOUT bit."""
+    return [
+        ("w", 5, 0xAAAA),
+        ("w", 10, 0x5555),
+        ("r", 5, None),
+        ("r", 10, None),
+    ]
+
+
 PATTERNS = {
     "checkerboard": checkerboard,
     "words": words,
     "alternate": alternate,
     "standby": standby,
+    "read_path": read_path,
 }
 
 

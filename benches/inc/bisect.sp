@@ -11,9 +11,10 @@
 * bisect_node, bisect_supply, bisect_fraction, bisect_figure, bisect_gain and bisect_ref. A run
 * passes when bisect_node ends above bisect_fraction of bisect_supply, and passes above the
 * threshold x. The figure is bisect_gain * (x - bisect_ref * supply), with x taken midway in the
-* last interval. With bisect_bound set, no pass at bisect_hi prints the figure at bisect_hi as a
-* bound. Any other failure prints no figure and quits with 1 (code 1 settings, 2 simulation,
-* 3 no pass at bisect_hi, 4 a pass at bisect_lo).
+* last interval. The ends of the range are not simulated: a search that never passes, or never
+* fails, has its threshold outside the range (or within one last interval of its end). With
+* bisect_bound set, no pass prints the figure at bisect_hi as a bound. Any other failure prints no
+* figure and quits with 1 (code 1 settings, 2 simulation, 3 no pass, 4 no failure).
 set bisect_status = 0
 let bisect_sentinel = -1e30
 
@@ -69,24 +70,16 @@ set bisect_end = "$&bisect_t"
 set bisect_vsup = 0
 
 * ------------------------------------------------------------------------------------------------
-* Trials: the upper end, the lower end, then the halvings
+* Trials: the halvings
 * ------------------------------------------------------------------------------------------------
-let bisect_trials = bisect_n + 2
-set bisect_trial_count = "$&bisect_trials"
-set bisect_index = 0
+set bisect_trial_count = "$&bisect_n"
+set bisect_passes = 0
+set bisect_fails = 0
 if $bisect_status = 0
   repeat $bisect_trial_count
     if $bisect_status = 0
-      if $bisect_index = 0
-        set bisect_x = $bisect_high
-      else
-        if $bisect_index = 1
-          set bisect_x = $bisect_low
-        else
-          let bisect_m = ($bisect_low + $bisect_high) / 2
-          set bisect_x = "$&bisect_m"
-        end
-      end
+      let bisect_m = ($bisect_low + $bisect_high) / 2
+      set bisect_x = "$&bisect_m"
 
       alterparam $bisect_param = $bisect_x
       reset
@@ -105,28 +98,27 @@ if $bisect_status = 0
       else
         set bisect_vsup = "$&bisect_sup"
         let bisect_pass = bisect_last gt $bisect_share * bisect_sup
-        if $bisect_index = 0
-          if bisect_pass = 0
-            set bisect_status = 3
-          end
+        if bisect_pass = 1
+          set bisect_high = $bisect_x
+          let bisect_count_v = $bisect_passes + 1
+          set bisect_passes = "$&bisect_count_v"
         else
-          if $bisect_index = 1
-            if bisect_pass = 1
-              set bisect_status = 4
-            end
-          else
-            if bisect_pass = 1
-              set bisect_high = $bisect_x
-            else
-              set bisect_low = $bisect_x
-            end
-          end
+          set bisect_low = $bisect_x
+          let bisect_count_v = $bisect_fails + 1
+          set bisect_fails = "$&bisect_count_v"
         end
       end
       destroy all
     end
-    let bisect_i = $bisect_index + 1
-    set bisect_index = "$&bisect_i"
+  end
+end
+if $bisect_status = 0
+  if $bisect_passes = 0
+    set bisect_status = 3
+  else
+    if $bisect_fails = 0
+      set bisect_status = 4
+    end
   end
 end
 

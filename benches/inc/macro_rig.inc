@@ -70,36 +70,22 @@ xm aq0 aq1 aq2 aq3
 * Output loads
 * ------------------------------------------------------------------------------------------------
 
-* each DOUT sees a capture flop's D pin and 10 fF of wire; the flops' clock is held low
-xl_0  0 dout0  0 0 vddb vddb q0  sky130_fd_sc_hd__dfxtp_1
-cl_0  dout0  0 10f
-xl_1  0 dout1  0 0 vddb vddb q1  sky130_fd_sc_hd__dfxtp_1
-cl_1  dout1  0 10f
-xl_2  0 dout2  0 0 vddb vddb q2  sky130_fd_sc_hd__dfxtp_1
-cl_2  dout2  0 10f
-xl_3  0 dout3  0 0 vddb vddb q3  sky130_fd_sc_hd__dfxtp_1
-cl_3  dout3  0 10f
-xl_4  0 dout4  0 0 vddb vddb q4  sky130_fd_sc_hd__dfxtp_1
-cl_4  dout4  0 10f
-xl_5  0 dout5  0 0 vddb vddb q5  sky130_fd_sc_hd__dfxtp_1
-cl_5  dout5  0 10f
-xl_6  0 dout6  0 0 vddb vddb q6  sky130_fd_sc_hd__dfxtp_1
-cl_6  dout6  0 10f
-xl_7  0 dout7  0 0 vddb vddb q7  sky130_fd_sc_hd__dfxtp_1
-cl_7  dout7  0 10f
-xl_8  0 dout8  0 0 vddb vddb q8  sky130_fd_sc_hd__dfxtp_1
-cl_8  dout8  0 10f
-xl_9  0 dout9  0 0 vddb vddb q9  sky130_fd_sc_hd__dfxtp_1
-cl_9  dout9  0 10f
-xl_10 0 dout10 0 0 vddb vddb q10 sky130_fd_sc_hd__dfxtp_1
-cl_10 dout10 0 10f
-xl_11 0 dout11 0 0 vddb vddb q11 sky130_fd_sc_hd__dfxtp_1
-cl_11 dout11 0 10f
-xl_12 0 dout12 0 0 vddb vddb q12 sky130_fd_sc_hd__dfxtp_1
-cl_12 dout12 0 10f
-xl_13 0 dout13 0 0 vddb vddb q13 sky130_fd_sc_hd__dfxtp_1
-cl_13 dout13 0 10f
-xl_14 0 dout14 0 0 vddb vddb q14 sky130_fd_sc_hd__dfxtp_1
-cl_14 dout14 0 10f
-xl_15 0 dout15 0 0 vddb vddb q15 sky130_fd_sc_hd__dfxtp_1
-cl_15 dout15 0 10f
+* Each DOUT sees a capture flop's D pin and 10 fF of wire. The flop is drawn as its D pin
+* capacitance (1.7 fF, dfxtp_1 in the tt Liberty), because 16 whole flops with their clock held
+* low added 14% to the run time of the macro at tt.
+cl_0  dout0  0 11.7f
+cl_1  dout1  0 11.7f
+cl_2  dout2  0 11.7f
+cl_3  dout3  0 11.7f
+cl_4  dout4  0 11.7f
+cl_5  dout5  0 11.7f
+cl_6  dout6  0 11.7f
+cl_7  dout7  0 11.7f
+cl_8  dout8  0 11.7f
+cl_9  dout9  0 11.7f
+cl_10 dout10 0 11.7f
+cl_11 dout11 0 11.7f
+cl_12 dout12 0 11.7f
+cl_13 dout13 0 11.7f
+cl_14 dout14 0 11.7f
+cl_15 dout15 0 11.7f
