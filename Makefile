@@ -5,13 +5,15 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG  := signoff/antler_buffer.toml
+SIGNOFF_JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
 .PHONY: all run test unit stimulus stimulus-check signoff pending clean
 
-all: ctrl
+all: ctrl layout
 
 include synth/ctrl.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------------------------
 # Generated bench stimulus
@@ -29,16 +31,16 @@ stimulus-check:
 # Runs
 # ------------------------------------------------------------------------------------------------
 
-run: ctrl
+run: ctrl layout
 	signoff sim $(CONFIG) macro --corner tt --samples 0
 
 unit:
 	$(PYTHON) tests/run.py
 
-signoff: ctrl
+signoff: ctrl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
