@@ -1,0 +1,2 @@
+* run at fs, 1.95 V, 125 C, res low, cap low
+.end
