@@ -138,6 +138,47 @@ now 0.42/0.30, which slows that edge so the driver's NMOS sinks the charge. The 
 1.966 V at ss, 1.95 V, -40 C (``signoff sim signoff/antler_buffer.toml assist --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0``), at the cost of about 0.3 ns of word-line fall.
 
+3.10 Offset of the first drawn sense amplifier
+----------------------------------------------
+
+The first drawing of the column passed DRC and LVS, but the offset bench found no threshold in its
++-60 mV range on the extraction, and a widened search put the systematic offset at +135.7 mV at tt
+against -0.4 mV for the schematic. The finger orders (ABBA, A|BB|A) gave the end device of each
+pair its outer, unshared diffusions, so int1 carried twice the drain junction of int2 and out_n
+40% more than out_p, and the int1 wire crossed BL. The sense amplifier is now drawn mirror
+symmetric about the centre line of the column, with the matched nets routed as mirror images. The
+extracted pairs have equal junction areas and their couplings differ by 0.08 fF at most, and the
+offsets with no mismatch were -2.3, +6.1 and -3.3 mV at tt, ss_cold and ff_hot (``signoff sim
+signoff/antler_buffer.toml saoff --corner tt,ss_cold,ff_hot --samples 0``). What remains is mostly
+history: with the preset of the first SAE cycle reversed, the ss_cold figure moves to -7.0 mV.
+
+3.11 Offset sigma of the drawn sense amplifier
+----------------------------------------------
+
+On the symmetric drawing the offset sigma at ff_hot was 9.01 mV over 30 samples against 8 mV
+(``signoff sim signoff/antler_buffer.toml saoff --corner ff_hot --samples 30``, extracted). The
+schematic with the drawn junction areas gave 7.69 mV, and splitting the devices into fingers draws
+their mismatch finger by finger. Widening the input pair was the lever: at ff_hot over 30 schematic
+samples the sigma was 7.69, 6.02, 5.64 and 5.27 mV for inputs of 4, 8, 10 and 12 um at L 0.4 um,
+while a latch pair at L 0.5 um instead of 0.3 um raised it to 8.34 mV. The inputs are now 10/0.4 um
+(4 um2). Their gates load each bitline with about twice the planned capacitance, which made the
+kick at ss, 1.4 V, -40 C 29 mV shallower (-0.225 V against -0.254 V, assist bench, schematic).
+
+3.12 Offset sigma still over the limit when extracted
+----------------------------------------------------
+
+With the 10/0.4 inputs drawn, the extracted offset sigma at ff_hot was 9.10 mV over the row's 30
+samples (``signoff sim signoff/antler_buffer.toml saoff --corner ff_hot --samples 30``), and 8.13 mV
+over 60 samples (the same command with ``--samples 60``, whose first 30 samples are those of the
+row). The wider pair had not lowered the extracted figure, although it lowered the schematic's. Over
+60 samples at ff_hot the schematic gave 5.20 mV with single devices and 5.87 mV with the sense
+devices split into the drawn fingers, and the 60 extracted decks rerun with every capacitor of the
+column removed gave 7.06 mV. Neither the fingers nor the wiring capacitance therefore accounts for
+the whole difference, and its source is not found yet. A third attempt, a tail of 3 um instead of 6
+um (tried by editing the 60 extracted decks), gave 7.58 mV over 60 samples at the cost of sense
+speed, and was not taken. The row stays in ``signoff/pending`` as missed, with the figure of the
+sign-off run.
+
 4 Benches
 =========
 
@@ -180,3 +221,31 @@ from VDDA and would have left the standby bench measuring half-switched cells. T
 the sense amplifier has no reset and can start the same way (about 190 uA per column at ff_hot in
 a column deck). Every cell now starts holding 0 and every DOUT starts low, through ``.ic`` lines
 written by ``scripts/macro_stimulus.py``.
+
+4.6 Gmin stepping at the macro's operating point
+------------------------------------------------
+
+At sf_cold the whole-macro operating point did not converge by direct Newton iteration, even with
+500 iterations allowed, and fell back to dynamic gmin stepping, which took about two CPU-minutes
+(seen in ``signoff sim signoff/antler_buffer.toml macro --corner sf_cold``, and over 14 minutes under
+full load). Giving both nodes of every cell did not help. The whole-macro benches now start with
+``uic`` from ``initial_state.inc``, which gives both nodes of every cell and of every DOUT latch, so
+no operating point is solved. With the controller in reset and the precharge on, the first 12 ns at
+sf_cold took 39 CPU-seconds against 157, and at 9.9 ns, before the first access, the bitlines, a
+cell's nodes, DOUT and PRE_N agreed with the operating-point start within 0.1 mV (variants of that
+run's deck with ``tran 250p 12n`` and ``tran 250p 12n uic``).
+
+4.7 Whole flops as DOUT loads
+-----------------------------
+
+Each DOUT was loaded by a whole dfxtp_1 with its clock held low, 416 devices that only present a D
+pin. They are now 1.7 fF capacitors (the D pin of the tt Liberty) beside the 10 fF of wire, which cut
+170 ns of the macro at tt from 185 to 159 CPU-seconds with the NBL depth unchanged.
+
+4.8 Probes into the drawn column
+--------------------------------
+
+Once the column was drawn, every bench simulated its extraction, where inner nets are flat names
+(``xwd_nbl``, ``xsa_dout_n``). The macro benches probed ``xwd.nbl`` and set ``.ic`` on
+``xsa.dout_n``, which ngspice ignored with a warning. The benches and ``initial_state.inc`` now use
+the extracted names.
