@@ -14,6 +14,7 @@ all: ctrl layout
 
 include synth/ctrl.mk
 include layout/layout.mk
+include studies/crossings.mk
 
 # ------------------------------------------------------------------------------------------------
 # Generated bench stimulus

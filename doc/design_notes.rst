@@ -165,7 +165,7 @@ while a latch pair at L 0.5 um instead of 0.3 um raised it to 8.34 mV. The input
 kick at ss, 1.4 V, -40 C 29 mV shallower (-0.225 V against -0.254 V, assist bench, schematic).
 
 3.12 Offset sigma still over the limit when extracted
-----------------------------------------------------
+-----------------------------------------------------
 
 With the 10/0.4 inputs drawn, the extracted offset sigma at ff_hot was 9.10 mV over the row's 30
 samples (``signoff sim signoff/antler_buffer.toml saoff --corner ff_hot --samples 30``), and 8.13 mV
@@ -249,3 +249,217 @@ Once the column was drawn, every bench simulated its extraction, where inner net
 (``xwd_nbl``, ``xsa_dout_n``). The macro benches probed ``xwd.nbl`` and set ``.ic`` on
 ``xsa.dout_n``, which ngspice ignored with a warning. The benches and ``initial_state.inc`` now use
 the extracted names.
+
+5 Run cost and convergence
+==========================
+
+5.1 Cost
+--------
+
+A whole-macro run holds 3.29 GB (resident set of ``macro`` at ss_cold), because every instance of
+the kit's transistors carries its own model and a body-resistance network (24,548 equations). The
+job count of ``signoff run`` is therefore set by ``.ci/run`` from the memory available, at 3.6 GB a
+job and at most one a core. The levers taken for the CPU budget are listed below, each measured on
+one bench at one corner with the other figures held.
+
+======================================  ===========================================================
+Lever                                   Effect
+======================================  ===========================================================
+uic start of the whole-macro benches    no gmin stepping, 2 CPU-minutes less at sf_cold (note 4.6)
+DOUT loads as capacitors                14% less on the macro at tt (note 4.7)
+device bypass on the whole macro        28% less at ss_cold, figures within tolerance (5.3)
+power over 8 accesses, 250 ns           240 ns of the macro at tt less, from 20 accesses over 490 ns
+search ends not simulated               2 transients less in every search
+write margin: 6 halvings at 50 ps       11 s a sample against 27 s at 8 halvings and 20 ps
+offset: 7 halvings at 40 ps             9 s a sample against 31 s at 10 halvings and 10 ps
+======================================  ===========================================================
+
+The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
+``signoff run -j 5``) took 3673 s of wall time and 242.0 CPU-minutes of children, over the budget of
+200. The five macro corners ran side by side in 23 to 26 minutes each, about 120 CPU-minutes, the
+words bench and the decoder fault's rerun of it about 10 minutes each, power 4 and leak 1.4. The
+mismatch searches (240 write-margin and 150 offset samples) take most of the rest. The levers not
+yet taken are a shorter offset trial (its two SAE cycles sit 4 ns apart), fewer halvings of the
+write-margin search, and fewer whole-macro runs side by side, since a macro at ss_cold took 18
+CPU-minutes with fewer neighbours. The budget stays open in ``signoff/pending``.
+
+5.2 Convergence of the stepped benches
+--------------------------------------
+
+Every stepped bench scales its time step (or sweep step) by the parameter ``step_scale``, so each
+was run at its worst corner as used and with a step four times finer, by the command given. The
+write-margin and offset searches must land in the same interval, and the other figures must agree
+within the tolerance given. The runs were made on the drawn column of this landing unless the line
+says otherwise.
+
+===========  ==============================  =====================  =====================  ===========
+Bench        Corner and point                As used                Step / 4               Tolerance
+===========  ==============================  =====================  =====================  ===========
+snm          sf_cold at 1.95 V, 125 C        319.7 mV               319.7 mV               2 mV
+wm           ss_cold at 1.4 V, -40 C         596.88 mV              596.88 mV              one interval
+wm           fs_hot at 1.51 V, -40 C         446.88 mV              446.88 mV              one interval
+wm_noassist  fs_hot at 1.4 V, -40 C          371.88 mV              371.88 mV              one interval
+saoff        ff_hot                          -3.28 mV               -3.28 mV               one interval
+assist       ff_hot at 1.5 V, -40 C          -0.2806 V (BL)         -0.2826 V (BL)         10 mV
+assist       ss_cold at 1.95 V, -40 C        1.9655 V (WL - BL)     1.9656 V (WL - BL)     5 mV
+column_nbl   ss_cold                         -0.1458 V              -0.1458 V              10 mV
+===========  ==============================  =====================  =====================  ===========
+
+Each line is ``signoff sim signoff/antler_buffer.toml BENCH --corner CORNER --samples 0 --at
+vdd=V --at temp=T --at step_scale=S`` with S 1 and 0.25 (``signoff/column.toml`` for column_nbl,
+which takes no ``--at`` of supply or temperature).
+
+The whole-macro benches were checked as below. The macro line compares two variants of one
+ss_cold deck on an earlier drawing of the column (inputs 4/0.4), both without device bypass, at the
+250 ps maximum step and at 62.5 ps. The coarse step reads the access 3.1% slow, which is on the
+pessimistic side, and the tolerance for read access is 5%. The leak bench with bypass gave
+1.5425 uA at its step and 1.392 uA at a quarter of it, and without bypass 1.5317 uA and 1.5333 uA,
+so its figure as used lies 0.7% above the converged one, but bypass makes it depend on the step.
+Bypass should leave the leak bench, which costs 1.4 CPU-minutes with or without it. The words bench
+has the macro's deck and step and was not run at a finer step. The power and leak lines are
+``signoff sim`` as above (leak from a copy of the project with bypass removed), and the macro line
+two edited copies of the deck that ``signoff sim signoff/antler_buffer.toml macro --corner ss_cold``
+wrote, run by ngspice with signoff's start-up file.
+
+===========  ==============================  =====================  =====================  ===========
+Bench        Corner and point                As used                Step / 4               Tolerance
+===========  ==============================  =====================  =====================  ===========
+macro        ss_cold (earlier drawing)       6.636 ns, 512 bits     6.437 ns, 512 bits     5%, equal
+macro        ss_cold (earlier drawing)       -0.231 V (NBL)         -0.238 V (NBL)         10 mV
+power        tt                              0.4213 mW              0.4066 mW              5%
+leak         ff_hot, without bypass          1.5317 uA              1.5333 uA              2%
+===========  ==============================  =====================  =====================  ===========
+
+5.3 Solver options
+------------------
+
+Options were tried on the whole macro at ss_cold, each as an edited copy of one deck, and taken
+only where bits right were equal, the read access within 2% and the NBL depth within 10 mV of the
+run without them. The runs were made side by side on an earlier drawing of the column, so their CPU
+times compare with each other only.
+
+========================  ==========  ===========  =========  ==========  =====
+Options                   CPU (s)     Read access  NBL (V)    Bits right  Taken
+========================  ==========  ===========  =========  ==========  =====
+KLU (reference)           1520        6.6356 ns    -0.2312    512         yes
+KLU, bypass               1097        6.6202 ns    -0.2291    512         yes
+KLU, bypass, trtol 14     1020        6.6434 ns    -0.2128    512         no
+KLU, bypass, reltol 2e-3  1027        6.6380 ns    -0.2132    512         no
+========================  ==========  ===========  =========  ==========  =====
+
+At tt the same pair gave 3.8624 and 3.8619 ns, -7.34 and -7.30 mV, 512 bits each, 1372 and
+1158 CPU-seconds. Bypass had started gmin stepping at review, which no longer matters because the
+whole-macro benches solve no operating point.
+
+6 Corner crossings
+==================
+
+The specification's corners pair the low supply with cold and the high supply with hot, with the
+MIM capacitor low at the cold corners and high at the hot ones. The crossings take the other
+pairings that the ranges allow, with the MIM at the extreme opposite to the devices (res and cap
+high with ss and sf, low with ff and fs). They are corners of
+``studies/antler_buffer_studies.toml``, which includes ``signoff/antler_buffer.toml`` and is not run
+by CI, and every run was made by ``make -j4 crossings``: ``signoff sim
+studies/antler_buffer_studies.toml BENCH --corner CORNER --samples 0 --at vdd=V --at temp=T``, each
+at the corner's own supply and temperature. ``studies/crossings_table.py`` gathers them into
+``build/crossings/table.rst`` and names the extracted column of each run by a digest (83c4ae49, the
+drawing of this landing, for every run with a column). All 32 runs printed their figures, and none
+missed a limit. The bitcell and column benches are given below.
+
+================  ========  ========  ========  =========  ==========  ========  ========
+Corner            Read SNM  WM        WM, no    WL - BL    BL lowest   Cells     SA
+                  (mV)      (mV)      assist    (V)        (V)         kept      offset
+                                      (mV)                                       (mV)
+================  ========  ========  ========  =========  ==========  ========  ========
+Limit             >= 120    >= 250    >= 150    <= 1.98    >= -0.40    >= 15
+ss 1.4 V 125 C    323.4     653.1     428.1     1.663      -0.264      15        -1.41
+ff 1.4 V 125 C    300.3     465.6     465.6     1.615      -0.215      15        -1.41
+ff 1.95 V -40 C   430.1     840.6     840.6     1.961      -0.008      15        -2.34
+sf 1.4 V -40 C    286.9     878.1     615.6     1.642      -0.243      15        2.34
+fs 1.95 V 125 C   417.3     615.6     615.6     1.961      -0.007      15        -3.28
+================  ========  ========  ========  =========  ==========  ========  ========
+
+The read SNM row is specified at 1.95 V, 125 C and the write margins at 1.4 V, -40 C, so their
+limits are applied here as bounds only. At ff, 1.4 V, 125 C the assisted and unassisted write margins
+are equal, although the assist bench took the bitline to -0.215 V there: at 125 C the junctions and
+the unselected pass gates bleed the floating NBL node within about a nanosecond, and the margin is
+set after the kick is gone. The offset row judges a sigma of samples, so a nominal run has no limit.
+
+The read path (section 7) and the macro at 1.51 V, -40 C with the ASSIST pin low (R6) are given
+below. The macro runs are the checkerboard bench at the corners ss_cold_1v51 (res and cap high)
+and fs_cold_1v51 (low).
+
+================  =======  =======  =======  =======  ==========  =========  =========
+Corner            WL       BLB0     SAE      DOUT     Kickback    Q lowest   QB highest
+                  (ns)     (ns)     (ns)     (ns)     (mV)        (V)        (V)
+================  =======  =======  =======  =======  ==========  =========  =========
+ss 1.4 V 125 C    1.76     2.25     3.98     4.91     466         1.393      0.142
+ff 1.4 V 125 C    1.16     1.49     3.45     4.11     496         1.393      0.156
+ff 1.95 V -40 C   0.61     0.76     3.11     3.35     759         1.939      0.187
+sf 1.4 V -40 C    2.19     2.49     4.53     5.69     475         1.389      0.119
+fs 1.95 V 125 C   0.75     1.02     3.15     3.49     733         1.940      0.224
+================  =======  =======  =======  =======  ==========  =========  =========
+
+================  ==========  ===========  ===========
+Macro at 1.51 V   Bits right  Read access  Deepest NBL
+-40 C, no assist              (ns)         node (V)
+================  ==========  ===========  ===========
+Limit             >= 512      <= 8
+ss                512         5.46         -0.008
+fs                512         4.56         -0.012
+================  ==========  ===========  ===========
+
+7 Read path
+===========
+
+The read path was timed on the whole macro through the synthesised controller by the read_path
+bench (``benches/read_path.sp``), which writes 0xAAAA to row 5 and 0x5555 to row 10 and reads both
+back, so that every DOUT bit toggles on the second read, the one measured. Times run from the
+access edge E0 at the clock pin of the rig to 50% of the node named. Bit 0 of row 10 holds 1, so
+BLB0 falls and BL0 stays high. The bench is in ``studies/antler_buffer_studies.toml`` and is not run
+by CI. The bitcell, array and row decoder are the schematic, and the column is extracted from the
+drawing of this landing.
+
+7.1 Budget at ss_cold
+---------------------
+
+The budget at ss, 1.4 V, -40 C is given below, from ``signoff sim studies/antler_buffer_studies.toml
+read_path --corner ss_cold --samples 0``.
+
+==============  ===========  ================  =========  ============
+Step            From         To                Step (ns)  From E0 (ns)
+==============  ===========  ================  =========  ============
+Word line       E0 at CLK    WL10              2.46       2.46
+Bitline         WL10         BLB0 at 50%       0.42       2.88
+Sense enable    E0.5 at CLK  SAE               2.20       4.70
+Output          SAE          slowest DOUT bit  1.34       6.04
+==============  ===========  ================  =========  ============
+
+SAE is launched from the falling edge E0.5, 2.5 ns after E0, so the low bitline has crossed half
+the supply 1.82 ns before the sense amplifier fires.
+
+7.2 Kickback and the accessed cell
+----------------------------------
+
+The read word line falls after SAE rises, because WLE falls at E0.5 and the row decoder adds its
+delay, so the sense amplifier fires while the accessed cell is still on its bitlines. As the input
+pair's drains (int1, int2) fall, they couple into the floating bitlines through the input gates,
+and the high bitline drops while the word line is open. The worst read-disturb case is the sf
+process (fast nfet, slow pfet) at 1.95 V and 125 C, a corner ``sf_hot`` of the studies file. The
+drop and the accessed cell's storage nodes over the read (``xm.xarr.xcol0.xrow10``, Q high) are
+given below.
+
+=======================================  =========  ==========
+Figure                                   ss_cold    sf_hot
+=======================================  =========  ==========
+Word line open after SAE (ns)            1.74       0.53
+Drop of BL0 below VDD, word line open    435 mV     799 mV
+Q, lowest                                1.393 V    1.934 V
+QB, highest                              0.107 V    0.242 V
+=======================================  =========  ==========
+
+The cell keeps its data with wide margin in both. Its pull-up holds Q within 16 mV of VDD while
+the access device pulls Q toward the dropped bitline, and QB stays far below the trip point. The kickback grew with the wider
+input pair (note 3.11): on the 4 um pair the sf_hot drop was 555 mV. No change was made, and the
+word line still closes after SAE. Closing the read word line at SAE would remove the disturb and
+is left for the controller's next revision.

@@ -66,7 +66,8 @@ named, and ``signoff/pending`` lists it.
      - The cell is sized for at least 100 mV of write margin there. A private cell deck gave 395 mV
        worst of 20 at fs, 1.51 V, -40 C. In this kit fs is the write-weak process (slow nfet, fast
        pfet), so the crossing runs at fs and ss.
-     - Project rows function_1v51 and write_margin_1v51, pending until corners are closed.
+     - Project row write_margin_1v51 at ss_cold and fs_hot, 20 samples each (signoff run). The
+       macro at 1.51 V, -40 C at ss and fs is a crossing run (design notes, section 6).
    * - R7
      - serious
      - A_Q and D_Q without reset give 20 unknown outputs in the reset test.
@@ -78,7 +79,8 @@ named, and ``signoff/pending`` lists it.
      - About 165 CPU-minutes of runs before faults, at least 21 minutes on 8 cores.
      - One macro run was timed before the bench lengths were settled. The macro bench saves only the
        measured nodes. saoff bisects with alterparam. The model-moving fault aims at assist.
-     - CI wall time recorded in the README at each landing.
+     - ``.ci/run`` prints its wall time and the CPU time of its children as its last lines, and
+       the README records them at each landing (see W1).
    * - R9
      - serious
      - Minimum-size devices of the kit (nfet_01v8 sigma(Vth) 55 mV at 0.42/0.15) cannot hold the
@@ -147,3 +149,92 @@ named, and ``signoff/pending`` lists it.
        against the ss_n40C_1v40 Liberty.
      - function row at ss_cold and sf_cold (macro bench, signoff run). The flow's setup slack at
        the slow corner comes with the flow, which is pending.
+
+2 Review of the first cut
+=========================
+
+The first landed macro was reviewed by reading its netlists and benches and by running it: a whole
+``.ci/run`` in a clean clone, whole-macro runs with solver variants, and a write-margin sample at
+two steps. The findings and those met while drawing the column are listed below. "CI run" means
+the ``.ci/run`` of this landing, whose figures the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - ``.ci/run`` took 3721 s on 8 cores, about 450 CPU-minutes, against 120 minutes on a machine
+       that may have 2 cores.
+     - Budget of 200 CPU-minutes with no row, corner, sample or point dropped. The whole-macro
+       benches start with uic (no gmin stepping), load DOUT with capacitors, use device bypass
+       (28% at ss_cold), and power runs 250 ns instead of 490 ns. The searches take six halvings
+       (write margin, 19 mV) and seven (offset, 0.94 mV) and no longer simulate the ends of
+       their ranges, at 50 ps and 40 ps steps instead of 20 ps and 10 ps.
+     - The CPU-time line of ``.ci/run``. The CI run of 79b21a7 took 242.0 CPU-minutes, still over
+       the budget, which stays open in ``signoff/pending`` (ci_budget, design notes 5.1).
+   * - W2
+     - serious
+     - One write-margin sample gave 735.2 mV at a 20 ps step and 693.0 mV at 200 ps, so no
+       bisected figure was known to be converged.
+     - Every stepped bench takes ``step_scale``, and its figure at the step used was compared
+       with a step four times finer at its worst corner.
+     - Design notes, section 5.2, one line a bench with its command.
+   * - W3
+     - serious
+     - A whole-macro run holds 3.2 GB, so eight side by side exceed the 24 GB machine, and one was
+       killed at review.
+     - ``.ci/run`` sets ``signoff run -j`` to the memory available divided by 3.6 GB, at most one
+       job a core. The peak is 3.29 GB a run (resident set of ``macro`` at ss_cold).
+     - ``.ci/run`` prints its job count. README, section 7.
+   * - W4
+     - serious
+     - Under full load the macro ran at about 2 s per simulated ns against ``minutes = 40``, and its
+       operating point took 14 minutes of gmin stepping at sf_cold.
+     - ``minutes`` is 90 for macro and 45 for words, at least three times their run time in the CI
+       run (26 and 10 minutes with five whole-macro runs side by side). The whole-macro benches
+       start from ``initial_state.inc`` with uic, so no operating point is solved (design notes
+       4.6).
+     - CI run.
+   * - W5
+     - minor
+     - reltol 3e-3 and trtol 20 each cut 24% but moved the NBL depth by 16 mV, bypass started gmin
+       stepping, and KLU was 1.9 times faster.
+     - Only bypass is taken, now that no operating point is solved: at ss_cold its figures were
+       within 0.3% (read access) and 3 mV (NBL). trtol 14 and reltol 2e-3 were each about 7%
+       faster again but moved the NBL by 18 mV and were not taken.
+     - Design notes, section 5.3.
+   * - W6
+     - minor
+     - The sense amplifier's kickback pulls the high bitline down while the read word line is still
+       open, a disturb that no bench measures.
+     - The read_path bench times the read path and measures the kickback and the accessed cell's
+       storage nodes. The cell keeps its data at the worst read-disturb case (sf, 1.95 V, 125 C).
+       No design change was made, and the kickback is larger with the wider input pair.
+     - Design notes, section 7 (runs outside CI).
+   * - W7
+     - minor
+     - The offset sigma of 7.04 mV at ff_hot is 12% under 8 mV before the layout adds its own.
+     - The sense amplifier is drawn mirror symmetric, and its inputs are 10/0.4 um.
+     - sa_offset_sigma on the extracted column (signoff run). Missed: 9.10 mV at ff_hot, 8.10 mV
+       at tt and 8.09 mV at fs_hot, listed in ``signoff/pending`` (design notes 3.12).
+   * - L1
+     - serious
+     - The first drawing of the sense amplifier gave +135.7 mV of systematic offset on its
+       extraction, because its finger orders loaded int1 and out_n more than int2 and out_p.
+     - Mirror-symmetric drawing with mirror-image routing of the matched nets.
+     - saoff on the extracted column (signoff run). Design notes 3.10.
+   * - L2
+     - serious
+     - The architecture planned inputs of 1 to 1.6 um2 with 13 to 15 fF on each bitline. Drawn,
+       the offset sigma was 9.01 mV at ff_hot.
+     - Inputs of 10/0.4 um (4 um2), about twice the planned bitline load. The kick at ss, 1.4 V,
+       -40 C became 29 mV shallower and the read path slower, both within their rows. The
+       extracted sigma did not fall with it, so the row stays open.
+     - read_access, write_margin and assist rows (signoff run). Design notes 3.11 and 3.12.
+

@@ -33,10 +33,11 @@ RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CORNERS),$(bench):$(corner
 RUNS += $(foreach corner,$(MACRO_CORNERS),macro:$(corner))
 OUTS := $(foreach run,$(RUNS),$(CROSSING)/$(subst :,_,$(run)).out)
 
-# One core for each run, so make -j2 holds two simulations at most. A run that misses a limit
+# One core for each run, so make -j2 holds two simulations at most. The controller netlist and
+# the column layout come from the main Makefile, which includes this file. A run that misses a limit
 # makes signoff sim exit non-zero; its output is kept, and the table shows the miss.
 define crossing_run
-$(CROSSING)/$(1)_$(2).out:
+$(CROSSING)/$(1)_$(2).out: | build/ctrl/antler_ctrl.spice build/layout/column.gds
 	@mkdir -p $(CROSSING)
 	signoff sim $(STUDIES) $(1) -j 1 --corner $(2) --samples 0 $($(2)_at) --out $(CROSSING)/$(1)_$(2) > $$@.part 2>&1 || true
 	mv $$@.part $$@

@@ -8,7 +8,8 @@ by the forward bias of the bitline junction when hot (BL at least -0.40 V). The 
 to 1.95 V and from -40 to 125 C, with one access every 20 ns (four phases of a 200 MHz clock).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 devices, and the controller
-is synthesisable SystemVerilog on sky130_fd_sc_hd.
+is synthesisable SystemVerilog on sky130_fd_sc_hd. The column periphery is drawn by a klayout.db
+script, and every bench simulates its extraction.
 
 ## 1 Block diagram
 
@@ -50,6 +51,17 @@ Each block is one file under `netlists/`. The table gives the files and their po
 | macro | antler_buffer.sp | A_Q0..3 D_Q0..15 PRE_N WLE WDE BOOST SAE DOUT0..15 VDD VDDA VSS |
 | controller | rtl/antler_ctrl.sv | CLK RST_N CEN WEN A[3:0] D[15:0] ASSIST, and the macro's inputs |
 
+The column periphery (precharge, write driver with its cap_mim_m3_1 boost capacitor, and sense
+amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
+amplifier is mirror symmetric about the column's centre line, so every matched pair of nets has
+equal junction area and wiring. The cell is 26.96 by 28.13 um (759 um2 by signoff's LVS), about 9
+bitcell pitches of the 3.0 um estimate wide, so the array is spread or the periphery folded at
+assembly. `signoff/column.toml` judges it alone: DRC in the kit's KLayout deck and in Magic, LVS,
+capacitance extraction (143 fF of wiring) and one row on the column. The picture is
+`doc/column_layout.png` (`make layout-png`).
+
+![column layout](doc/column_layout.png)
+
 ## 3 Access timing
 
 The controller counts four phases of 5 ns. E0 is the rising clock edge that samples the request,
@@ -69,65 +81,62 @@ while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V
 
 ## 4 Results
 
-Every row of the specification is listed below with its limit and the typical-corner figure. The
-full set of corners and mismatch samples is judged by `signoff run` in CI, whose log prints every
-figure. "Schematic" means the hand-written netlists with estimated wire loads and junction areas,
-simulated in ngspice; nothing is extracted yet and no model exists yet. Each run named in the table
-is `signoff sim signoff/antler_buffer.toml BENCH --corner tt` with the bench named, at the row's own
-supply, temperature and sample count.
+Every row of the specification is listed below with its limit, its figure at tt and its worst
+figure over the corners, samples and points that `signoff run` judges. All figures are from the CI
+run of commit 79b21a7 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the
+hand-written netlists of the bitcell, array and row decoder with the column periphery extracted by
+Magic from its drawing, in ngspice. No model exists yet.
 
-| row | limit | figure at tt | conditions | bench | source |
-|---|---|---|---|---|---|
-| function_tt | at least 512 bits | 512 bits | 1.8 V, 27 C | macro | schematic |
-| function | at least 512 bits, every corner | 512 bits at tt | every corner in CI | macro | schematic |
-| read_access | at most 8 ns | 3.54 ns | 1.8 V, 27 C | macro | schematic (column not drawn yet) |
-| write_margin | at least 250 mV | 693 mV, worst of 20 | 1.4 V, -40 C | wm | schematic |
-| read_snm | at least 120 mV | 336 mV, worst of 20 | 1.95 V, 125 C | snm | schematic |
-| assist_wl_minus_bl | at most 1.98 V | 1.963 V, worst of 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic (column not drawn yet) |
-| assist_bl_min | at least -0.40 V | -0.322 V, worst of 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic (column not drawn yet) |
-| unselected_kept | at least 15 cells | 15 cells at all 6 points | 1.4, 1.5, 1.95 V; -40, 125 C | assist | schematic |
-| sa_offset_sigma | at most 8 mV | 5.27 mV, sigma of 30 | 1.8 V, 27 C | saoff | schematic |
-| standby_leakage | at most 10 uA | 1.49 uA (array 1.31, periphery 0.18) | ff_hot only, 1.95 V, 125 C | leak | schematic |
-| supply_power | at most 0.6 mW | 0.244 mW (periphery 0.240, array 0.005) | 1.8 V, 27 C | power | schematic |
-| model_read_access | at most 15% | not built | | model | model |
-| ctrl_bench | 0 failures | not built | | ctrl | logic |
-| ctrl_reset | 0 outputs | not built (`make ctrl-check` passes, 60 of 60) | | ctrl | logic |
-| flow_setup_slack | at least 0 ns | not built | | flow | routed |
-| flow_hold_slack | at least 0 ns | not built | | flow | routed |
-| flow_route_violations | 0 | not built | | flow | routed |
-| write_margin_no_assist (stretch) | at least 150 mV | 440 mV, worst of 20 | 1.4 V, -40 C | wm_noassist | schematic |
-| standby_leakage_stretch (stretch) | at most 3 uA | 1.49 uA | ff_hot only | leak | schematic |
-| function_words (project) | at least 256 bits | 256 bits | 1.8 V, 27 C | words | schematic |
+| row | limit | tt | worst | source |
+|---|---|---|---|---|
+| function_tt | at least 512 bits | 512 bits | | extracted |
+| function | at least 512 bits | 512 bits | 512 bits at every corner | extracted |
+| read_access | at most 8 ns | 3.81 ns | 6.45 ns (ss_cold) | extracted |
+| write_margin | at least 250 mV | 616 mV | 522 mV (fs_hot, worst of 20) | extracted |
+| read_snm | at least 120 mV | 336 mV | 286 mV (sf_cold, worst of 20) | schematic cell |
+| assist_wl_minus_bl | at most 1.98 V | 1.963 V | 1.966 V (ss_cold, 1.95 V, -40 C) | extracted |
+| assist_bl_min | at least -0.40 V | -0.258 V | -0.293 V (ff_hot, 1.5 V, 125 C) | extracted |
+| unselected_kept | at least 15 cells | 15 | 15 at all 30 points | extracted |
+| sa_offset_sigma | at most 8 mV | 8.10 mV (missed) | 9.10 mV (ff_hot, missed) | extracted |
+| standby_leakage | at most 10 uA | | 1.54 uA (ff_hot only) | extracted |
+| supply_power | at most 0.6 mW | 0.421 mW | (tt only) | extracted |
+| model_read_access | at most 15% | not built | | model |
+| ctrl_bench | 0 failures | not built | | logic |
+| ctrl_reset | 0 outputs | not built (`make ctrl-check` passes) | | logic |
+| flow_setup_slack | at least 0 ns | not built | | routed |
+| flow_hold_slack | at least 0 ns | not built | | routed |
+| flow_route_violations | 0 | not built | | routed |
+| write_margin_no_assist (stretch) | at least 150 mV | 409 mV | 297 mV (fs_hot) | extracted |
+| standby_leakage_stretch (stretch) | at most 3 uA | | 1.54 uA (ff_hot only) | extracted |
+| function_words (project) | at least 256 bits | 256 bits | (tt only) | extracted |
+| write_margin_1v51 (project) | at least 100 mV | | 372 mV (fs_hot, 1.51 V, -40 C, worst of 20) | extracted |
 
-The standby rows are run at ff_hot alone, as the specification names that corner, so their figure
-is from `--corner ff_hot`. A few figures beyond tt were taken the same way while designing. The
-write margin is 609 mV worst of 20 at fs_hot (the write-weak process, `--corner fs_hot` at 1.4 V,
--40 C). Over all 30 assist points the worst WL minus BL is 1.966 V (ss_cold, 1.95 V, -40 C) and the
-deepest written bitline -0.362 V (ff_hot, 1.5 V, -40 C), from `--corner
-tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`. The read SNM is 286 mV worst of 20 at its weakest
-corner, sf_cold (run at 1.95 V, 125 C). The macro bench at the two slow corners, `--corner ss_cold,sf_cold`, read all 512 bits right with a
-read access of 5.45 ns (ss_cold) and 5.15 ns (sf_cold), and the deepest NBL node was -0.241 V.
+The offset sigma per corner over 30 samples is 8.10 mV at tt, 5.84 mV at ss_cold, 9.10 mV at
+ff_hot, 5.75 mV at sf_cold and 8.09 mV at fs_hot. The schematic gives 5.64 mV at ff_hot, and the
+row stays open in `signoff/pending` (design notes 3.10 to 3.12). The table below sets the extracted
+figures beside those of the schematic column in the CI run of commit 1b55dcf, where the column
+was not drawn and its inputs were 4/0.4 um.
 
-The whole `signoff run` of commit 1b55dcf, run by `.ci/run` in a fresh clone with an empty HOME,
-ended SIGNOFF OPEN, with every failing item on the pending list. Its worst figures over all corners
-and samples (schematic) are listed below.
-
-| row | worst figure | limit |
+| row | schematic column (1b55dcf) | extracted column (79b21a7) |
 |---|---|---|
-| function | 512 bits at every corner | at least 512 |
-| read_access | 5.45 ns (ss_cold) | at most 8 ns |
-| write_margin | 585 mV (ss_cold, worst of 20) | at least 250 mV |
-| read_snm | 286 mV (sf_cold, worst of 20) | at least 120 mV |
-| assist_wl_minus_bl | 1.966 V (ss_cold, 1.95 V, -40 C) | at most 1.98 V |
-| assist_bl_min | -0.362 V (ff_hot, 1.5 V, -40 C) | at least -0.40 V |
-| unselected_kept | 15 cells | at least 15 |
-| sa_offset_sigma | 7.04 mV (ff_hot, 30 samples) | at most 8 mV |
-| write_margin_no_assist (stretch) | 323 mV (fs_hot, worst of 20) | at least 150 mV |
+| read_access, worst | 5.45 ns (ss_cold) | 6.45 ns (ss_cold) |
+| assist_wl_minus_bl, worst | 1.966 V | 1.966 V |
+| assist_bl_min, worst | -0.362 V (ff_hot, 1.5 V, -40 C) | -0.293 V (ff_hot, 1.5 V, 125 C) |
+| sa_offset_sigma, worst | 7.04 mV (ff_hot) | 9.10 mV (ff_hot) |
+| write_margin, worst | 585 mV (ss_cold) | 522 mV (fs_hot) |
+| supply_power | 0.244 mW | 0.421 mW |
 
-The planted decoder fault (`tests/faults/rowdec_a3_tied_low.patch`) failed function_words in that
-run, as it must.
+The kick is shallower and the read slower on the extraction, because the drawn column adds 143 fF
+of wiring and the wider sense inputs load the bitlines. The power rose with the same capacitance
+and is now averaged over 8 accesses instead of 20. The planted faults failed their rows in the same
+run: the decoder fault (`tests/faults/rowdec_a3_tied_low.patch`) read 220 bits of 256 in
+function_words, the boost-capacitor slip (`tests/faults/boost_cap_slip.patch`) took the written
+bitline to -0.419 V in assist_bl_min, and the layout fault (`tests/faults/column_layout_blb_open.patch`)
+failed LVS of the column.
 
-The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
+Corner crossings, the macro at 1.51 V with the assist off, the read-path budget and the convergence
+of every stepped bench are in `doc/design_notes.rst`, sections 5 to 7. The rows still open are
+listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## 5 Sign-off
 
@@ -141,23 +150,27 @@ never edited here.
 ## 6 Use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys, Icarus Verilog,
-the sky130A kit under PDK_ROOT and `signoff` on the path):
+Magic, Netgen, KLayout with its Python module, the sky130A kit under PDK_ROOT and `signoff` on the
+path):
 
 | command | what it does |
 |---|---|
-| `make run` | synthesises the controller and runs the macro bench at tt, printing its figures |
+| `make run` | synthesises the controller, draws the column and runs the macro bench at tt |
 | `make test` | what CI runs: build, unit tests, the controller check, `signoff run` on every configuration, and the pending list |
+| `make crossings` | the block benches at the corner crossings and the macro at 1.51 V, outside CI (`build/crossings/table.rst`) |
 
 `make stimulus` writes the PWL sources and the array's initial state under `benches/inc/` from
 `scripts/macro_stimulus.py`; those files are generated and committed with their generator, and
 `make test` checks that they are up to date. One bench at one corner runs with
-`signoff sim signoff/antler_buffer.toml BENCH --corner tt --samples 0`.
+`signoff sim signoff/antler_buffer.toml BENCH --corner tt --samples 0`, and with
+`--at step_scale=0.25` at a quarter of its time step.
 
 ## 7 Run time
 
-The macro bench is the longest run: 1290 ns of the whole macro, controller included, took 20 CPU-minutes
-at tt (`signoff sim signoff/antler_buffer.toml macro --corner tt`) and 28 minutes at ss_cold with three
-runs side by side. CI runs about 460 simulations in all, most of them the mismatch samples of the
-write-margin and offset benches, and the planted fault reruns the words bench. The CI run of commit
-1b55dcf took 3721 s of wall time on 8 cores, over the 30-minute target: the spec check took 51
-minutes and the fault 11 minutes after it. CI prints its own wall time as its last line.
+The CI run of commit 79b21a7 took 3673 s of wall time on 8 cores and 242.0 CPU-minutes of its
+children, over the budget of 200 CPU-minutes, which stays open in `signoff/pending`. A whole-macro
+run holds 3.29 GB, so `.ci/run` sets `signoff run -j` from the memory available (5 jobs on this
+machine with 19 GB free). The five macro corners ran side by side in 23 to 26 minutes each, the
+words bench and the decoder fault's rerun of it about 10 minutes each, and the 240 write-margin and
+150 offset samples took most of the rest. `.ci/run` prints its wall time and CPU time as its last
+lines.
