@@ -59,7 +59,6 @@ if $?bisect_figure = 0
   set bisect_status = 1
 end
 
-set bisect_x = "$&bisect_a"
 set bisect_low = "$&bisect_a"
 set bisect_high = "$&bisect_b"
 set bisect_count = "$&bisect_n"
