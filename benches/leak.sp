@@ -1,6 +1,7 @@
 * leak: macro standby current with the clock stopped after a write
 
 .include benches/inc/macro_rig.inc
+.include benches/inc/initial_state.inc
 .include benches/inc/stim_standby.inc
 
 .save i(vvdd) i(vvdda)
@@ -10,12 +11,11 @@
 .csparam step_factor = {step_scale}
 
 .control
-* KLU is about a third faster on the whole macro, and device bypass cut the CPU time at ss_cold by
-* a further 28% with read access within 0.3% and the NBL depth within 3 mV. The run starts from
-* initial_state.inc with uic, because the operating point needed two minutes of gmin stepping at
-* sf_cold.
+* KLU is about a third faster on the whole macro. Device bypass is left off here, because with it
+* the standby current depended on the time step (1.5425 uA at 250 ps, 1.392 uA at 62.5 ps). The run
+* starts from initial_state.inc with uic, because the operating point needed two minutes of gmin
+* stepping at sf_cold.
 option klu
-option bypass=1
 let tran_step = 250e-12 * step_factor
 tran $&tran_step 230n uic
 

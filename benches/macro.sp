@@ -1,6 +1,7 @@
 * macro: checkerboard and its inverse through the whole macro at 50 MHz
 
 .include benches/inc/macro_rig.inc
+.include benches/inc/initial_state.inc
 .include benches/inc/stim_checkerboard.inc
 
 .save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -1,6 +1,7 @@
 * power: macro supply power, writes and reads alternating at 50 MHz
 
 .include benches/inc/macro_rig.inc
+.include benches/inc/initial_state.inc
 .include benches/inc/stim_alternate.inc
 
 .save i(vvdd) i(vvdda) v(vdd)

@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------------------------
 
 .include benches/inc/macro_rig.inc
+.include benches/inc/initial_state.inc
 .include benches/inc/stim_read_path.inc
 
 * The measured read is the last slot of stim_read_path.inc: row 10, holding 0x5555, E0 at 70 ns at

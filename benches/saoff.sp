@@ -29,7 +29,8 @@ xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
 * Each bitline is set through 2 kohm around VDD - 0.1 V. The first SAE cycle reads a -100 mV
 * preset, so DOUT starts at 0, and the second reads the trial difference. Each SAE pulse lasts
 * 3 ns or more, as in a read, because near the threshold the latch resolves slowly and a short
-* pulse would measure its speed and keep the preset.
+* pulse would measure its speed and keep the preset. The gap between the pulses is kept at 4 ns:
+* with 2.5 ns the latch had not reset at ss_cold and the nominal offset read 50 mV.
 vbl_src  bl_src  0 pwl(0 {vcm+preset/2} 7e-9 {vcm+preset/2} {7e-9+tedge} {vcm+diff/2})
 vblb_src blb_src 0 pwl(0 {vcm-preset/2} 7e-9 {vcm-preset/2} {7e-9+tedge} {vcm-diff/2})
 rbl  bl_src  bl  2k
@@ -74,13 +75,14 @@ cdout dout 0 10f
 * ------------------------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------------------------
-* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Seven
-* halvings of the 120 mV range leave a 0.94 mV interval, and the figure is its middle.
+* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Six
+* halvings of the 120 mV range leave a 1.9 mV interval, and the figure is its middle. Its rounding
+* adds 0.3 mV2 to the variance of the offset, which changes a sigma of 8 mV by 0.02 mV.
 .control
 set bisect_param = diff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
-set bisect_steps = 7
+set bisect_steps = 6
 let bisect_step_v = 40e-12 * step_factor
 set bisect_tran = "$&bisect_step_v 15e-9"
 set bisect_tstop = 15e-9

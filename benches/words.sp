@@ -1,6 +1,7 @@
 * words: a different word at every address, written and read back
 
 .include benches/inc/macro_rig.inc
+.include benches/inc/initial_state.inc
 .include benches/inc/stim_words.inc
 
 .save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -270,8 +270,10 @@ DOUT loads as capacitors                14% less on the macro at tt (note 4.7)
 device bypass on the whole macro        28% less at ss_cold, figures within tolerance (5.3)
 power over 8 accesses, 250 ns           240 ns of the macro at tt less, from 20 accesses over 490 ns
 search ends not simulated               2 transients less in every search
-write margin: 6 halvings at 50 ps       11 s a sample against 27 s at 8 halvings and 20 ps
-offset: 7 halvings at 40 ps             9 s a sample against 31 s at 10 halvings and 10 ps
+write margin: 5 halvings at 100 ps      10 s a sample against 15.5 s at 6 halvings and 50 ps
+offset: 6 halvings at 40 ps             one trial less than 7 halvings, a seventh of the bench
+leak without bypass                     none; its figure no longer depends on the step (5.2)
+model bench read from a preloaded array 50 ns of the whole macro against 90 ns with its writes
 ======================================  ===========================================================
 
 The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
@@ -282,6 +284,23 @@ mismatch searches (240 write-margin and 150 offset samples) take most of the res
 yet taken are a shorter offset trial (its two SAE cycles sit 4 ns apart), fewer halvings of the
 write-margin search, and fewer whole-macro runs side by side, since a macro at ss_cold took 18
 CPU-minutes with fewer neighbours. The budget stays open in ``signoff/pending``.
+
+The levers left were then measured. A sample of a small bench carries 3.3 s that no bench setting
+touches: ngspice spends 3.2 s expanding the kit's model parameters before the first analysis (the
+write-margin bench with one trial took 5.3 s and with six 15.5 s, at tt, 1.4 V, -40 C), so the 390
+mismatch samples hold about 21 CPU-minutes of it. The whole macro is not slowed much by its
+neighbours: 200 ns of the macro at tt took 178 CPU-seconds alone, 188 to 194 with three side by side
+and 162 to 166 with five, so running fewer at once would save little. Its time goes into device
+evaluation (140 of 190 s of analysis, 1782 accepted points over 200 ns at 5.3 Newton iterations a
+point). A coarser step helps little, because most points sit on the clock's edges: at ss_cold the
+macro took 17.4 CPU-minutes at a 500 ps step and 18.7 at 250 ps, with read access 6.4655 and
+6.4485 ns and the NBL node at -0.207 and -0.215 V, so the step stays at 250 ps. Looser tolerances
+were tried on the read-path bench at ss_cold (90 ns): abstol 1e-10 saved 5% and vntol 1e-5 nothing,
+with the slowest DOUT within 2 ps, and neither was taken.
+
+An offset trial with its second SAE pulse 2.5 ns after the first (12.5 ns in all, against 15 ns)
+read a nominal offset of 53.4 mV at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with the
+4 ns gap: at the cold slow corners the latch had not reset between the pulses. The 4 ns gap stays.
 
 5.2 Convergence of the stepped benches
 --------------------------------------
@@ -296,10 +315,10 @@ says otherwise.
 Bench        Corner and point                As used                Step / 4               Tolerance
 ===========  ==============================  =====================  =====================  ===========
 snm          sf_cold at 1.95 V, 125 C        319.7 mV               319.7 mV               2 mV
-wm           ss_cold at 1.4 V, -40 C         596.88 mV              596.88 mV              one interval
-wm           fs_hot at 1.51 V, -40 C         446.88 mV              446.88 mV              one interval
-wm_noassist  fs_hot at 1.4 V, -40 C          371.88 mV              371.88 mV              one interval
-saoff        ff_hot                          -3.28 mV               -3.28 mV               one interval
+wm           ss_cold at 1.4 V, -40 C         606.25 mV              606.25 mV              one interval
+wm           fs_hot at 1.51 V, -40 C         456.25 mV              456.25 mV              one interval
+wm_noassist  fs_hot at 1.4 V, -40 C          381.25 mV              381.25 mV              one interval
+saoff        ff_hot                          -2.81 mV               -2.81 mV               one interval
 assist       ff_hot at 1.5 V, -40 C          -0.2806 V (BL)         -0.2826 V (BL)         10 mV
 assist       ss_cold at 1.95 V, -40 C        1.9655 V (WL - BL)     1.9656 V (WL - BL)     5 mV
 column_nbl   ss_cold                         -0.1458 V              -0.1458 V              10 mV
@@ -307,15 +326,20 @@ column_nbl   ss_cold                         -0.1458 V              -0.1458 V   
 
 Each line is ``signoff sim signoff/antler_buffer.toml BENCH --corner CORNER --samples 0 --at
 vdd=V --at temp=T --at step_scale=S`` with S 1 and 0.25 (``signoff/column.toml`` for column_nbl,
-which takes no ``--at`` of supply or temperature).
+which takes no ``--at`` of supply or temperature). The write-margin and offset lines were run again
+with the searches of this release (five halvings at 100 ps, six at 40 ps); the others stand from
+the earlier landing. At ss_cold the write margin also landed in the same interval at 200 ps. On
+ten mismatch samples at ff_hot the six-halving offsets lay within 0.47 mV of the seven-halving
+ones (sigma 11.09 mV against 10.97 mV over those ten).
 
-The whole-macro benches were checked as below. The macro line compares two variants of one
-ss_cold deck on an earlier drawing of the column (inputs 4/0.4), both without device bypass, at the
-250 ps maximum step and at 62.5 ps. The coarse step reads the access 3.1% slow, which is on the
-pessimistic side, and the tolerance for read access is 5%. The leak bench with bypass gave
+The whole-macro benches were checked as below. The macro lines are ``signoff sim
+signoff/antler_buffer.toml macro --corner ss_cold --samples 0 --at step_scale=S`` on the drawing of
+this release, with device bypass as used. The 250 ps step reads the access 2.8% slow, which is on
+the pessimistic side, and the tolerance for read access is 5%. (On an earlier drawing, without
+bypass, the same pair gave 6.636 and 6.437 ns.) The leak bench with bypass gave
 1.5425 uA at its step and 1.392 uA at a quarter of it, and without bypass 1.5317 uA and 1.5333 uA,
-so its figure as used lies 0.7% above the converged one, but bypass makes it depend on the step.
-Bypass should leave the leak bench, which costs 1.4 CPU-minutes with or without it. The words bench
+so with bypass its figure depended on the step. Bypass has left the leak bench, which costs
+1.4 CPU-minutes with or without it. The words bench
 has the macro's deck and step and was not run at a finer step. The power and leak lines are
 ``signoff sim`` as above (leak from a copy of the project with bypass removed), and the macro line
 two edited copies of the deck that ``signoff sim signoff/antler_buffer.toml macro --corner ss_cold``
@@ -324,10 +348,10 @@ wrote, run by ngspice with signoff's start-up file.
 ===========  ==============================  =====================  =====================  ===========
 Bench        Corner and point                As used                Step / 4               Tolerance
 ===========  ==============================  =====================  =====================  ===========
-macro        ss_cold (earlier drawing)       6.636 ns, 512 bits     6.437 ns, 512 bits     5%, equal
-macro        ss_cold (earlier drawing)       -0.231 V (NBL)         -0.238 V (NBL)         10 mV
+macro        ss_cold                         6.4485 ns, 512 bits    6.2725 ns, 512 bits    5%, equal
+macro        ss_cold                         -0.2150 V (NBL)        -0.2214 V (NBL)        10 mV
 power        tt                              0.4213 mW              0.4066 mW              5%
-leak         ff_hot, without bypass          1.5317 uA              1.5333 uA              2%
+leak         ff_hot (no bypass, as used)     1.5317 uA              1.5333 uA              2%
 ===========  ==============================  =====================  =====================  ===========
 
 5.3 Solver options
@@ -463,3 +487,125 @@ the access device pulls Q toward the dropped bitline, and QB stays far below the
 input pair (note 3.11): on the 4 um pair the sf_hot drop was 555 mV. No change was made, and the
 word line still closes after SAE. Closing the read word line at SAE would remove the disturb and
 is left for the controller's next revision.
+
+8 Real-number model
+===================
+
+``model/antler_buffer_model.sv`` stands for the macro behind the controller. It takes the
+controller's lines and VDD as a real, and its read access is composed of block figures at the
+corner, each taken by ``model/run_model.py`` (the model bench) from its own transistor run with the
+extracted column:
+
+==========  =================================  ================================================
+Parameter   Block run                          Taken as
+==========  =================================  ================================================
+T_WL        ``model/blocks/control.sp``        E0 at the clock pin to row 10 at 50%, through the
+                                               synthesised controller and the row decoder
+T_SAE       ``model/blocks/control.sp``        E0.5 at the clock pin to SAE at 50%, into the
+                                               16 columns' pin load
+T_BL,       ``model/blocks/bitline.sp``        dv = VDD (1 - exp(-(t - T_BL) / TAU_BL)) after the
+TAU_BL                                         word line, fitted at 10% and 50% of VDD
+T_SA0,      ``model/blocks/sense.sp``          SAE to DOUT within 10% of its rail, the slower
+TAU_SA                                         edge, at 0.9 and 0.25 of VDD on floating bitlines
+V_NBL       ``benches/assist.sp``              lowest written bitline, ASSIST as pinned
+WM_MV       ``benches/wm.sp``                  write margin at the corner's supply, no mismatch
+==========  =================================  ================================================
+
+The model's read access is T/2 + T_SAE + T_SA0 + TAU_SA ln(DV_REF / dv), with dv the bitline
+differential when SAE reaches the columns, or when the word line closed if that came first. A word
+is written where WM_MV is positive, and a read with less than 48 mV (six sigmas of the offset limit)
+returns X. The model counts the controller's protocol slips (word line with the precharge on,
+address change with the word line open, SAE on a write, BOOST without WDE or above 1.5 V) and the
+assist bounds (bitline below -0.40 V, WL - BL above 1.98 V).
+
+The model is compared with a whole-path transistor read at the same corner
+(``model/blocks/read.sp``): the controller and macro as in the macro bench, reading row 5 (0xAAAA)
+and then row 10 (0x5555) from a preloaded array (``benches/inc/initial_model_read.inc``), 50 ns in
+all. Its read access is scored by ``scripts/macro_reads.py`` exactly as the macro bench scores its
+reads, and the model is given none of it.
+
+8.1 Sense point lost on floating bitlines
+-----------------------------------------
+
+The sense block first took its small point at 100 mV. At ss_cold the latch, released onto
+floating bitlines, lost that decision to its own kickback and DOUT never moved (``signoff sim``
+of the model bench at ss_cold). The small point is now a quarter of VDD, which every corner's read
+exceeds by a wide margin (the bitlines have swung fully by the time SAE arrives).
+
+8.2 Agreement
+-------------
+
+The model bench at each corner (``signoff sim signoff/antler_buffer.toml model --corner C --samples
+0``) gave the figures below. The model reads early at every corner. It leaves out the kickback
+that takes the high bitline down by 435 mV at ss_cold (section 7.2), the slower SAE edge of 16 real
+column pins against their lumped capacitance, and the worst of 16 DOUT bits.
+
+=========  ==============  ===================  ======
+Corner     Model (ns)      Transistors (ns)     Error
+=========  ==============  ===================  ======
+tt         3.556           3.798                6.4%
+ss_cold    5.923           6.410                7.6%
+ff_hot     3.369           3.523                4.4%
+=========  ==============  ===================  ======
+
+8.3 Boost-capacitor slip seen by the model
+------------------------------------------
+
+The planted boost-capacitor fault (``tests/faults/boost_cap_slip.patch``, the capacitor 3.4 um
+square instead of 2.4 um) was applied to a copy of the project, the column drawn again, and the
+model bench run at ss_cold. The model's assist depth went from -0.190 V to -0.306 V and its write
+margin from 606 mV to 831 mV, while its read access stayed at 5.923 ns. The depth is still above
+-0.40 V at 1.4 V, so the model raises no assist violation there; the signoff row assist_bl_min
+catches the fault at the cap-high corners, at 1.5 V.
+
+9 Controller bench and routed flow
+==================================
+
+The controller's bench (``benches/ctrl/ctrl_model_tb.sv``) runs the RTL controller against the
+model at 1.4 V with ASSIST at random and at 1.8 V with ASSIST low, through 16 fill writes,
+same-address pairs, 600 random slots and a read of every word. It checks each control line at every
+half phase against the access timing, A_Q and D_Q at every sample, DOUT at E0 + 8 ns and its hold
+until the next SAE, and the model's protocol count. The reset test
+(``benches/ctrl/ctrl_reset_tb.sv``) drives the inputs at X and then at random through reset and
+counts output bits that are X or Z from the end of reset on. ``bash benches/ctrl/run_ctrl.sh``
+printed ``failures = 0`` and ``reset_unknowns = 0``, and with ``tests/faults/ctrl_sae_rising.patch``
+applied to a copy, ``failures = 1144``.
+
+9.1 Reset during an access
+--------------------------
+
+The first bench asserted RST_N 7 ns into a write and counted two model violations at each supply
+(word line open as the precharge turns on, address changing with the word line open). The reset
+clears PRE_N, A_Q and WLE at once, while the row decoder holds the word line up for its own delay.
+A reset therefore aborts an access: the accessed word is lost, and the decoder sees its address
+change under an open word line. The controller is not changed in this release. The datasheet
+states that RST_N may be asserted only between accesses if the contents are to be kept, and the
+bench keeps the aborted write as a case in which the model must flag the slip and the word counts as
+unknown until written again.
+
+9.2 Setup slack at the slow corner
+----------------------------------
+
+``bash flow/run_flow.sh`` takes the controller through the stock OpenROAD flow (sky130hd, slow
+ss_n40C_1v40 and fast ff_100C_1v95 Liberty, 5% derate, 200 MHz) and reports the routed slack of
+both corners with the extracted parasitics. Hold (+0.0017 ns, on the RST_N removal check) and
+routing (0 violations) are met, and setup is not: -1.88 ns at the slow corner, +0.91 ns at the fast
+one. The worst path runs from the phase[3] flop through the write request to the 20 D_Q load
+multiplexers. phase[3] resets to 1, so it is the one set-type flop (dfstp_1, 2.73 ns clock to output
+against 1.6 ns for dfrtp_1), and each mux2_4 adds 1.34 ns. SAE and WLE, launched from the falling
+edge, miss by 1.72 and 1.57 ns against a budget that ends 1.0 ns before the next rising edge.
+Three attempts were made on the flow:
+
+=============================================================  ============
+Attempt                                                        Setup slack
+=============================================================  ============
+Port budgets from the CLK port                                 -2.83 ns
+Synthesis mapped on the slow Liberty                           -2.86 ns
+Port budgets from the tree's mean clock arrival (kept)         -1.88 ns
+phase[3] as dfstp_2, as dfstp_4                                -1.96, -2.11 ns
+=============================================================  ============
+
+The transistors meet the same paths at ss_cold (the macro reads and writes 512 bits right with
+read access 6.45 ns), but the row is judged on Liberty timing and stays open in
+``signoff/pending``. The fix is in the RTL: phase[3] held inverted in a reset-type flop, and the
+write request decoded a phase ahead of E0 so that the multiplexers' select is a flop output.

@@ -79,18 +79,32 @@ def read_path():
     ]
 
 
+def model_read():
+    """The last two reads of read_path, from rows that hold their words from the start."""
+    return [
+        ("r", 5, None),
+        ("r", 10, None),
+    ]
+
+
 PATTERNS = {
     "checkerboard": checkerboard,
     "words": words,
     "alternate": alternate,
     "standby": standby,
     "read_path": read_path,
+    "model_read": model_read,
+}
+
+# Words that a pattern's cells hold at the start (every other cell holds 0)
+PRELOAD = {
+    "model_read": {5: 0xAAAA, 10: 0x5555},
 }
 
 
-def expected_reads(slots):
-    """(slot index, row, expected word) for every read, from the writes before it."""
-    memory = {}
+def expected_reads(slots, preload=None):
+    """(slot index, row, expected word) for every read, from the preload and the writes before it."""
+    memory = dict(preload or {})
     reads = []
     for index, (kind, row, data) in enumerate(slots):
         if kind == "w":

@@ -106,13 +106,13 @@ def settle_time(time, values, start, stop, rail, band):
     return time[last_out] + share * (time[last_out + 1] - time[last_out])
 
 
-def score(columns, slots):
+def score(columns, slots, preload=None):
     time = columns["time"]
     supply = sorted(columns["vdd"])[len(columns["vdd"]) // 2]
     if supply <= 0:
         raise BadInput("supply column is not positive")
     edges = rising_edges(time, columns["clk"], supply / 2)
-    reads = ap.expected_reads(slots)
+    reads = ap.expected_reads(slots, preload)
     if not reads:
         raise BadInput("pattern has no read")
 
@@ -159,7 +159,8 @@ def main(argv):
             return 2
         path = os.path.join(folder, "macro_reads.dat")
     try:
-        bits_right, access_ns = score(read_table(path), ap.PATTERNS[argv[1]]())
+        bits_right, access_ns = score(read_table(path), ap.PATTERNS[argv[1]](),
+                                      ap.PRELOAD.get(argv[1]))
     except BadInput as error:
         print(f"macro_reads: {error}", file=sys.stderr)
         return 2

@@ -4,7 +4,6 @@
 
 .include build/ctrl/antler_ctrl.spice
 .include netlists/antler_buffer.sp
-.include benches/inc/initial_state.inc
 
 .param assist = {vdd <= 1.5 ? 1 : 0}
 

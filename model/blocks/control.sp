@@ -1,0 +1,112 @@
+* ------------------------------------------------------------------------------------------------
+* control.sp  controller and decoder edges of one read
+* ------------------------------------------------------------------------------------------------
+
+.include build/ctrl/antler_ctrl.spice
+
+vvdd  vdd  0 {vdd}
+vvddc vddc 0 {vdd}
+vvddb vddb 0 {vdd}
+
+* ------------------------------------------------------------------------------------------------
+* Sources: reset, then a read of row 10 at the first rising edge, E0 at 10 ns
+* ------------------------------------------------------------------------------------------------
+vs_clk   s_clk   0 pulse(0 {vdd} 4.95n 100p 100p 2.4n 5n)
+vs_rst_n s_rst_n 0 pwl(0 0 7.45n 0 7.55n {vdd})
+vs_low   s_low   0 0
+vs_high  s_high  0 {vdd}
+
+xb_clk    s_clk   0 0 vddb vddb clk    sky130_fd_sc_hd__clkbuf_4
+xb_rst_n  s_rst_n 0 0 vddb vddb rst_n  sky130_fd_sc_hd__buf_2
+xb_cen    s_low   0 0 vddb vddb cen    sky130_fd_sc_hd__buf_2
+xb_wen    s_high  0 0 vddb vddb wen    sky130_fd_sc_hd__buf_2
+xb_low    s_low   0 0 vddb vddb low    sky130_fd_sc_hd__buf_2
+xb_high   s_high  0 0 vddb vddb high   sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------------------------
+* Controller and row decoder
+* ------------------------------------------------------------------------------------------------
+xctrl clk rst_n cen wen low high low high
++ low low low low low low low low low low low low low low low low
++ low aq0 aq1 aq2 aq3
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++ pre_n wle wde boost sae vddc 0 antler_ctrl
+
+xrow aq0 aq1 aq2 aq3 wle pre_n
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 rowdec
+
+* ------------------------------------------------------------------------------------------------
+* Loads of the 16 columns and the array
+* ------------------------------------------------------------------------------------------------
+* Column pins by charge at tt (PRE_N 4.1 fF, WDE 1.5 fF, BOOST 3.6 fF, SAE 12.5 fF, D 1.5 fF) for
+* 16 columns with 7 fF of wire, and each word line with its 16 cells (1.2 fF each) and 7.2 fF of wire.
+cpre   pre_n 0 73f
+cwde   wde   0 31f
+cboost boost 0 65f
+csae   sae   0 207f
+cdq0  dq0  0 3f
+cdq1  dq1  0 3f
+cdq2  dq2  0 3f
+cdq3  dq3  0 3f
+cdq4  dq4  0 3f
+cdq5  dq5  0 3f
+cdq6  dq6  0 3f
+cdq7  dq7  0 3f
+cdq8  dq8  0 3f
+cdq9  dq9  0 3f
+cdq10 dq10 0 3f
+cdq11 dq11 0 3f
+cdq12 dq12 0 3f
+cdq13 dq13 0 3f
+cdq14 dq14 0 3f
+cdq15 dq15 0 3f
+cwl0  wl0  0 26.4f
+cwl1  wl1  0 26.4f
+cwl2  wl2  0 26.4f
+cwl3  wl3  0 26.4f
+cwl4  wl4  0 26.4f
+cwl5  wl5  0 26.4f
+cwl6  wl6  0 26.4f
+cwl7  wl7  0 26.4f
+cwl8  wl8  0 26.4f
+cwl9  wl9  0 26.4f
+cwl10 wl10 0 26.4f
+cwl11 wl11 0 26.4f
+cwl12 wl12 0 26.4f
+cwl13 wl13 0 26.4f
+cwl14 wl14 0 26.4f
+cwl15 wl15 0 26.4f
+
+.save v(vdd) v(clk) v(wl10) v(sae)
+
+* ------------------------------------------------------------------------------------------------
+* Edges
+* ------------------------------------------------------------------------------------------------
+.control
+set num_threads=1
+option klu
+tran 20p 16n
+let sentinel = -1e30
+let half = v(vdd)[0] / 2
+let t_edge = sentinel
+let t_fall = sentinel
+let t_wl = sentinel
+let t_sae = sentinel
+meas tran t_edge when v(clk)=$&half rise=2
+meas tran t_fall when v(clk)=$&half fall=2
+meas tran t_wl   when v(wl10)=$&half rise=1
+meas tran t_sae  when v(sae)=$&half rise=1
+let bad = (t_edge = sentinel) + (t_fall = sentinel) + (t_wl = sentinel) + (t_sae = sentinel)
+if bad gt 0
+  echo "control: a measure failed"
+  quit 1
+end
+let half_ns = (t_fall - t_edge) * 1e9
+let wl_ns   = (t_wl - t_edge) * 1e9
+let sae_ns  = (t_sae - t_fall) * 1e9
+echo "block_half_ns = $&half_ns"
+echo "block_wl_ns = $&wl_ns"
+echo "block_sae_ns = $&sae_ns"
+quit 0
+.endc
