@@ -77,13 +77,15 @@ cdout dout 0 10f
 * ------------------------------------------------------------------------------------------------
 * DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Six
 * halvings of the 120 mV range leave a 1.9 mV interval, and the figure is its middle. Its rounding
-* adds 0.3 mV2 to the variance of the offset, which changes a sigma of 8 mV by 0.02 mV.
+* adds 0.3 mV2 to the variance of the offset, which changes a sigma of 8 mV by 0.02 mV. The step is
+* 20 ps: at 40 ps the samples with large offsets read up to 4 mV larger, and the sigma of 30 samples
+* at ff_hot was 9.23 mV against 8.38 mV at 20 ps and 8.44 mV at 10 ps.
 .control
 set bisect_param = diff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
 set bisect_steps = 6
-let bisect_step_v = 40e-12 * step_factor
+let bisect_step_v = 20e-12 * step_factor
 set bisect_tran = "$&bisect_step_v 15e-9"
 set bisect_tstop = 15e-9
 set bisect_node = dout

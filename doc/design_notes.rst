@@ -250,6 +250,32 @@ Once the column was drawn, every bench simulated its extraction, where inner net
 ``xsa.dout_n``, which ngspice ignored with a warning. The benches and ``initial_state.inc`` now use
 the extracted names.
 
+4.9 A coarse step failed one mismatch sample
+--------------------------------------------
+
+The write-margin search was first cut to five halvings at a 100 ps step, after its nominal runs at
+ss_cold (1.4 V), fs_hot (1.51 V) and, without the assist, fs_hot (1.4 V) landed in the same
+interval at 100 ps and 25 ps. The CI run of commit 3e7da26 then read 381.25 mV for sample 4 of
+fs_hot, where the other samples gave 531 to 644 mV. Run again (``signoff sim
+signoff/antler_buffer.toml wm --corner fs_hot --samples 4 --at vdd=1.4 --at temp=-40 --at
+step_scale=S``), sample 4 gave 381.25 mV at 100 ps and 568.75 mV at 50 ps and at 25 ps, and samples
+1 to 3 agreed at all three steps. One trial near the middle of the range failed at the coarse step.
+The step is back at 50 ps with five halvings, and a convergence record now includes mismatch
+samples as well as the nominal run.
+
+4.10 Offset sigma read high at a 40 ps step
+-------------------------------------------
+
+The offset search ran at a 40 ps step, whose nominal run at ff_hot landed in the same interval as
+10 ps. Over mismatch samples it did not converge: at ff_hot, ten samples at 80 ps and 20 ps
+differed by one interval in four of them, and at 40 ps the samples with large offsets read up to
+4 mV larger than at 20 ps. The sigma of the row's 30 samples at ff_hot was 9.23 mV at 40 ps (the CI
+run of commit 3e7da26), 8.38 mV at 20 ps and 8.44 mV at 10 ps (``signoff sim
+signoff/antler_buffer.toml saoff --corner ff_hot --samples 30 --at step_scale=S`` on the 40 ps
+deck, S 0.5 and 0.25). The step is now 20 ps. The row is still missed, by 0.4 mV instead of 1.2 mV,
+and the earlier extracted figures (9.10 mV on the drawing of the previous landing) carried the same
+error.
+
 5 Run cost and convergence
 ==========================
 
@@ -270,10 +296,10 @@ DOUT loads as capacitors                14% less on the macro at tt (note 4.7)
 device bypass on the whole macro        28% less at ss_cold, figures within tolerance (5.3)
 power over 8 accesses, 250 ns           240 ns of the macro at tt less, from 20 accesses over 490 ns
 search ends not simulated               2 transients less in every search
-write margin: 5 halvings at 100 ps      10 s a sample against 15.5 s at 6 halvings and 50 ps
-offset: 6 halvings at 40 ps             one trial less than 7 halvings, a seventh of the bench
+write margin: 5 halvings at 50 ps       13 s a sample against 15.5 s at 6 halvings
+offset: 6 halvings at 20 ps             one trial less than 7 halvings; the step was halved (4.10)
 leak without bypass                     none; its figure no longer depends on the step (5.2)
-model bench read from a preloaded array 50 ns of the whole macro against 90 ns with its writes
+model bench read from a preloaded array 30 ns of the whole macro against 90 ns with its writes
 ======================================  ===========================================================
 
 The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
@@ -318,7 +344,10 @@ snm          sf_cold at 1.95 V, 125 C        319.7 mV               319.7 mV    
 wm           ss_cold at 1.4 V, -40 C         606.25 mV              606.25 mV              one interval
 wm           fs_hot at 1.51 V, -40 C         456.25 mV              456.25 mV              one interval
 wm_noassist  fs_hot at 1.4 V, -40 C          381.25 mV              381.25 mV              one interval
+wm           fs_hot, samples 1 to 4          568.75, 606.25,        568.75, 606.25,        one interval
+             at 1.4 V, -40 C                 568.75, 568.75 mV      568.75, 568.75 mV
 saoff        ff_hot                          -2.81 mV               -2.81 mV               one interval
+saoff        ff_hot, sigma of 30 samples     8.38 mV                8.44 mV (step / 2)     0.2 mV
 assist       ff_hot at 1.5 V, -40 C          -0.2806 V (BL)         -0.2826 V (BL)         10 mV
 assist       ss_cold at 1.95 V, -40 C        1.9655 V (WL - BL)     1.9656 V (WL - BL)     5 mV
 column_nbl   ss_cold                         -0.1458 V              -0.1458 V              10 mV
@@ -327,10 +356,12 @@ column_nbl   ss_cold                         -0.1458 V              -0.1458 V   
 Each line is ``signoff sim signoff/antler_buffer.toml BENCH --corner CORNER --samples 0 --at
 vdd=V --at temp=T --at step_scale=S`` with S 1 and 0.25 (``signoff/column.toml`` for column_nbl,
 which takes no ``--at`` of supply or temperature). The write-margin and offset lines were run again
-with the searches of this release (five halvings at 100 ps, six at 40 ps); the others stand from
-the earlier landing. At ss_cold the write margin also landed in the same interval at 200 ps. On
-ten mismatch samples at ff_hot the six-halving offsets lay within 0.47 mV of the seven-halving
-ones (sigma 11.09 mV against 10.97 mV over those ten).
+with the searches of this release (five halvings at 50 ps, six at 20 ps); the others stand from
+the earlier landing. The offset's sigma line compares the row's own statistic at 20 ps and 10 ps
+(``--samples 30 --at step_scale=S`` on the 40 ps deck, S 0.5 and 0.25), a half step because a
+quarter would have cost four times the bench. On ten mismatch samples at ff_hot and 40 ps the
+six-halving offsets lay within 0.47 mV of the seven-halving ones (sigma 11.09 mV against 10.97 mV
+over those ten).
 
 The whole-macro benches were checked as below. The macro lines are ``signoff sim
 signoff/antler_buffer.toml macro --corner ss_cold --samples 0 --at step_scale=S`` on the drawing of
@@ -519,9 +550,9 @@ address change with the word line open, SAE on a write, BOOST without WDE or abo
 assist bounds (bitline below -0.40 V, WL - BL above 1.98 V).
 
 The model is compared with a whole-path transistor read at the same corner
-(``model/blocks/read.sp``): the controller and macro as in the macro bench, reading row 5 (0xAAAA)
-and then row 10 (0x5555) from a preloaded array (``benches/inc/initial_model_read.inc``), 50 ns in
-all. Its read access is scored by ``scripts/macro_reads.py`` exactly as the macro bench scores its
+(``model/blocks/read.sp``): the controller and macro as in the macro bench, reading row 10
+(0x5555) from a preloaded array with the DOUT latches at 0xAAAA
+(``benches/inc/initial_model_read.inc``), so that every bit moves, 30 ns in all. Its read access is scored by ``scripts/macro_reads.py`` exactly as the macro bench scores its
 reads, and the model is given none of it.
 
 8.1 Sense point lost on floating bitlines

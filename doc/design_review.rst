@@ -30,8 +30,9 @@ named, and ``signoff/pending`` lists it.
        the SAE driver and the sense time, 8.1 to 9.3 ns against 8 ns.
      - SAE rises at E0.5 from a falling-edge flop and leaves through a buf_8. On reads WLE falls at
        the same edge, so the bitlines develop for about 2 ns.
-     - read_access row at every corner (macro bench, signoff run). Flow setup slack of the
-       half-cycle path comes with the OpenROAD flow, which is pending.
+     - read_access row at every corner (macro bench, signoff run). On Liberty timing the routed
+       flow misses the half-cycle SAE path at the slow corner (flow_setup_slack, listed in
+       ``signoff/pending``, design notes 9.2).
    * - R2
      - serious
      - Clamp release and plate fall on one BOOST edge. A late clamp drains up to half the kick,
@@ -72,8 +73,8 @@ named, and ``signoff/pending`` lists it.
      - serious
      - A_Q and D_Q without reset give 20 unknown outputs in the reset test.
      - Every output flop of the controller resets, A_Q and D_Q included.
-     - The controller's own Icarus check (``make ctrl-check``) checks that no output is unknown
-       after reset. The ctrl_reset row comes with the controller's bench, which is pending.
+     - ctrl_reset row (ctrl bench, signoff run), and the controller's own Icarus check
+       (``make ctrl-check``).
    * - R8
      - serious
      - About 165 CPU-minutes of runs before faults, at least 21 minutes on 8 cores.
@@ -96,7 +97,7 @@ named, and ``signoff/pending`` lists it.
      - minor
      - A model read access without the wait for the SAE edge errs by 70 to 85%.
      - The model's read access includes T/2 and the controller's clock-to-SAE.
-     - model_read_access row, pending with the model.
+     - model_read_access row at every corner (model bench, signoff run).
    * - R12
      - minor
      - In a checkerboard read in row order, the last read of one pass and the first of the next
@@ -147,8 +148,9 @@ named, and ``signoff/pending`` lists it.
        after E0, so six data bits never load and the checkerboard reads 328 of 512 bits right.
      - The phase counter is a one-hot ring of flops, and the controller is mapped and sized
        against the ss_n40C_1v40 Liberty.
-     - function row at ss_cold and sf_cold (macro bench, signoff run). The flow's setup slack at
-       the slow corner comes with the flow, which is pending.
+     - function row at ss_cold and sf_cold (macro bench, signoff run). The routed flow still misses
+       setup on this path at the slow Liberty corner (flow_setup_slack, listed in
+       ``signoff/pending``, design notes 9.2).
 
 2 Review of the first cut
 =========================
@@ -237,4 +239,54 @@ the ``.ci/run`` of this landing, whose figures the README gives.
        -40 C became 29 mV shallower and the read path slower, both within their rows. The
        extracted sigma did not fall with it, so the row stays open.
      - read_access, write_margin and assist rows (signoff run). Design notes 3.11 and 3.12.
+
+3 Model, controller bench and flow
+==================================
+
+The model, the controller's bench and the routed flow were added after the column was drawn. Their
+findings, met by running them, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - minor
+     - The model reads 4 to 9% early at every corner (8.7% at sf_cold). It leaves out the
+       kickback on the high bitline, the slower SAE edge of 16 real column pins and the worst of
+       16 DOUT bits.
+     - None: within the specification's 15%.
+     - model_read_access row at every corner (model bench, signoff run). Design notes 8.2.
+   * - M2
+     - minor
+     - The sense block's small point at 100 mV lost its decision to kickback on floating bitlines
+       at ss_cold, and the bench stopped with no figure.
+     - The small point is a quarter of VDD.
+     - model bench at ss_cold and sf_cold (signoff run). Design notes 8.1.
+   * - C1
+     - serious
+     - A reset 7 ns into a write clears PRE_N, A_Q and WLE at once while the word line is still
+       open: the precharge turns on and the address changes under the open row, two model
+       violations at each supply.
+     - None in the controller. A reset during an access is outside the protocol: the datasheet
+       states it, and the bench keeps the case and requires the model to flag it.
+     - ctrl_bench row (ctrl bench, signoff run). Design notes 9.1.
+   * - C2
+     - serious
+     - Routed, the controller misses setup by 1.88 ns at ss_n40C_1v40 with a 5% derate: phase[3]
+       is the one set-type flop (dfstp_1, 2.73 ns) and the write request selects 20 mux2_4.
+     - Not made in this release: phase[3] held inverted in a reset-type flop and the write request
+       decoded a phase earlier.
+     - flow_setup_slack row, listed in ``signoff/pending``. Design notes 9.2.
+   * - B1
+     - minor
+     - An offset trial with 2.5 ns between its SAE pulses read a nominal offset of 53 mV at
+       ss_cold: the latch had not reset.
+     - The 4 ns gap stays, and only the halvings were cut (seven to six).
+     - saoff convergence record and ss_cold nominal run. Design notes 5.1.
 

@@ -210,9 +210,11 @@ def run_model(parameters, vdd, work):
 def transistor_read(env, work):
     run_deck("read", "model/blocks/read.sp", env, work)
     columns = macro_reads.read_table(str(work / "model_read.dat"))
-    bits_right, access_ns = macro_reads.score(columns, ap.model_read(), ap.PRELOAD["model_read"])
-    if bits_right != 2 * ap.BITS:
-        raise BenchError(f"transistor read got {bits_right} of {2 * ap.BITS} bits right")
+    slots = ap.model_read()
+    bits_right, access_ns = macro_reads.score(columns, slots, ap.PRELOAD["model_read"])
+    bits = len(slots) * ap.BITS
+    if bits_right != bits:
+        raise BenchError(f"transistor read got {bits_right} of {bits} bits right")
     return access_ns
 
 

@@ -80,9 +80,8 @@ def read_path():
 
 
 def model_read():
-    """The last two reads of read_path, from rows that hold their words from the start."""
+    """The last read of read_path, from a row that holds its word from the start."""
     return [
-        ("r", 5, None),
         ("r", 10, None),
     ]
 
@@ -96,9 +95,13 @@ PATTERNS = {
     "model_read": model_read,
 }
 
-# Words that a pattern's cells hold at the start (every other cell holds 0)
+# Words that a pattern's cells hold at the start (every other cell holds 0), and the word that its
+# DOUT latches hold (otherwise 0)
 PRELOAD = {
-    "model_read": {5: 0xAAAA, 10: 0x5555},
+    "model_read": {10: 0x5555},
+}
+DOUT_START = {
+    "model_read": 0xAAAA,
 }
 
 

@@ -3,11 +3,14 @@
 # butterfly.py  read SNM from the butterfly curves
 # ------------------------------------------------------------------------------------------------
 
-import math
 import os
+import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
 
 DATA_FILE = "butterfly.dat"
 COLUMNS = ("in_a", "out_a", "in_b", "out_b")
@@ -26,34 +29,10 @@ class ButterflyError(Exception):
 def read_curves(path):
     """Return (in_a, out_a, in_b, out_b) as arrays from a wrdata file with vector names."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ButterflyError(f"cannot read {path}: {error}")
-    if not lines:
-        raise ButterflyError(f"{path} is empty")
-
-    names = [token.lower() for token in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise ButterflyError(f"{path} lacks the columns {', '.join(missing)}")
-    index = [names.index(name) for name in COLUMNS]
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise ButterflyError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ButterflyError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise ButterflyError(f"{path}:{number}: not a finite number")
-        rows.append([values[i] for i in index])
-    if len(rows) < MIN_POINTS:
-        raise ButterflyError(f"{path} holds {len(rows)} points, fewer than {MIN_POINTS}")
-
-    return tuple(np.array(column) for column in zip(*rows))
+        columns = wrdata.read_columns(path, COLUMNS, MIN_POINTS)
+    except wrdata.WrdataError as error:
+        raise ButterflyError(str(error))
+    return tuple(np.array(columns[name]) for name in COLUMNS)
 
 
 # ------------------------------------------------------------------------------------------------

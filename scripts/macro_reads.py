@@ -8,13 +8,13 @@ Usage: macro_reads.py PATTERN [FILE]; FILE defaults to $SIGNOFF_DIR/macro_reads.
 Prints bits_right and read_access_ns, or nothing and exits 2 on bad input.
 """
 
-import math
 import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import access_pattern as ap  # noqa: E402
+import wrdata  # noqa: E402
 
 SETTLE_BAND = 0.1           # share of the supply around the final rail
 SAMPLE_BEFORE_END_NS = 0.5  # DOUT is sampled this long before the next slot's E0
@@ -28,27 +28,9 @@ class BadInput(Exception):
 def read_table(path):
     """wrdata file with vector names and one time column."""
     try:
-        lines = pathlib.Path(path).read_text().split("\n")
-    except OSError as error:
-        raise BadInput(f"cannot read {path}: {error}")
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 3:
-        raise BadInput(f"{path}: too few lines")
-    names = [name.strip() for name in lines[0].split()]
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BadInput(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BadInput(f"{path}:{number}: not a number")
-        if any(math.isnan(value) for value in values):
-            raise BadInput(f"{path}:{number}: nan")
-        for name, value in zip(names, values):
-            columns[name].append(value)
+        columns = wrdata.read_columns(path, min_rows=2)
+    except wrdata.WrdataError as error:
+        raise BadInput(str(error))
     needed = ["time", "clk", "vdd"] + [f"dout{bit}" for bit in range(ap.BITS)]
     missing = [name for name in needed if name not in columns]
     if missing:

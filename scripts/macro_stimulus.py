@@ -83,9 +83,9 @@ def write_pattern(name, out_dir):
     return path
 
 
-def write_initial_state(out_dir, name="initial_state", preload=None):
-    """Every cell holds 0, or its preloaded word, and every DOUT latch is low at the start, so no
-    latch starts metastable.
+def write_initial_state(out_dir, name="initial_state", preload=None, dout=0):
+    """Every cell holds 0, or its preloaded word, and every DOUT latch holds its bit of dout at the
+    start, so no latch starts metastable.
 
     The benches start from these values with uic, so both nodes of each latch are given. The high
     level is a fixed 1.2 V because .ic takes no expression, and the latch reaches its rail within
@@ -102,8 +102,11 @@ def write_initial_state(out_dir, name="initial_state", preload=None):
         nodes = " ".join(f"v(xm.xarr.xcol{column}.xrow{row}.qb)={0 if bit else 1.2}"
                          for row, bit in enumerate(bits))
         lines.append(f".ic {nodes}")
-    lines.append(".ic " + " ".join(f"v(dout{bit})=0" for bit in range(ap.BITS)))
-    lines.append(".ic " + " ".join(f"v(xm.xcol{bit}.xsa_dout_n)=1.2" for bit in range(ap.BITS)))
+    levels = [(dout >> bit) & 1 for bit in range(ap.BITS)]
+    lines.append(".ic " + " ".join(f"v(dout{bit})={1.2 if level else 0}"
+                                   for bit, level in enumerate(levels)))
+    lines.append(".ic " + " ".join(f"v(xm.xcol{bit}.xsa_dout_n)={0 if level else 1.2}"
+                                   for bit, level in enumerate(levels)))
     path = out_dir / f"{name}.inc"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -122,7 +125,7 @@ def main():
         print(write_pattern(name, out_dir))
     print(write_initial_state(out_dir))
     for name, preload in sorted(ap.PRELOAD.items()):
-        print(write_initial_state(out_dir, f"initial_{name}", preload))
+        print(write_initial_state(out_dir, f"initial_{name}", preload, ap.DOUT_START.get(name, 0)))
 
 
 if __name__ == "__main__":

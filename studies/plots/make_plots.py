@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import butterfly  # noqa: E402
+import wrdata  # noqa: E402
 
 MIN_POINTS = 20
 MAX_PNG_BYTES = 120_000
@@ -101,34 +102,10 @@ def log_figure(folder, name):
 def read_wrdata(path, names):
     """Columns NAMES of a wrdata file written with wr_singlescale and wr_vecnames, as a dict."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error}")
-    if not lines:
-        raise PlotError(f"{path} is empty")
-
-    header = [token.lower() for token in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise PlotError(f"{path} lacks the columns {', '.join(missing)}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path}:{number}: not a finite number")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise PlotError(f"{path} holds {len(rows)} points, fewer than {MIN_POINTS}")
-
-    table = np.array(rows)
-    return {name: table[:, header.index(name)] for name in names}
+        columns = wrdata.read_columns(path, names, MIN_POINTS)
+    except wrdata.WrdataError as error:
+        raise PlotError(str(error))
+    return {name: np.array(columns[name]) for name in names}
 
 
 # ------------------------------------------------------------------------------------------------
