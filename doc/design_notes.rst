@@ -299,7 +299,7 @@ search ends not simulated               2 transients less in every search
 write margin: 5 halvings at 50 ps       13 s a sample against 15.5 s at 6 halvings
 offset: 6 halvings at 20 ps             one trial less than 7 halvings; the step was halved (4.10)
 leak without bypass                     none; its figure no longer depends on the step (5.2)
-model bench read from a preloaded array 30 ns of the whole macro against 90 ns with its writes
+model read from a preloaded array       30 ns of the whole macro against 90 ns with its writes
 ======================================  ===========================================================
 
 The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
@@ -323,6 +323,15 @@ macro took 17.4 CPU-minutes at a 500 ps step and 18.7 at 250 ps, with read acces
 6.4485 ns and the NBL node at -0.207 and -0.215 V, so the step stays at 250 ps. Looser tolerances
 were tried on the read-path bench at ss_cold (90 ns): abstol 1e-10 saved 5% and vntol 1e-5 nothing,
 with the slowest DOUT within 2 ps, and neither was taken.
+
+The CI run of commit 3e7da26 took 2936 s and 209.4 CPU-minutes, with the write-margin search at
+100 ps and the offset search at 40 ps, both since found unconverged over mismatch samples (notes
+4.9 and 4.10). With 50 ps and 20 ps, the CI run of commit 1ac16ee took 2818 s and 206.2
+CPU-minutes: the macro corners about 84, the offset samples 34, the write-margin samples 42, words 9,
+the model bench 8, the assist points 6, power 4 and the rest under 3 each, and the faults 504 s of
+wall time. The macro corners alone varied by 14 CPU-minutes between the two runs. Every lever that
+keeps the figures converged has been taken or measured as worth less than the spread, so the budget
+stays open in ``signoff/pending`` at 206.2 CPU-minutes.
 
 An offset trial with its second SAE pulse 2.5 ns after the first (12.5 ns in all, against 15 ns)
 read a nominal offset of 53.4 mV at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with the
@@ -566,17 +575,19 @@ exceeds by a wide margin (the bitlines have swung fully by the time SAE arrives)
 8.2 Agreement
 -------------
 
-The model bench at each corner (``signoff sim signoff/antler_buffer.toml model --corner C --samples
-0``) gave the figures below. The model reads early at every corner. It leaves out the kickback
-that takes the high bitline down by 435 mV at ss_cold (section 7.2), the slower SAE edge of 16 real
-column pins against their lumped capacitance, and the worst of 16 DOUT bits.
+The model bench in the CI run of commit 1ac16ee gave the figures below. The model reads early at
+every corner. It leaves out the kickback that takes the high bitline down by 435 mV at ss_cold
+(section 7.2), the slower SAE edge of 16 real column pins against their lumped capacitance, and the
+worst of 16 DOUT bits.
 
 =========  ==============  ===================  ======
 Corner     Model (ns)      Transistors (ns)     Error
 =========  ==============  ===================  ======
-tt         3.556           3.798                6.4%
-ss_cold    5.923           6.410                7.6%
+tt         3.556           3.799                6.4%
+ss_cold    5.923           6.390                7.3%
 ff_hot     3.369           3.523                4.4%
+sf_cold    5.557           6.086                8.7%
+fs_hot     3.435           3.616                5.0%
 =========  ==============  ===================  ======
 
 8.3 Boost-capacitor slip seen by the model

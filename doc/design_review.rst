@@ -178,8 +178,10 @@ the ``.ci/run`` of this landing, whose figures the README gives.
        (28% at ss_cold), and power runs 250 ns instead of 490 ns. The searches take six halvings
        (write margin, 19 mV) and seven (offset, 0.94 mV) and no longer simulate the ends of
        their ranges, at 50 ps and 40 ps steps instead of 20 ps and 10 ps.
-     - The CPU-time line of ``.ci/run``. The CI run of 79b21a7 took 242.0 CPU-minutes, still over
-       the budget, which stays open in ``signoff/pending`` (ci_budget, design notes 5.1).
+     - The CPU-time line of ``.ci/run``. The CI run of 79b21a7 took 242.0 CPU-minutes and that of
+       1ac16ee, with the model, controller bench and flow added and the searches at converged
+       steps, 206.2, still over the budget, which stays open in ``signoff/pending`` (ci_budget,
+       design notes 5.1).
    * - W2
      - serious
      - One write-margin sample gave 735.2 mV at a 20 ps step and 693.0 mV at 200 ps, so no
@@ -223,8 +225,9 @@ the ``.ci/run`` of this landing, whose figures the README gives.
      - minor
      - The offset sigma of 7.04 mV at ff_hot is 12% under 8 mV before the layout adds its own.
      - The sense amplifier is drawn mirror symmetric, and its inputs are 10/0.4 um.
-     - sa_offset_sigma on the extracted column (signoff run). Missed: 9.10 mV at ff_hot, 8.10 mV
-       at tt and 8.09 mV at fs_hot, listed in ``signoff/pending`` (design notes 3.12).
+     - sa_offset_sigma on the extracted column (signoff run). Missed: 8.60 mV at fs_hot and
+       8.38 mV at ff_hot in the CI run of 1ac16ee (at the converged 20 ps step), listed in
+       ``signoff/pending`` (design notes 3.12 and 4.10).
    * - L1
      - serious
      - The first drawing of the sense amplifier gave +135.7 mV of systematic offset on its

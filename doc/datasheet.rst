@@ -1,0 +1,267 @@
+.. ------------------------------------------------------------------------------------------------
+.. datasheet.rst  antler_buffer datasheet
+.. ------------------------------------------------------------------------------------------------
+
+=======================
+antler_buffer datasheet
+=======================
+
+1 Design
+========
+
+antler_buffer is a 16-word by 16-bit single-port 6T SRAM macro on SKY130 for the header and
+descriptor scratchpad of a network-interface chip. It writes cleanly at 1.4 V, slow corner, -40 C,
+with a negative-bitline (NBL) write assist: during a write the driver's low side is kicked below
+ground through a cap_mim_m3_1 capacitor, which strengthens the access device against the cell's
+pull-up. The kick is bounded twice. WL minus BL must never exceed 1.98 V (10% above the nominal
+1.8 V), and the written bitline must stay at or above -0.40 V, below which its n+ junctions begin
+to conduct when hot. A capacitive kick grows with VDD, so the chip raises the ASSIST pin only from
+1.4 to 1.5 V.
+
+The macro contains a 16 x 16 array of 6T cells on nfet_01v8 and pfet_01v8, a static predecoded row
+decoder with word-line drivers, and 16 identical columns, each with a PMOS precharge and equaliser,
+the boosted write driver and an untrimmed StrongARM latch sense amplifier with an SR output latch.
+A synthesised controller on sky130_fd_sc_hd sequences every access from a 200 MHz clock, four
+phases an access (50 MHz). There is no column multiplexer, so a raised word line reads or writes
+the whole word. The macro holds no feedback amplifier and no self-biased block, so no stability or
+start-up figure applies.
+
+The blocks are hand-written SPICE, the controller is SystemVerilog, and the column periphery is
+drawn (``layout/column.py``) and simulated from its extraction in every bench. A real-number
+SystemVerilog model (``model/antler_buffer_model.sv``) stands for the macro in logic simulation.
+
+2 Pins
+======
+
+The macro's pins are those of the controller plus the data outputs and supplies, as listed below.
+
+===========  =========  ===================================================================
+Pin          Direction  Function
+===========  =========  ===================================================================
+CLK          in         200 MHz clock; every fourth rising edge (E0) starts an access slot
+RST_N        in         asynchronous reset, low active; the first rising edge after release
+                        is E0
+CEN          in         chip enable, low active, sampled at E0
+WEN          in         write enable, low active, sampled at E0
+A[3:0]       in         word address, sampled at E0
+D[15:0]      in         write data, sampled at E0 of a write
+ASSIST       in         NBL assist enable; high only for VDD at or below 1.5 V, steady across
+                        an access
+DOUT[15:0]   out        read data, held from a read until the next read
+VDD          supply     periphery and controller
+VDDA         supply     array (tied to VDD in this release)
+VSS          supply     ground
+===========  =========  ===================================================================
+
+3 Operating conditions
+======================
+
+The macro is specified over the ranges below. The corners at which every figure is judged follow.
+
+=========================  ==============================================
+Quantity                   Range
+=========================  ==============================================
+Supply VDD, VDDA           1.4 to 1.95 V
+Junction temperature       -40 to 125 C
+Clock                      200 MHz, one access every four cycles
+ASSIST                     high for VDD <= 1.5 V, low above
+DOUT load                  one flop D pin and 10 fF of wire a bit
+=========================  ==============================================
+
+==========  =======  ======  =======  ===============
+Corner      Process  VDD     Temp     MIM and poly
+==========  =======  ======  =======  ===============
+tt          tt       1.8 V   27 C     typical
+ss_cold     ss       1.4 V   -40 C    low
+ff_hot      ff       1.95 V  125 C    high
+sf_cold     sf       1.4 V   -40 C    low
+fs_hot      fs       1.95 V  125 C    high
+==========  =======  ======  =======  ===============
+
+4 Timing
+========
+
+The controller counts four phases of 5 ns. E0 is the rising clock edge that samples the request,
+and E0.5 the falling edge half a phase later. The events of each access are given below.
+
+================  ======================================  ==============================================
+Edge              Read                                    Write
+================  ======================================  ==============================================
+E0 (0 ns)         A_Q registered, PRE_N high, WLE high    A_Q and D_Q registered, PRE_N high, WDE high
+E0.5 (2.5 ns)     SAE high, WLE low                       WLE high
+E1 (5 ns)                                                 BOOST high when ASSIST is high
+E2 (10 ns)                                                WLE low
+E3 (15 ns)        SAE low, PRE_N low                      BOOST and WDE low, PRE_N low
+================  ======================================  ==============================================
+
+Read access runs from E0 at the clock pin to the moment the last DOUT bit is within 10% of its final
+rail, and is at most 8 ns at every corner (section 5). DOUT then holds until the next read's SAE.
+The request inputs must be stable from half a slot before E0 in the benches (10 ns), and the
+controller samples them at E0 only.
+
+RST_N may be asserted only between accesses if the memory's contents are to be kept. A reset during
+an access clears PRE_N, the address and WLE at once while the decoder still holds the word line up,
+so the access is aborted and the accessed word is lost (design notes 9.1).
+
+5 Results
+=========
+
+Every row of the specification is listed below with its limit and its worst figure over the corners,
+samples and points that ``signoff run signoff/antler_buffer.toml`` judges. All figures are from the
+CI run of commit 1ac16ee (``.ci/run`` in a fresh clone with an empty HOME). The source column says
+where each figure comes from: "extracted" is the hand-written array and row decoder with the column
+periphery extracted from its drawing (capacitance), "schematic" the hand-written netlists alone,
+"model" the real-number model, "logic" the RTL in Icarus, and "routed" the controller after the
+OpenROAD flow.
+
+=================================  ===========  =========  ================================  =========
+Row                                Limit        tt         Worst (where)                     Source
+=================================  ===========  =========  ================================  =========
+function_tt                        >= 512 bits  512        512 at tt                         extracted
+function                           >= 512 bits  512        512 at every corner               extracted
+read_access                        <= 8 ns      3.81 ns    6.45 ns (ss_cold)                 extracted
+write_margin                       >= 250 mV    606 mV     531 mV (ss_cold, 1.4 V, -40 C)    extracted
+read_snm                           >= 120 mV    336 mV     286 mV (sf_cold, 1.95 V, 125 C)   schematic
+assist_wl_minus_bl                 <= 1.98 V    1.963 V    1.966 V (ss_cold, 1.95 V, -40 C)  extracted
+assist_bl_min                      >= -0.40 V   -0.258 V   -0.293 V (ff_hot, 1.5 V, 125 C)   extracted
+unselected_kept                    >= 15 cells  15         15 at all 30 points               extracted
+sa_offset_sigma                    <= 8 mV      7.47 mV    8.60 mV (fs_hot), missed          extracted
+standby_leakage                    <= 10 uA                1.53 uA (ff_hot only)             extracted
+supply_power                       <= 0.6 mW    0.421 mW   (tt only)                         extracted
+model_read_access                  <= 15%       6.4%       8.7% (sf_cold)                    model
+ctrl_bench                         0 failures   0          (no corner)                       logic
+ctrl_reset                         0 outputs    0          (no corner)                       logic
+flow_setup_slack                   >= 0 ns      -1.88 ns   slow Liberty corner, missed       routed
+flow_hold_slack                    >= 0 ns      0.0017 ns  slow Liberty corner               routed
+flow_route_violations              0            0                                            routed
+write_margin_no_assist (stretch)   >= 150 mV    419 mV     306 mV (fs_hot, 1.4 V, -40 C)     extracted
+standby_leakage_stretch (stretch)  <= 3 uA                 1.53 uA (ff_hot only)             extracted
+function_words (project)           >= 256 bits  256        (tt only)                         extracted
+write_margin_1v51 (project)        >= 100 mV               381 mV (fs_hot, 1.51 V, -40 C)    extracted
+=================================  ===========  =========  ================================  =========
+
+The write margins, read SNM and offset are the worst of 20 (30 for the offset's sigma) mismatch
+samples at each corner. The bitcell is always the schematic, so "extracted" here means the
+schematic array and decoder with the extracted column. The offset sigma at each corner over 30
+samples is 7.47 mV at tt, 5.77 mV at ss_cold, 8.38 mV at ff_hot, 5.93 mV at sf_cold and 8.60 mV
+at fs_hot.
+
+6 Curves
+========
+
+The plots below come from ``make plots`` (``studies/plots.toml``), each from one ``signoff sim`` run
+at tt with nominal devices, and name their bench and conditions. The column is extracted in every
+one that contains it.
+
+.. figure:: read.png
+
+   Read of row 10 through the whole macro and controller at tt, 1.8 V, 27 C (``plot_read``). SAE
+   fires at E0.5 and the slowest bit settles 3.63 ns after E0 at 50%. The high bitline drops by
+   the sense amplifier's kickback while the word line is still open (design notes 7.2).
+
+.. figure:: nbl.png
+
+   Write of 0 into row 0 at tt, 1.4 V, -40 C with ASSIST high (``plot_nbl``). The cell flips
+   before BOOST fires, and the kick takes the written bitline to -224 mV.
+
+.. figure:: write_margin.png
+
+   Write-margin search at tt, 1.4 V, -40 C (``plot_write_margin``): the written cell's node for
+   each trial word-line level of the five halvings, passes and failures apart.
+
+.. figure:: butterfly.png
+
+   Read butterfly of the accessed cell at tt, 1.95 V, 125 C (``plot_butterfly``), with the largest
+   square of each lobe (372 mV).
+
+.. figure:: column_layout.png
+
+   Column periphery as drawn by ``layout/column.py``, 26.96 x 28.13 um.
+
+7 Model
+=======
+
+The model takes the controller's lines and VDD, and composes its read access from block figures
+that the model bench simulates at the same corner:
+
+   t_access = T/2 + T_SAE + T_SA0 + TAU_SA ln(DV_REF / dv),
+   dv = VDD (1 - exp(-(t_SAE - t_WL - T_BL) / TAU_BL)),
+
+with T/2 the half phase to E0.5, T_SAE the controller's SAE delay into the column pins, T_BL and
+TAU_BL the bitline swing of one cell, and T_SA0 and TAU_SA the sense amplifier and output latch
+from SAE to DOUT at 0.9 and 0.25 of VDD. A write stores its word where the block run's write margin
+is positive, and a read below 48 mV of differential returns X. The model also carries the NBL depth
+of the assist block run and flags the assist bounds and the controller's protocol slips. Its read
+access against a whole-path transistor read at each corner is given below (``model`` bench, CI run
+of commit 1ac16ee).
+
+==========  ==========  ===========  ======
+Corner      Model       Transistors  Error
+==========  ==========  ===========  ======
+tt          3.556 ns    3.799 ns     6.4%
+ss_cold     5.923 ns    6.390 ns     7.3%
+ff_hot      3.369 ns    3.523 ns     4.4%
+sf_cold     5.557 ns    6.086 ns     8.7%
+fs_hot      3.435 ns    3.616 ns     5.0%
+==========  ==========  ===========  ======
+
+The model reads early at every corner because it leaves out the kickback on the high bitline, the
+slower SAE edge of 16 real column pins and the worst of 16 DOUT bits (design notes 8.2).
+
+The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` moves the model's assist depth at
+ss_cold from -0.190 V to -0.306 V (design notes 8.3).
+
+8 Controller
+============
+
+The controller is ``rtl/antler_ctrl.sv``. Its self-checking testbench against the model and its
+reset test in Icarus form the ``ctrl`` bench, and ``flow/run_flow.sh`` takes it through the kit's
+stock OpenROAD flow (sky130hd) with a slow (ss_n40C_1v40) and a fast (ff_100C_1v95) Liberty corner
+and a 5% derate. The figures are given below (CI run of commit 1ac16ee).
+
+==================================  ===========  ==========
+Figure                              Limit        Result
+==================================  ===========  ==========
+Testbench failures                  0            0
+Outputs unknown after reset         0            0
+Setup slack, worst corner           >= 0 ns      -1.88 ns
+Hold slack, worst corner            >= 0 ns      0.0017 ns
+Routing violations                  0            0
+==================================  ===========  ==========
+
+The setup slack is missed on Liberty timing at the slow corner (design notes 9.2), while the
+transistor benches meet every function and access row at ss_cold through the same controller.
+
+9 Carry to SKY130
+=================
+
+The design carries a 6T macro with an NBL assist onto SKY130 with the following consequences.
+
+- Supply. The kit's 1.8 V devices allow 1.4 to 1.95 V. At 1.4 V and -40 C the assist is worth
+  most, and at 1.95 V a kick of the same capacitor would break the 1.98 V bound on WL minus BL. The
+  chip therefore drives ASSIST high only up to 1.5 V, and the project row write_margin_1v51 holds
+  the margin just above that point with the assist off (381 mV worst, at fs_hot).
+- No high-threshold nfet. The kit's models hold pfet_01v8_hvt but no high-threshold nfet, so the
+  cell's pull-downs and access devices are nfet_01v8. The array's standby current at ff, 1.95 V,
+  125 C is set by their leakage. The off PMOS of the word-line drivers use pfet_01v8_hvt.
+- Cells under logic rules. The bitcell is a schematic of logic-rule devices (W at least 0.42 um,
+  L at least 0.15 um; the cell's devices are 0.18 um long) with isolated-device junctions, not a
+  foundry SRAM cell. Its pitch is estimated at 3.0 um, and the drawn column periphery is about nine
+  such pitches wide, so the array is spread or the periphery folded at assembly.
+- Junction limit when hot. The written bitline's n+ junctions (write driver and access devices)
+  forward-bias below about -0.40 V at 125 C, which bounds the kick at the hot corners. The deepest
+  written bitline over every corner and supply with ASSIST as pinned is -0.293 V, at ff_hot, 1.5 V, 125 C.
+
+10 Open items
+=============
+
+The items below are open in ``signoff/pending``, which CI prints.
+
+- sa_offset_sigma is missed on the extracted column: 8.60 mV at fs_hot and 8.38 mV at ff_hot
+  against 8 mV. Three attempts are recorded in the design notes (3.10 to 3.12); the schematic
+  column met the row.
+- flow_setup_slack is missed at the slow Liberty corner (-1.88 ns); the fix is in the controller's
+  RTL and is not made in this release (design notes 9.2).
+- The CI run's CPU time is over its budget of 200 CPU-minutes (design notes 5.1).
+
+Nothing in this release is signed off while these items stand.

@@ -50,6 +50,7 @@ Each block is one file under `netlists/`. The table gives the files and their po
 | column | column.sp | BL BLB PRE_N WDE BOOST SAE D DOUT VDD VSS |
 | macro | antler_buffer.sp | A_Q0..3 D_Q0..15 PRE_N WLE WDE BOOST SAE DOUT0..15 VDD VDDA VSS |
 | controller | rtl/antler_ctrl.sv | CLK RST_N CEN WEN A[3:0] D[15:0] ASSIST, and the macro's inputs |
+| model | model/antler_buffer_model.sv | the macro's inputs, VDD as a real, DOUT[15:0] |
 
 The column periphery (precharge, write driver with its cap_mim_m3_1 boost capacitor, and sense
 amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
@@ -77,66 +78,58 @@ and E0.5 is the falling edge half a phase later. The events of each access are l
 
 On a write the word line opens half a phase after the address is registered, so the predecoders
 have settled before any row opens. The row decoder gates WLE with PRE_N, so no word line rises
-while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V only.
+while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V only. RST_N may
+be asserted only between accesses if the contents are to be kept, because a reset aborts an access
+with its word line still open.
+
+The real-number model composes its read access from block runs at the corner (controller to SAE
+including the half phase, word line, bitline swing, sense and output), carries the assist depth and
+write margin of the column's own runs, and counts the controller's protocol slips. Its bench
+(`model/run_model.py`) compares it at every corner with a 30 ns whole-path transistor read. The
+controller is checked against the model by `benches/ctrl/` in Icarus and taken through the kit's
+stock OpenROAD flow by `flow/run_flow.sh`.
 
 ## 4 Results
 
-Every row of the specification is listed below with its limit, its figure at tt and its worst
-figure over the corners, samples and points that `signoff run` judges. All figures are from the CI
-run of commit 79b21a7 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the
-hand-written netlists of the bitcell, array and row decoder with the column periphery extracted by
-Magic from its drawing, in ngspice. No model exists yet.
+Every row of the specification, with its limit, its figure at tt and its worst figure over the
+corners, samples and points that `signoff run` judges, is tabulated in the datasheet
+(`doc/datasheet.rst`, section 5), with the source of each figure. All are from the CI run of commit
+1ac16ee (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
+netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
+drawing, in ngspice. The verdict of that run is SIGNOFF OPEN for `signoff/antler_buffer.toml`, with
+two rows missed and listed in `signoff/pending`:
 
-| row | limit | tt | worst | source |
-|---|---|---|---|---|
-| function_tt | at least 512 bits | 512 bits | | extracted |
-| function | at least 512 bits | 512 bits | 512 bits at every corner | extracted |
-| read_access | at most 8 ns | 3.81 ns | 6.45 ns (ss_cold) | extracted |
-| write_margin | at least 250 mV | 616 mV | 522 mV (fs_hot, worst of 20) | extracted |
-| read_snm | at least 120 mV | 336 mV | 286 mV (sf_cold, worst of 20) | schematic cell |
-| assist_wl_minus_bl | at most 1.98 V | 1.963 V | 1.966 V (ss_cold, 1.95 V, -40 C) | extracted |
-| assist_bl_min | at least -0.40 V | -0.258 V | -0.293 V (ff_hot, 1.5 V, 125 C) | extracted |
-| unselected_kept | at least 15 cells | 15 | 15 at all 30 points | extracted |
-| sa_offset_sigma | at most 8 mV | 8.10 mV (missed) | 9.10 mV (ff_hot, missed) | extracted |
-| standby_leakage | at most 10 uA | | 1.54 uA (ff_hot only) | extracted |
-| supply_power | at most 0.6 mW | 0.421 mW | (tt only) | extracted |
-| model_read_access | at most 15% | not built | | model |
-| ctrl_bench | 0 failures | not built | | logic |
-| ctrl_reset | 0 outputs | not built (`make ctrl-check` passes) | | logic |
-| flow_setup_slack | at least 0 ns | not built | | routed |
-| flow_hold_slack | at least 0 ns | not built | | routed |
-| flow_route_violations | 0 | not built | | routed |
-| write_margin_no_assist (stretch) | at least 150 mV | 409 mV | 297 mV (fs_hot) | extracted |
-| standby_leakage_stretch (stretch) | at most 3 uA | | 1.54 uA (ff_hot only) | extracted |
-| function_words (project) | at least 256 bits | 256 bits | (tt only) | extracted |
-| write_margin_1v51 (project) | at least 100 mV | | 372 mV (fs_hot, 1.51 V, -40 C, worst of 20) | extracted |
+- sa_offset_sigma: 8.60 mV at fs_hot (8.38 mV at ff_hot) against 8 mV (design notes 3.10 to 3.12 and 4.10);
+- flow_setup_slack: -1.88 ns at the slow Liberty corner (design notes 9.2).
 
-The offset sigma per corner over 30 samples is 8.10 mV at tt, 5.84 mV at ss_cold, 9.10 mV at
-ff_hot, 5.75 mV at sf_cold and 8.09 mV at fs_hot. The schematic gives 5.64 mV at ff_hot, and the
-row stays open in `signoff/pending` (design notes 3.10 to 3.12). The table below sets the extracted
-figures beside those of the schematic column in the CI run of commit 1b55dcf, where the column
-was not drawn and its inputs were 4/0.4 um.
+Every other row is met, and `signoff/column.toml` ends SIGNOFF PASS. The model's read access lies
+within 8.7% of the transistors at every corner. The planted faults failed their rows in the
+same run: the decoder fault (`tests/faults/rowdec_a3_tied_low.patch`) in function_words, the
+boost-capacitor slip (`tests/faults/boost_cap_slip.patch`) in assist_bl_min, the controller's
+sense-enable slip (`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench, and the layout fault
+(`tests/faults/column_layout_blb_open.patch`) in the column's LVS.
 
-| row | schematic column (1b55dcf) | extracted column (79b21a7) |
+The table below sets the extracted figures beside those of the schematic column in the CI run of
+commit 1b55dcf, where the column was not drawn and its inputs were 4/0.4 um. The offset figures of
+both were taken at a 40 ps step, which reads the sigma about 9% high (design notes 4.10); the
+extracted sigma at the 20 ps step of this release is given in the last line.
+
+| row | schematic column (1b55dcf) | extracted column (1ac16ee) |
 |---|---|---|
 | read_access, worst | 5.45 ns (ss_cold) | 6.45 ns (ss_cold) |
 | assist_wl_minus_bl, worst | 1.966 V | 1.966 V |
 | assist_bl_min, worst | -0.362 V (ff_hot, 1.5 V, -40 C) | -0.293 V (ff_hot, 1.5 V, 125 C) |
-| sa_offset_sigma, worst | 7.04 mV (ff_hot) | 9.10 mV (ff_hot) |
-| write_margin, worst | 585 mV (ss_cold) | 522 mV (fs_hot) |
+| write_margin, worst | 585 mV (ss_cold) | 531 mV (ss_cold) |
 | supply_power | 0.244 mW | 0.421 mW |
+| sa_offset_sigma, worst | 7.04 mV (ff_hot, 40 ps) | 8.60 mV (fs_hot, 20 ps) |
 
 The kick is shallower and the read slower on the extraction, because the drawn column adds 143 fF
 of wiring and the wider sense inputs load the bitlines. The power rose with the same capacitance
-and is now averaged over 8 accesses instead of 20. The planted faults failed their rows in the same
-run: the decoder fault (`tests/faults/rowdec_a3_tied_low.patch`) read 220 bits of 256 in
-function_words, the boost-capacitor slip (`tests/faults/boost_cap_slip.patch`) took the written
-bitline to -0.419 V in assist_bl_min, and the layout fault (`tests/faults/column_layout_blb_open.patch`)
-failed LVS of the column.
+and is averaged over 8 accesses instead of 20.
 
-Corner crossings, the macro at 1.51 V with the assist off, the read-path budget and the convergence
-of every stepped bench are in `doc/design_notes.rst`, sections 5 to 7. The rows still open are
-listed, with their reasons, in `signoff/pending`, which CI prints.
+Corner crossings, the macro at 1.51 V with the assist off, the read-path budget, the convergence of
+every stepped bench, the model and the controller's flow are in `doc/design_notes.rst`, sections 5
+to 9.
 
 ## 5 Sign-off
 
@@ -149,15 +142,18 @@ never edited here.
 
 ## 6 Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys, Icarus Verilog,
-Magic, Netgen, KLayout with its Python module, the sky130A kit under PDK_ROOT and `signoff` on the
-path):
+The commands below need ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout with its Python
+module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit under PDK_ROOT and
+`signoff` on the path, as on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
 | `make run` | synthesises the controller, draws the column and runs the macro bench at tt |
 | `make test` | what CI runs: build, unit tests, the controller check, `signoff run` on every configuration, and the pending list |
 | `make crossings` | the block benches at the corner crossings and the macro at 1.51 V, outside CI (`build/crossings/table.rst`) |
+| `make ctrl-bench` | the controller's bench against the model and its reset test (`build/ctrl_bench`) |
+| `make flow` | the controller through the stock OpenROAD flow with its routed slack (`build/flow`) |
+| `make plots` | the datasheet's plots from bench runs at tt, outside CI (installs matplotlib into `build/venv` from PyPI) |
 
 `make stimulus` writes the PWL sources and the array's initial state under `benches/inc/` from
 `scripts/macro_stimulus.py`; those files are generated and committed with their generator, and
@@ -167,10 +163,9 @@ path):
 
 ## 7 Run time
 
-The CI run of commit 79b21a7 took 3673 s of wall time on 8 cores and 242.0 CPU-minutes of its
-children, over the budget of 200 CPU-minutes, which stays open in `signoff/pending`. A whole-macro
-run holds 3.29 GB, so `.ci/run` sets `signoff run -j` from the memory available (5 jobs on this
-machine with 19 GB free). The five macro corners ran side by side in 23 to 26 minutes each, the
-words bench and the decoder fault's rerun of it about 10 minutes each, and the 240 write-margin and
-150 offset samples took most of the rest. `.ci/run` prints its wall time and CPU time as its last
-lines.
+The CI run of commit 1ac16ee took 2818 s of wall time on 8 cores (`signoff run -j 6`, set by
+`.ci/run` from the 23 GB available at 3.6 GB a job) and 206.2 CPU-minutes of its children, over the
+budget of 200 CPU-minutes, which stays open in `signoff/pending`. The five whole-macro corners took
+about 84 CPU-minutes, the 150 offset samples 34, the 240 write-margin samples 42, the words bench and
+the decoder fault's rerun of it about 9 each, and the model bench 8. `.ci/run` prints its wall time
+and CPU time as its last lines. The levers taken and measured are in `doc/design_notes.rst` 5.1.
