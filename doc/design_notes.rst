@@ -329,9 +329,11 @@ The CI run of commit 3e7da26 took 2936 s and 209.4 CPU-minutes, with the write-m
 4.9 and 4.10). With 50 ps and 20 ps, the CI run of commit 1ac16ee took 2818 s and 206.2
 CPU-minutes: the macro corners about 84, the offset samples 34, the write-margin samples 42, words 9,
 the model bench 8, the assist points 6, power 4 and the rest under 3 each, and the faults 504 s of
-wall time. The macro corners alone varied by 14 CPU-minutes between the two runs. Every lever that
+wall time. The macro corners alone varied by 14 CPU-minutes between the two runs, and a third CI
+run, of commit 97d7eb6, whose benches are those of 1ac16ee, took 3166 s and 235.8 CPU-minutes, so
+the figure moves by about 15% from run to run on this machine. Every lever that
 keeps the figures converged has been taken or measured as worth less than the spread, so the budget
-stays open in ``signoff/pending`` at 206.2 CPU-minutes.
+stays open in ``signoff/pending`` at 206.2 to 235.8 CPU-minutes.
 
 An offset trial with its second SAE pulse 2.5 ns after the first (12.5 ns in all, against 15 ns)
 read a nominal offset of 53.4 mV at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with the

@@ -165,7 +165,8 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 The CI run of commit 1ac16ee took 2818 s of wall time on 8 cores (`signoff run -j 6`, set by
 `.ci/run` from the 23 GB available at 3.6 GB a job) and 206.2 CPU-minutes of its children, over the
-budget of 200 CPU-minutes, which stays open in `signoff/pending`. The five whole-macro corners took
+budget of 200 CPU-minutes, which stays open in `signoff/pending`. The CI run of commit 97d7eb6,
+with the same benches, took 3166 s and 235.8 CPU-minutes. The five whole-macro corners took
 about 84 CPU-minutes, the 150 offset samples 34, the 240 write-margin samples 42, the words bench and
 the decoder fault's rerun of it about 9 each, and the model bench 8. `.ci/run` prints its wall time
 and CPU time as its last lines. The levers taken and measured are in `doc/design_notes.rst` 5.1.
