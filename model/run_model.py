@@ -104,9 +104,13 @@ def run_deck(name, body_path, env, work):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
                                 stderr=subprocess.STDOUT, env=run_env)
-    text = log.read_text()
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
+    return printed_figures(log.read_text())
+
+
+def printed_figures(text):
+    """Every 'name = number' line of a log; a value that is not a number is left out."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -193,11 +197,7 @@ def run_model(parameters, vdd, work):
     (work / "model_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"model run failed, see {work / 'model_run.log'}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = printed_figures(result.stdout)
     if figures.get("model_errors", 1) != 0:
         raise BenchError(f"model read back wrong data, see {work / 'model_run.log'}")
     return need(figures, ["model_read_access_ns", "model_nbl_v"], "model")
