@@ -84,15 +84,21 @@ fs_hot      fs       1.95 V  125 C    high
 The controller counts four phases of 5 ns. E0 is the rising clock edge that samples the request,
 and E0.5 the falling edge half a phase later. The events of each access are given below.
 
-================  ======================================  ==============================================
-Edge              Read                                    Write
-================  ======================================  ==============================================
-E0 (0 ns)         A_Q registered, PRE_N high, WLE high    A_Q and D_Q registered, PRE_N high, WDE high
-E0.5 (2.5 ns)     SAE high, WLE low                       WLE high
-E1 (5 ns)                                                 BOOST high when ASSIST is high
-E2 (10 ns)                                                WLE low
-E3 (15 ns)        SAE low, PRE_N low                      BOOST and WDE low, PRE_N low
-================  ======================================  ==============================================
+================  =============================================  ==============================================
+Edge              Read                                           Write
+================  =============================================  ==============================================
+E0 (0 ns)         A_Q and D_Q registered, PRE_N high, WLE high   A_Q and D_Q registered, PRE_N high, WDE high
+E0.5 (2.5 ns)     SAE high                                       WLE high
+E1 (5 ns)         WLE low                                        BOOST high when ASSIST is high
+E1.5 (7.5 ns)     SAE low
+E2 (10 ns)                                                       WLE low
+E3 (15 ns)        PRE_N low                                      BOOST and WDE low, PRE_N low
+================  =============================================  ==============================================
+
+A_Q and D_Q are loaded at every E0, idle slots too, and the write drivers use D_Q only while WDE is
+high. A read row stays open until E1, after SAE, and the output latch of each column holds DOUT
+once SAE falls at E1.5. RST_N must span a rising edge of CLK, because the two flops that feed the
+falling-edge flops have no reset and clear on that edge.
 
 Read access runs from E0 at the clock pin to the moment the last DOUT bit is within 10% of its final
 rail, and is at most 8 ns at every corner (section 5). DOUT then holds until the next read's SAE.

@@ -72,6 +72,22 @@ about 0.2 ns after the E0 edge at ss, 1.4 V, -40 C, so those bits kept their fir
 counter is now a one-hot ring, so the request is one gate from a flop, and the controller is
 mapped and sized against the ss_n40C_1v40 Liberty.
 
+2.5 Row decoder bench
+---------------------
+
+The decoder fault was first planted at the macro top and caught by the words bench, a whole-macro
+run of 32 accesses that the fault's rerun repeated at about 9 CPU-minutes. The decoder now has a
+bench of its own (``benches/rowdec.sp``): the row decoder alone, each word line loaded with its 32
+pass gates and wire (42 fF), and the 16 addresses in turn, one 10 ns slot each, with the address,
+PRE_N and WLE moving on one edge as on a read. ``scripts/rowdec_lines.py`` reads the address at the
+fall of WLE and counts a slot right when that address's line rises above half the supply and no
+other does. Every corner gave 16 rows right, the selected line at least 1.431 V (sf_cold) and the
+highest unselected line 1.9 mV (fs_hot), so no glitch of note 2.1 remains (``signoff sim
+signoff/antler_buffer.toml rowdec``, about 10 CPU-seconds a corner). The planted decoder fault is
+now a slip inside the decoder (``tests/faults/rowdec_predecode_slip.patch``, the third high
+predecode gate taking A3B for A3), which left 8 rows right at tt. The words bench keeps its row on
+the whole macro at tt.
+
 3 Column periphery
 ==================
 
@@ -490,45 +506,47 @@ drawing of this landing.
 ---------------------
 
 The budget at ss, 1.4 V, -40 C is given below, from ``signoff sim studies/antler_buffer_studies.toml
-read_path --corner ss_cold --samples 0``.
+read_path --corner ss_cold --samples 0`` with the controller of section 9.2 (extracted column).
 
 ==============  ===========  ================  =========  ============
 Step            From         To                Step (ns)  From E0 (ns)
 ==============  ===========  ================  =========  ============
-Word line       E0 at CLK    WL10              2.46       2.46
-Bitline         WL10         BLB0 at 50%       0.42       2.88
-Sense enable    E0.5 at CLK  SAE               2.20       4.70
-Output          SAE          slowest DOUT bit  1.34       6.04
+Word line       E0 at CLK    WL10              2.47       2.47
+Bitline         WL10         BLB0 at 50%       0.42       2.89
+Sense enable    E0.5 at CLK  SAE               1.91       4.41
+Output          SAE          slowest DOUT bit  1.36       5.77
 ==============  ===========  ================  =========  ============
 
 SAE is launched from the falling edge E0.5, 2.5 ns after E0, so the low bitline has crossed half
-the supply 1.82 ns before the sense amplifier fires.
+the supply 1.52 ns before the sense amplifier fires. With the earlier controller, whose SAE passed
+an AND gate, SAE came at 4.70 ns and the slowest bit at 6.04 ns.
 
 7.2 Kickback and the accessed cell
 ----------------------------------
 
-The read word line falls after SAE rises, because WLE falls at E0.5 and the row decoder adds its
-delay, so the sense amplifier fires while the accessed cell is still on its bitlines. As the input
-pair's drains (int1, int2) fall, they couple into the floating bitlines through the input gates,
-and the high bitline drops while the word line is open. The worst read-disturb case is the sf
-process (fast nfet, slow pfet) at 1.95 V and 125 C, a corner ``sf_hot`` of the studies file. The
-drop and the accessed cell's storage nodes over the read (``xm.xarr.xcol0.xrow10``, Q high) are
-given below.
+The read word line falls after SAE rises, because WLE falls at E1, so the sense amplifier fires
+while the accessed cell is still on its bitlines. As the input pair's drains (int1, int2) fall,
+they couple into the floating bitlines through the input gates, and the high bitline drops while
+the word line is open. The worst read-disturb case is the sf process (fast nfet, slow pfet) at
+1.95 V and 125 C, a corner ``sf_hot`` of the studies file. The drop and the accessed cell's storage
+nodes over the read (``xm.xarr.xcol0.xrow10``, Q high) are given below, from the command of 7.1
+with ``--corner ss_cold,sf_hot``.
 
 =======================================  =========  ==========
 Figure                                   ss_cold    sf_hot
 =======================================  =========  ==========
-Word line open after SAE (ns)            1.74       0.53
-Drop of BL0 below VDD, word line open    435 mV     799 mV
-Q, lowest                                1.393 V    1.934 V
-QB, highest                              0.107 V    0.242 V
+Word line open after SAE (ns)            4.66       3.15
+Drop of BL0 below VDD, word line open    468 mV     808 mV
+Q, lowest                                1.393 V    1.902 V
+QB, highest                              0.107 V    0.245 V
 =======================================  =========  ==========
 
-The cell keeps its data with wide margin in both. Its pull-up holds Q within 16 mV of VDD while
-the access device pulls Q toward the dropped bitline, and QB stays far below the trip point. The kickback grew with the wider
-input pair (note 3.11): on the 4 um pair the sf_hot drop was 555 mV. No change was made, and the
-word line still closes after SAE. Closing the read word line at SAE would remove the disturb and
-is left for the controller's next revision.
+The cell keeps its data with wide margin in both. Its pull-up holds Q within 50 mV of VDD while
+the access device pulls Q toward the dropped bitline, and QB stays far below the trip point. The
+controller before section 9.2 closed the read row at E0.5 and left it open 1.74 and 0.53 ns after
+SAE, with drops of 435 and 799 mV and Q at 1.393 and 1.934 V. The longer open row costs 32 mV on Q
+at sf_hot and nothing at ss_cold, where the bitline has already swung fully. The kickback grew with
+the wider input pair (note 3.11): on the 4 um pair the sf_hot drop was 555 mV.
 
 8 Real-number model
 ===================
@@ -632,16 +650,16 @@ unknown until written again.
 
 ``bash flow/run_flow.sh`` takes the controller through the stock OpenROAD flow (sky130hd, slow
 ss_n40C_1v40 and fast ff_100C_1v95 Liberty, 5% derate, 200 MHz) and reports the routed slack of
-both corners with the extracted parasitics. Hold (+0.0017 ns, on the RST_N removal check) and
-routing (0 violations) are met, and setup is not: -1.88 ns at the slow corner, +0.91 ns at the fast
-one. The worst path runs from the phase[3] flop through the write request to the 20 D_Q load
-multiplexers. phase[3] resets to 1, so it is the one set-type flop (dfstp_1, 2.73 ns clock to output
-against 1.6 ns for dfrtp_1), and each mux2_4 adds 1.34 ns. SAE and WLE, launched from the falling
-edge, miss by 1.72 and 1.57 ns against a budget that ends 1.0 ns before the next rising edge.
-Three attempts were made on the flow:
+both corners with the extracted parasitics. The first controller met hold (+0.0017 ns) and routing
+(0 violations) and missed setup by 1.88 ns at the slow corner. Its worst path ran from the phase[3]
+flop through the write request to the 20 D_Q load multiplexers. phase[3] reset to 1, so it was the
+one set-type flop (dfstp_1, 2.73 ns clock to output against 1.6 ns for dfrtp_1), and each mux2_4
+added 1.34 ns. SAE and WLE, launched from the falling edge through gates, missed by 1.72 and 1.57 ns
+against a budget that ended 1.0 ns before the next rising edge. Three attempts on the flow alone
+did not close it:
 
 =============================================================  ============
-Attempt                                                        Setup slack
+Attempt on the flow                                            Setup slack
 =============================================================  ============
 Port budgets from the CLK port                                 -2.83 ns
 Synthesis mapped on the slow Liberty                           -2.86 ns
@@ -649,7 +667,50 @@ Port budgets from the tree's mean clock arrival (kept)         -1.88 ns
 phase[3] as dfstp_2, as dfstp_4                                -1.96, -2.11 ns
 =============================================================  ============
 
-The transistors meet the same paths at ss_cold (the macro reads and writes 512 bits right with
-read access 6.45 ns), but the row is judged on Liberty timing and stays open in
-``signoff/pending``. The fix is in the RTL: phase[3] held inverted in a reset-type flop, and the
-write request decoded a phase ahead of E0 so that the multiplexers' select is a flop output.
+The controller was then changed, one step at a time, each step run through ``bash
+flow/run_flow.sh``. At ss_n40C_1v40 a reset flop takes 1.30 ns from clock to output (dfrtp_1 into
+5 fF) and a falling-edge reset flop needs 1.04 ns of setup (dfrtn_1, from OpenSTA on the Liberty
+alone), so a flop-to-flop transfer across half a phase fits only barely, and any gate on it does
+not.
+
+==========================================================================  ===========  ========
+Step                                                                        Slack        Worst
+==========================================================================  ===========  ========
+phase[3] held inverted, A_Q and D_Q loaded at every E0, PRE_N, WDE, BOOST   -1.72 ns     WLE
+and SAE straight from their flops, SAE from E0.5 to E1.5
+Port budgets of SAE and WLE from the macro (below)                          -0.52 ns     WLE
+Read row held to E1, WLE = read_q OR write row from a falling-edge flop     -0.57 ns     WLE
+Falling-edge flops fed from copies without reset (dfxtp_1, 0.96 ns), the    -0.30 ns     WLE
+write row as write_line_q AND write_open_q
+Falling WLE from a falling edge declared false                              -0.0013 ns   WLE
+Port buffers on the inputs only                                             +0.0062 ns   WLE
+WLE gate set to drive 4 before the repair (kept)                            +0.171 ns    WLE
+==========================================================================  ===========  ========
+
+Two variants were tried and dropped: a setup margin of 0.25 ns for the repair (-0.0048 ns) and the
+write row held by an inverted falling-edge flop (-0.0345 ns, and two bench failures after a reset
+inside a write).
+
+The budgets of the two half-phase lines follow from what the macro does next. WLE must reach the
+row decoder by E1, when BOOST is launched, so that a written row is open before the kick. SAE must
+reach the columns 1.0 ns ahead of the latest moment the 8 ns read access allows, given 1.36 ns from
+SAE to the slowest DOUT at ss_cold (section 7.1), which is 5.64 ns after E0, or 0.64 ns after E1.
+Every other line keeps its budget of 1.0 ns ahead of the next rising edge. WLE falls only on rising
+edges (E1 after a read, E2 after a write), and the falling-edge flop that opens a write row drops
+at E2.5 under a row already shut, so the path from a falling edge to a falling WLE is declared
+false in ``flow/antler_ctrl.sdc``. The platform lets the repair swap only cells of one outline, and
+the repair stops at the first positive slack, so ``flow/post_cts.tcl`` sets the WLE gate to drive 4
+before it runs.
+
+The changes moved the access table (README, section 3). A read row now stays open until E1, after
+SAE, which lowered Q of the accessed cell by 32 mV more at sf_hot (section 7.2), and SAE falls at
+E1.5 instead of E3, with DOUT held by the output latch. A_Q and D_Q follow the inputs at every E0,
+also in idle slots and reads, which the row decoder and the write drivers ignore without WLE and
+WDE. The two copies clear only on a rising edge, so RST_N must span one. On the transistors the
+change held every figure that was run again (``signoff sim signoff/antler_buffer.toml macro
+--corner ss_cold,sf_cold``, ``words power model --corner tt``, ``model --corner ss_cold``): 512 bits
+right at ss_cold and sf_cold, read access 6.12 and 5.82 ns (6.45 ns at ss_cold before, because SAE
+no longer passes a gate), 256 bits of the words bench, power 0.392 mW at tt (0.421 mW before) and
+a model error of 5.4% at tt and 7.6% at ss_cold. The routed controller of this release has +0.171
+ns of setup slack at the slow corner and +0.245 ns of hold, with no routing violation (``bash
+flow/run_flow.sh``).

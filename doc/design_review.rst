@@ -30,9 +30,9 @@ named, and ``signoff/pending`` lists it.
        the SAE driver and the sense time, 8.1 to 9.3 ns against 8 ns.
      - SAE rises at E0.5 from a falling-edge flop and leaves through a buf_8. On reads WLE falls at
        the same edge, so the bitlines develop for about 2 ns.
-     - read_access row at every corner (macro bench, signoff run). On Liberty timing the routed
-       flow misses the half-cycle SAE path at the slow corner (flow_setup_slack, listed in
-       ``signoff/pending``, design notes 9.2).
+     - read_access row at every corner (macro bench, signoff run), and the half-phase SAE path
+       in the routed flow at the slow Liberty corner (flow_setup_slack row, flow bench, signoff
+       run). Design notes 9.2.
    * - R2
      - serious
      - Clamp release and plate fall on one BOOST edge. A late clamp drains up to half the kick,
@@ -118,13 +118,14 @@ named, and ``signoff/pending`` lists it.
        rows 0 to 7 twice with equal words, and every read is right at every corner.
      - A second transistor run at tt writes a different word to each address and reads all 16
        back. The checkerboard rows are kept as they are.
-     - Project row function_words (words bench, signoff run).
+     - Project rows function_words (words bench) and rowdec_rows (decoder bench at every corner,
+       which the planted decoder fault fails), signoff run. Design notes 2.5.
    * - C2
      - serious
      - On a write, A_Q and WLE change on the same edge. If A_Q[3] arrives last, row 0 opens for a
        moment while the columns drive word 8's data.
      - On writes WLE rises at E0.5 from a falling-edge flop, half a cycle after A_Q settles.
-       Reads keep WLE at E0, because the word line falls again at E0.5.
+       Reads keep WLE at E0, and their row is open until E1 (design notes 9.2).
      - The controller's Icarus check of the edge table. The words bench writes consecutive
        addresses whose decodes differ in every bit (7 to 8) on transistors.
    * - D1
@@ -148,9 +149,9 @@ named, and ``signoff/pending`` lists it.
        after E0, so six data bits never load and the checkerboard reads 328 of 512 bits right.
      - The phase counter is a one-hot ring of flops, and the controller is mapped and sized
        against the ss_n40C_1v40 Liberty.
-     - function row at ss_cold and sf_cold (macro bench, signoff run). The routed flow still misses
-       setup on this path at the slow Liberty corner (flow_setup_slack, listed in
-       ``signoff/pending``, design notes 9.2).
+     - function row at ss_cold and sf_cold (macro bench, signoff run), and this path in the routed
+       flow at the slow Liberty corner (flow_setup_slack row, flow bench, signoff run). Design
+       notes 9.2.
 
 2 Review of the first cut
 =========================
@@ -281,11 +282,16 @@ findings, met by running them, are listed below.
      - ctrl_bench row (ctrl bench, signoff run). Design notes 9.1.
    * - C2
      - serious
-     - Routed, the controller misses setup by 1.88 ns at ss_n40C_1v40 with a 5% derate: phase[3]
-       is the one set-type flop (dfstp_1, 2.73 ns) and the write request selects 20 mux2_4.
-     - Not made in this release: phase[3] held inverted in a reset-type flop and the write request
-       decoded a phase earlier.
-     - flow_setup_slack row, listed in ``signoff/pending``. Design notes 9.2.
+     - Routed, the controller missed setup by 1.88 ns at ss_n40C_1v40 with a 5% derate: phase[3]
+       was the one set-type flop (dfstp_1, 2.73 ns) and the write request selected 20 mux2_4.
+       SAE and WLE passed gates after the falling edge into a budget that ended 1.0 ns before
+       the next rising edge.
+     - phase[3] held inverted, A_Q and D_Q loaded at every E0, every line but WLE straight from a
+       flop, the falling-edge flops fed from copies without reset, the read row held to E1. The
+       budgets of SAE and WLE follow from the read access and the BOOST launch, and the falling
+       WLE from a falling edge is a false path. The flow gives +0.17 ns.
+     - flow_setup_slack row (flow bench, signoff run), and the macro, words, power and model
+       benches on the changed controller. Design notes 9.2.
    * - B1
      - minor
      - An offset trial with 2.5 ns between its SAE pulses read a nominal offset of 53 mV at

@@ -50,8 +50,21 @@ set outside [at_mean_arrival CLK]
 set_input_delay {*}$outside -max 1.0 $inputs
 set_input_delay {*}$outside -min 0.1 $inputs
 
-# The control lines must settle 1.0 ns ahead of the next edge, which leaves the macro's row
-# decoder and column gates a fifth of the period. No flop captures them inside the macro, so the
-# early bound is the edge itself.
+# Lines launched on a rising edge must settle 1.0 ns ahead of the next edge, which leaves the
+# macro's row decoder and column gates a fifth of the period. No flop captures them inside the
+# macro, so the early bound is the edge itself.
 set_output_delay {*}$outside -max 1.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# SAE and WLE also move at E0.5, half a phase before the next rising edge, and their budgets come
+# from what the macro does next. WLE must reach the row decoder by E1, so that a written row is
+# open before BOOST is launched. SAE must reach the columns 1.0 ns ahead of the latest moment that
+# the 8 ns read access allows, given 1.36 ns from SAE to the slowest DOUT at ss, 1.4 V, -40 C:
+# 8.0 - 1.36 - 1.0 = 5.64 ns after E0, which is 0.64 ns after E1.
+set_output_delay {*}$outside -max  0.0  [get_ports WLE]
+set_output_delay {*}$outside -max -0.64 [get_ports SAE]
+
+# WLE falls only on rising edges (E1 after a read, E2 after a write). The falling-edge flop that
+# opens a write row drops at E2.5, after the row is already shut, so no path from a falling edge
+# to a falling WLE exists.
+set_false_path -fall_from [get_clocks CLK] -fall_to [get_ports WLE]

@@ -28,6 +28,11 @@ export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 export PLACE_PINS_ARGS  = -min_distance 4 -min_distance_in_tracks
 
+# Only the inputs get port buffers. The outputs leave from their own gates and flops, which the
+# repair sizes for the macro's load, because a buffer behind the WLE gate cost 0.44 ns of a
+# half-phase path.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Timing repair
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05

@@ -81,14 +81,19 @@ module antler_buffer_model #(
   // Word line
   // ----------------------------------------------------------------------------------------------
 
+  // A read's WLE and its address move on the same clock edge, so the row is taken when the word
+  // line rises, and an address change counts against WLE only once WLE has settled.
+  logic wle_settled;
+  assign #(0.001) wle_settled = WLE;
+
   always @(posedge WLE) begin
     if (!PRE_N) violation("word line enabled with the precharge on");
-    open_row  = A_Q;
     reading   = !WDE;
     writing   = WDE;
     t_wl_open = 0.0;
     #(T_WL);
     if (WLE) begin
+      open_row   = A_Q;
       word_line  = 1'b1;
       t_wl_open  = $realtime;
       t_wl_close = 0.0;
@@ -106,7 +111,7 @@ module antler_buffer_model #(
     word_line = 1'b0;
   end
 
-  always @(A_Q) if (WLE || word_line) violation("address changed with the word line open");
+  always @(A_Q) if (wle_settled || word_line) violation("address changed with the word line open");
   always @(negedge PRE_N) if (word_line) violation("precharge on with the word line open");
 
   // ----------------------------------------------------------------------------------------------
@@ -129,7 +134,7 @@ module antler_buffer_model #(
   // ----------------------------------------------------------------------------------------------
 
   // Read access = T/2 (the controller's falling edge) + T_SAE + sense_delay(dv at that moment). The
-  // bitlines stop developing when the word line closes, which on a read is about when SAE arrives.
+  // bitlines stop developing when the word line closes, which on a read comes after SAE at E1.
   always @(posedge SAE) begin
     if (WDE) violation("sense enable during a write");
     #(T_SAE);

@@ -23,73 +23,86 @@ module antler_ctrl (
   // Phase ring
   // ----------------------------------------------------------------------------------------------
 
-  // One-hot phase ring, reset to the last phase so that the first rising edge after reset is E0
-  // of an access slot. Each phase is a flop output, because a decoded counter put a wide gate
-  // ahead of the 20 address and data loads and missed setup at ss, 1.4 V, -40 C.
-  logic [3:0] phase;
+  // One-hot ring, reset to the phase before E0 so that the first rising edge after reset is E0 of
+  // an access slot. That phase is held inverted in waiting_n, so that every flop resets to 0: the
+  // library's only set-type flop took 2.7 ns from clock to output at ss, 1.4 V, -40 C.
+  logic [2:0] phase;
+  logic       waiting_n;
 
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) phase <= 4'b1000;
-    else        phase <= {phase[2:0], phase[3]};
+    if (!RST_N) begin
+      phase     <= 3'b000;
+      waiting_n <= 1'b0;
+    end else begin
+      phase     <= {phase[1:0], !waiting_n};
+      waiting_n <= !phase[2];
+    end
 
   logic e0, e1, e2, e3;
-  assign e0 = phase[3];
+  assign e0 = !waiting_n;
   assign e1 = phase[0];
   assign e2 = phase[1];
   assign e3 = phase[2];
 
   logic read_request, write_request;
-  assign read_request  = e0 && !CEN &&  WEN;
-  assign write_request = e0 && !CEN && !WEN;
+  assign read_request  = !CEN &&  WEN;
+  assign write_request = !CEN && !WEN;
 
   // ----------------------------------------------------------------------------------------------
   // Address and data registers
   // ----------------------------------------------------------------------------------------------
 
+  // Loaded at every E0, idle slots too, so that the load enable of the 20 flops is the phase flop
+  // itself and not a gate of the request inputs. No row opens without WLE, and the write drivers
+  // ignore D_Q while WDE is low.
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N)                              A_Q <= '0;
-    else if (read_request || write_request)  A_Q <= A;
-
-  always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N)             D_Q <= '0;
-    else if (write_request) D_Q <= D;
+    if (!RST_N) begin
+      A_Q <= '0;
+      D_Q <= '0;
+    end else if (e0) begin
+      A_Q <= A;
+      D_Q <= D;
+    end
 
   // ----------------------------------------------------------------------------------------------
   // Rising-edge state
   // ----------------------------------------------------------------------------------------------
 
-  logic access_q, read_q, write_q, write_line_q, boost_q;
+  // PRE_N, WDE and BOOST leave straight from their flops. read_q is high for the phase after E0,
+  // write_line_q for the two phases after E0.
+  logic read_q, write_line_q;
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
-      access_q     <= 1'b0;
+      PRE_N        <= 1'b0;
+      WDE          <= 1'b0;
+      BOOST        <= 1'b0;
       read_q       <= 1'b0;
-      write_q      <= 1'b0;
       write_line_q <= 1'b0;
-      boost_q      <= 1'b0;
-    end else if (e0) begin
-      access_q     <= read_request || write_request;
-      read_q       <= read_request;
-      write_q      <= write_request;
-      write_line_q <= write_request;
-    end else if (e1) begin
-      boost_q      <= write_q && ASSIST;
-    end else if (e2) begin
-      write_line_q <= 1'b0;
-    end else if (e3) begin
-      access_q     <= 1'b0;
-      read_q       <= 1'b0;
-      write_q      <= 1'b0;
-      boost_q      <= 1'b0;
+    end else begin
+      PRE_N        <= e0 ? !CEN          : PRE_N && !e3;
+      WDE          <= e0 ? write_request : WDE && !e3;
+      BOOST        <= e1 ? WDE && ASSIST : BOOST && !e3;
+      read_q       <= e0 && read_request;
+      write_line_q <= e0 ? write_request : write_line_q && !e2;
     end
 
   // ----------------------------------------------------------------------------------------------
   // Falling-edge state
   // ----------------------------------------------------------------------------------------------
 
-  // Both flops follow their rising-edge partner half a cycle late, from E0.5 to E3.5. The word
-  // line and sense enable are formed from one flop of each edge, and every output edge comes
-  // from exactly one input change of its gate, so no output can glitch.
+  // The falling-edge flops take read_q and write_line_q from copies without reset, because a
+  // reset flop's clock-to-output (1.3 ns against 0.96 ns at ss, 1.4 V, -40 C) left the half-phase
+  // transfer without its setup time. The copies clear on a rising edge in reset.
+  logic read_launch_q, write_launch_q;
+
+  always_ff @(posedge CLK) begin
+    read_launch_q  <= RST_N && e0 && read_request;
+    write_launch_q <= RST_N && (e0 ? write_request : write_launch_q && !e2);
+  end
+
+  // Each falling-edge flop follows its copy half a phase late. SAE is sense_q itself, high from
+  // E0.5 to E1.5, and the output latch of each column holds DOUT after it falls.
   logic sense_q, write_open_q;
 
   always_ff @(negedge CLK or negedge RST_N)
@@ -97,18 +110,18 @@ module antler_ctrl (
       sense_q      <= 1'b0;
       write_open_q <= 1'b0;
     end else begin
-      sense_q      <= read_q;
-      write_open_q <= write_q;
+      sense_q      <= read_launch_q;
+      write_open_q <= write_launch_q;
     end
 
   // ----------------------------------------------------------------------------------------------
-  // Macro control lines
+  // Word line and sense enable
   // ----------------------------------------------------------------------------------------------
 
-  assign PRE_N = access_q;
-  assign WDE   = write_q;
-  assign BOOST = boost_q;
-  assign SAE   = read_q && sense_q;
-  assign WLE   = (read_q && !sense_q) || (write_line_q && write_open_q);
+  // A read opens the row from E0 to E1, past SAE, and a write from E0.5 to E2, half a phase after
+  // its address is registered. Every edge of WLE comes from one input change of its gate, and the
+  // edge at E0.5 is a rising one, the fast direction of the gate.
+  assign SAE = sense_q;
+  assign WLE = read_q || (write_line_q && write_open_q);
 
 endmodule

@@ -112,8 +112,6 @@ module ctrl_tb;
   task automatic access(input bit enable, input bit write, input bit assist,
                         input logic [3:0] address, input logic [15:0] data);
     realtime t0 = next_e0;
-    logic [15:0] d_before = D_Q;
-    logic [3:0]  a_before = A_Q;
 
     #(t0 - 1.0 - $realtime);
     CEN    = !enable;
@@ -128,8 +126,8 @@ module ctrl_tb;
     WEN = 1'b1;
     A   = ~address;
     D   = ~data;
-    check(A_Q === (enable ? address : a_before), $sformatf("A_Q %h after E0", A_Q));
-    check(D_Q === ((enable && write) ? data : d_before), $sformatf("D_Q %h after E0", D_Q));
+    check(A_Q === address, $sformatf("A_Q %h after E0", A_Q));
+    check(D_Q === data, $sformatf("D_Q %h after E0", D_Q));
 
     // Stop 1 ns before the next E0, after E3.5
     #(t0 + SLOT - 1.0 - $realtime);
@@ -149,13 +147,13 @@ module ctrl_tb;
       check_pulse(LINE_SAE,    t0, -1, -1);
     end else begin
       check_pulse(LINE_PRE_N,  t0, 0.0, 15.0);
-      check_pulse(LINE_WLE,    t0, 0.0, 2.5);
+      check_pulse(LINE_WLE,    t0, 0.0, 5.0);
       check_pulse(LINE_WDE,    t0, -1, -1);
       check_pulse(LINE_BOOST,  t0, -1, -1);
-      check_pulse(LINE_SAE,    t0, 2.5, 15.0);
+      check_pulse(LINE_SAE,    t0, 2.5, 7.5);
     end
     clear_edges();
-    check(A_Q === (enable ? address : a_before), $sformatf("A_Q %h held to E3", A_Q));
+    check(A_Q === address && D_Q === data, $sformatf("A_Q %h and D_Q %h held to E3", A_Q, D_Q));
     next_e0 = t0 + SLOT;
   endtask
 

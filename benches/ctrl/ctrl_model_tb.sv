@@ -90,8 +90,8 @@ module ctrl_model_run #(
     if (kind == READ)
       case (line)
         0:       return open;
-        1:       return half == 0;
-        4:       return half >= 1 && open;
+        1:       return half <= 1;
+        4:       return half == 1 || half == 2;
         default: return 1'b0;
       endcase
     else if (kind == WRITE)
@@ -240,8 +240,8 @@ module ctrl_model_run #(
     slot_assist = assist;
     slot_count++;
     where = describe(kind, address, assist);
-    if (kind != IDLE)  address_expected = address;
-    if (kind == WRITE) data_expected    = data;
+    address_expected = address;
+    data_expected    = data;
   endtask
 
   task automatic access(input kind_t kind, input bit assist, input logic [3:0] address,

@@ -70,17 +70,20 @@ and E0.5 is the falling edge half a phase later. The events of each access are l
 
 | edge | read | write |
 |---|---|---|
-| E0 (0 ns) | A_Q registered, PRE_N high, WLE high | A_Q and D_Q registered, PRE_N high, WDE high |
-| E0.5 (2.5 ns) | SAE high, WLE low | WLE high |
-| E1 (5 ns) | | BOOST high when ASSIST is high |
+| E0 (0 ns) | A_Q and D_Q registered, PRE_N high, WLE high | A_Q and D_Q registered, PRE_N high, WDE high |
+| E0.5 (2.5 ns) | SAE high | WLE high |
+| E1 (5 ns) | WLE low | BOOST high when ASSIST is high |
+| E1.5 (7.5 ns) | SAE low | |
 | E2 (10 ns) | | WLE low |
-| E3 (15 ns) | SAE low, PRE_N low | BOOST and WDE low, PRE_N low |
+| E3 (15 ns) | PRE_N low | BOOST and WDE low, PRE_N low |
 
-On a write the word line opens half a phase after the address is registered, so the predecoders
-have settled before any row opens. The row decoder gates WLE with PRE_N, so no word line rises
-while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V only. RST_N may
-be asserted only between accesses if the contents are to be kept, because a reset aborts an access
-with its word line still open.
+A_Q and D_Q are loaded at every E0, idle slots too, and the write drivers use D_Q only while WDE
+is high. On a write the word line opens half a phase after the address is registered, so the
+predecoders have settled before any row opens. A read row stays open until E1, after SAE, and the
+output latch of each column holds DOUT once SAE falls. The row decoder gates WLE with PRE_N, so no
+word line rises while the precharge is on. The chip drives ASSIST high for VDD at or below 1.5 V
+only. RST_N must span a rising edge of CLK, and it may be asserted only between accesses if the
+contents are to be kept, because a reset aborts an access with its word line still open.
 
 The real-number model composes its read access from block runs at the corner (controller to SAE
 including the half phase, word line, bitline swing, sense and output), carries the assist depth and
