@@ -28,22 +28,22 @@ cblb blb 0 80f
 vpre_src pre_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} {tstart+15e-9+tedge} 0)
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 69f
+cpre pre_n 0 97f
 
 vwde_src wde_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} {tstart+15e-9+tedge} 0)
 xwde_buf wde_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
 xwde_drv wde_a   0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
-cwde wde 0 30f
+cwde wde 0 54f
 
 vbst_src bst_src 0 pwl(0 0 {tstart+5e-9} 0 {tstart+5e-9+tedge} {vdd*assist} {tstart+15e-9} {vdd*assist} {tstart+15e-9+tedge} 0)
 xbst_buf bst_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a   0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
-cbst boost 0 62f
+cbst boost 0 97f
 
 vsae_src sae_src 0 0
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 194f
+csae sae 0 381f
 
 * data 0
 vd_src d_src 0 0

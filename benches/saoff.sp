@@ -39,25 +39,25 @@ rblb blb_src blb 2k
 * ------------------------------------------------------------------------------------------------
 * Controller outputs: bench edge, buf_2, then the controller's buf_8
 * ------------------------------------------------------------------------------------------------
-* Each line carries the other 15 columns and 7 fF of wire (column pins by charge at tt: PRE_N
-* 4.1 fF, SAE 12.5 fF, WDE 1.5 fF, BOOST 3.6 fF).
+* Each line carries the other 15 columns and 7 fF of wire (extracted column pins by charge on a
+* 0 to 1.8 V step at tt: PRE_N 6.0 fF, SAE 24.9 fF, WDE 3.1 fF, BOOST 6.0 fF).
 vpre_src pre_src 0 pwl(0 0 1e-9 0 {1e-9+tedge} {vdd})
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 69f
+cpre pre_n 0 97f
 
 vsae_src sae_src 0 pwl(0 0 3e-9 0 {3e-9+tedge} {vdd} 6e-9 {vdd} {6e-9+tedge} 0 10e-9 0 {10e-9+tedge} {vdd} 14e-9 {vdd} {14e-9+tedge} 0)
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 194f
+csae sae 0 381f
 
 vidle_src idle_src 0 0
 xwde_buf idle_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
 xwde_drv wde_a    0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
-cwde wde 0 30f
+cwde wde 0 54f
 xbst_buf idle_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a    0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
-cbst boost 0 62f
+cbst boost 0 97f
 xd_buf   idle_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------------------------

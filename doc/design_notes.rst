@@ -190,10 +190,82 @@ row). The wider pair had not lowered the extracted figure, although it lowered t
 60 samples at ff_hot the schematic gave 5.20 mV with single devices and 5.87 mV with the sense
 devices split into the drawn fingers, and the 60 extracted decks rerun with every capacitor of the
 column removed gave 7.06 mV. Neither the fingers nor the wiring capacitance therefore accounts for
-the whole difference, and its source is not found yet. A third attempt, a tail of 3 um instead of 6
+the whole difference, and its source was not found then (note 3.13). A third attempt, a tail of 3 um instead of 6
 um (tried by editing the 60 extracted decks), gave 7.58 mV over 60 samples at the cost of sense
-speed, and was not taken. The row stays in ``signoff/pending`` as missed, with the figure of the
-sign-off run.
+speed, and was not taken. The row stayed in ``signoff/pending`` as missed until the change of
+note 3.13.
+
+3.13 Latch pair mismatch in the extracted offset
+------------------------------------------------
+
+The extracted sense amplifier matched the schematic device by device. Every pair had the
+schematic's total W, L and junction areas, split into the drawn fingers (four per input, latch and
+pmos device, the tail in four 1.5 um fingers), and no device was added or missing. The matched
+couplings differed by 0.05 fF at most (int1 to out_n 2.07 fF against int2 to out_p 2.02 fF, int1
+to out_p 0.44 fF against int2 to out_n 0.49 fF). These give about 2 mV of the systematic offset
+and nothing of the sigma.
+
+The offset is close to linear in each device's threshold, so the gap was taken apart with
+sensitivities rather than with more samples. A gate source on one device group of a copy of the
+row's extracted ff_hot deck, mismatch off, moved the offset found by an 11-step search (0.04 mV
+interval). The kit's mismatch formula then gives the expected sigma, and with each sample's drawn
+thresholds (read back as ``delvto`` from an operating point) it reproduced the row's 30 samples
+within 0.9 mV rms. Three causes add up:
+
+* The nmos latch pair passes its threshold mismatch to the input almost one to one, 0.98 mV per
+  mV in the schematic and 1.09 in the extraction, and at 6/0.3 um it had the largest sigma of any
+  pair. It contributed three quarters of the offset variance.
+* The kit scales each finger's mismatch up on narrow and short devices, so splitting into the drawn
+  fingers raises the device sigma by 12% on the inputs and 22% on the latch pair. This is the
+  5.20 against 5.87 mV of note 3.12.
+* The extracted wiring raises the latch sensitivity from 0.90 to 1.09, half of it from the
+  source-drain coupling of the interleaved latch fingers (int1 to out_n) and half from out_n to
+  out_p.
+
+The expected sigma at ff_hot is 5.6 mV for the schematic, 6.6 mV for the fingered schematic and
+6.8 mV for the extraction (6.55 mV, standard error 0.33, over 200 seeds through the
+sensitivities). The 60-sample figures of note 3.12 (5.20, 5.87 and 8.13 mV) lie on either side
+because each netlist's device order deals out different draws. In the row's 30
+samples on the extraction the threshold difference of the latch pair was 6.3 mV rms, against an
+expected 5.4 mV, so the row read 8.38 mV where 6.8 mV was expected.
+
+The nmos latch pair is now 16/0.3 um in four 4 um fingers. With it alone the cold corners failed
+in another way: the 0.84 um reset devices left out_p 45 mV low after the 4 ns gap at ss_cold, and
+the offset followed the previous decision by +-21 mV. The reset devices are now 1.68/0.15 um and
+the pmos latch pair 10/0.3 um. On the final extraction the nominal offset at ss_cold is +4.5 mV
+after a preset of -100 mV and -5.1 mV after +100 mV, against +3.7 and -5.3 mV on the extraction
+before (copies of the row's ss_cold deck with mismatch off, the preset changed, and an 11-step
+search). The pairs before and after are given below, with the device sigma from the kit's formula
+and the sensitivity on the extraction at ff_hot.
+
+================  ============  ==========  =========  ============  ==========  =========
+Pair              Before        Sigma (mV)  S          After         Sigma (mV)  S
+================  ============  ==========  =========  ============  ==========  =========
+Inputs            4 x 2.5/0.4   2.17        1.00       unchanged     2.17        1.00
+nmos latch        4 x 1.5/0.3   3.82        1.09       4 x 4.0/0.3   1.98        1.02
+pmos latch        4 x 1.5/0.3   4.36        0.07       4 x 2.5/0.3   3.38        0.09
+Reset, out/int    0.84/0.15     16.5        0.05/0.04  1.68/0.15     11.7        0.05/0.07
+================  ============  ==========  =========  ============  ==========  =========
+
+The expected sigma at ff_hot on the extraction is now 4.5 mV, and 4.64 mV (standard error 0.23)
+over 200 seeds through the sensitivities. The row's 30 samples (``signoff sim
+signoff/antler_buffer.toml saoff --samples 30 -j 3``, extracted) give 4.64, 3.97, 5.41, 4.18 and
+5.17 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, against 7.47, 5.77, 8.38, 5.93 and 8.60 mV in
+the last sign-off. At half the step the ff_hot figure is 5.48 mV (the same command with
+``--corner ff_hot --at step_scale=0.5``). The mean offset is +5.3 mV at ss_cold and +4.1 mV at
+sf_cold.
+
+The larger latch and reset devices load SAE and the latch nodes, and each column pin now draws
+24.9 fF of SAE charge on a 0 to 1.8 V step at tt, against 21.0 fF before. With the controller of
+note 9.2, the read-path study at ss_cold gives SAE at 4.61 ns and the slowest DOUT bit at 6.22 ns
+(section 7.1). With the controller before it, the read-path study gave 4.90 and 6.48 ns and the
+whole macro at ss_cold 512 bits right with a read access of 6.94 ns, against 6.45 ns on the old
+sense amplifier (``signoff sim signoff/antler_buffer.toml macro --corner ss_cold``). The input
+pair is unchanged, so the assist bench's bitline depth moved by under 1 mV (-0.190 V at ss, 1.4 V,
+-40 C and -0.292 V at ff, 1.5 V, 125 C, ``signoff sim signoff/antler_buffer.toml assist --corner
+ss_cold,ff_hot -j 3``, extracted, the same on the previous drawing). ``signoff run
+signoff/column.toml`` passes on the new drawing, which is 26.96 x 30.13 um instead of 26.96 x
+28.13 um.
 
 4 Benches
 =========
@@ -291,6 +363,21 @@ signoff/antler_buffer.toml saoff --corner ff_hot --samples 30 --at step_scale=S`
 deck, S 0.5 and 0.25). The step is now 20 ps. The row is still missed, by 0.4 mV instead of 1.2 mV,
 and the earlier extracted figures (9.10 mV on the drawing of the previous landing) carried the same
 error.
+
+4.11 Column pin loads of the fixtures
+-------------------------------------
+
+The benches that hold one column stand the other 15 columns on each control line with a
+capacitor, and the controller's constraints load its ports the same way. Those capacitors came from
+pin charges taken before the column was drawn (SAE 12.5 fF, PRE_N 4.1 fF, WDE 1.5 fF, BOOST
+3.6 fF, D 1.5 fF). On the extracted column the charge each pin draws on a 0 to 1.8 V step at tt
+was 21.0 fF on SAE before the latch of note 3.13 and 24.9 fF after it, 6.0 fF on PRE_N, 3.1 fF on
+WDE, 6.0 fF on BOOST and 7.1 fF on D (an edited copy of the offset bench's tt deck with one pin
+stepped and the others held, mismatch off). The fixtures (``benches/saoff.sp``,
+``benches/column_nbl.sp``, ``benches/inc/write_column.sp``, ``model/blocks/*.sp``) and
+``flow/antler_ctrl.sdc`` now carry these figures, which slows the SAE, BOOST and WDE edges of the
+column benches and the model's block runs toward those of the whole macro. The whole-macro benches
+were not affected, because they hold all 16 columns.
 
 5 Run cost and convergence
 ==========================
@@ -513,13 +600,15 @@ Step            From         To                Step (ns)  From E0 (ns)
 ==============  ===========  ================  =========  ============
 Word line       E0 at CLK    WL10              2.47       2.47
 Bitline         WL10         BLB0 at 50%       0.42       2.89
-Sense enable    E0.5 at CLK  SAE               1.91       4.41
-Output          SAE          slowest DOUT bit  1.36       5.77
+Sense enable    E0.5 at CLK  SAE               2.11       4.61
+Output          SAE          slowest DOUT bit  1.60       6.22
 ==============  ===========  ================  =========  ============
 
 SAE is launched from the falling edge E0.5, 2.5 ns after E0, so the low bitline has crossed half
-the supply 1.52 ns before the sense amplifier fires. With the earlier controller, whose SAE passed
-an AND gate, SAE came at 4.70 ns and the slowest bit at 6.04 ns.
+the supply 1.72 ns before the sense amplifier fires. With the controller and sense amplifier
+before notes 9.2 and 3.13, SAE came at 4.70 ns and the slowest bit at 6.04 ns. The controller
+alone brought them to 4.41 and 5.77 ns, because SAE no longer passes a gate, and the larger latch
+of note 3.13 added 0.20 and 0.45 ns.
 
 7.2 Kickback and the accessed cell
 ----------------------------------
@@ -535,17 +624,17 @@ with ``--corner ss_cold,sf_hot``.
 =======================================  =========  ==========
 Figure                                   ss_cold    sf_hot
 =======================================  =========  ==========
-Word line open after SAE (ns)            4.66       3.15
-Drop of BL0 below VDD, word line open    468 mV     808 mV
-Q, lowest                                1.393 V    1.902 V
+Word line open after SAE (ns)            4.46       3.09
+Drop of BL0 below VDD, word line open    465 mV     802 mV
+Q, lowest                                1.393 V    1.905 V
 QB, highest                              0.107 V    0.245 V
 =======================================  =========  ==========
 
 The cell keeps its data with wide margin in both. Its pull-up holds Q within 50 mV of VDD while
 the access device pulls Q toward the dropped bitline, and QB stays far below the trip point. The
-controller before section 9.2 closed the read row at E0.5 and left it open 1.74 and 0.53 ns after
-SAE, with drops of 435 and 799 mV and Q at 1.393 and 1.934 V. The longer open row costs 32 mV on Q
-at sf_hot and nothing at ss_cold, where the bitline has already swung fully. The kickback grew with
+controller before note 9.2 closed the read row at E0.5 and left it open 1.74 and 0.53 ns after SAE,
+with drops of 435 and 799 mV and Q at 1.393 and 1.934 V. The longer open row costs 29 mV on Q at
+sf_hot and nothing at ss_cold, where the bitline has already swung fully. The kickback grew with
 the wider input pair (note 3.11): on the 4 um pair the sf_hot drop was 555 mV.
 
 8 Real-number model
@@ -693,9 +782,10 @@ inside a write).
 
 The budgets of the two half-phase lines follow from what the macro does next. WLE must reach the
 row decoder by E1, when BOOST is launched, so that a written row is open before the kick. SAE must
-reach the columns 1.0 ns ahead of the latest moment the 8 ns read access allows, given 1.36 ns from
-SAE to the slowest DOUT at ss_cold (section 7.1), which is 5.64 ns after E0, or 0.64 ns after E1.
-Every other line keeps its budget of 1.0 ns ahead of the next rising edge. WLE falls only on rising
+reach the columns by the latest moment the 8 ns read access allows, given 1.60 ns from SAE to the
+slowest DOUT at ss_cold (section 7.1), which is 6.40 ns after E0, or 1.40 ns after E1. The 1.60 ns
+of the columns stand where the other lines keep 1.0 ns ahead of the next rising edge for the row
+decoder and column gates. WLE falls only on rising
 edges (E1 after a read, E2 after a write), and the falling-edge flop that opens a write row drops
 at E2.5 under a row already shut, so the path from a falling edge to a falling WLE is declared
 false in ``flow/antler_ctrl.sdc``. The platform lets the repair swap only cells of one outline, and

@@ -23,18 +23,17 @@ set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports CLK]
 
-# Loads are the macro's gate width on each line at about 1.5 fF per um, plus the wire estimates
-# of netlists/antler_buffer.sp. SAE reaches 16 sense amplifier tails (6 um) and four 0.84 um
-# reset devices in each column, PRE_N 16 precharge trios (3.84 um) and the row decoder, BOOST 16
-# clamp inverters (3 um), WDE 16 inverters (1.26 um), WLE four 7 um decoder gates, each A_Q an
-# inverter and two decoder gates (up to 17 um), each D_Q an inverter and a NOR input (3.2 um).
-set_load 0.233 [get_ports SAE]
-set_load 0.105 [get_ports PRE_N]
-set_load 0.080 [get_ports BOOST]
-set_load 0.038 [get_ports WDE]
+# Loads are the charge each pin of the extracted column draws on a 0 to 1.8 V step at tt (SAE
+# 24.9 fF, PRE_N 6.0 fF, BOOST 6.0 fF, WDE 3.1 fF, D 7.1 fF) for 16 columns, plus the wire
+# estimates of netlists/antler_buffer.sp. PRE_N also reaches the row decoder, WLE four 7 um
+# decoder gates, each A_Q an inverter and two decoder gates (up to 17 um), at about 1.5 fF per um.
+set_load 0.406 [get_ports SAE]
+set_load 0.108 [get_ports PRE_N]
+set_load 0.104 [get_ports BOOST]
+set_load 0.057 [get_ports WDE]
 set_load 0.044 [get_ports WLE]
 set_load 0.028 [get_ports {A_Q[*]}]
-set_load 0.007 [get_ports {D_Q[*]}]
+set_load 0.009 [get_ports {D_Q[*]}]
 
 # ------------------------------------------------------------------------------------------------
 # Port budgets
@@ -56,13 +55,13 @@ set_input_delay {*}$outside -min 0.1 $inputs
 set_output_delay {*}$outside -max 1.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# SAE and WLE also move at E0.5, half a phase before the next rising edge, and their budgets come
-# from what the macro does next. WLE must reach the row decoder by E1, so that a written row is
-# open before BOOST is launched. SAE must reach the columns 1.0 ns ahead of the latest moment that
-# the 8 ns read access allows, given 1.36 ns from SAE to the slowest DOUT at ss, 1.4 V, -40 C:
-# 8.0 - 1.36 - 1.0 = 5.64 ns after E0, which is 0.64 ns after E1.
+# SAE and WLE also move at E0.5, half a phase before the next rising edge, so their budgets come
+# from what the macro does with them instead. WLE must reach the row decoder by E1, so that a
+# written row is open before BOOST is launched. The columns take 1.60 ns from SAE to the slowest
+# DOUT at ss, 1.4 V, -40 C, the part that the 1.0 ns stands for on the other lines, so SAE must
+# arrive 6.40 ns after E0 at the latest to meet the 8 ns read access, which is 1.40 ns after E1.
 set_output_delay {*}$outside -max  0.0  [get_ports WLE]
-set_output_delay {*}$outside -max -0.64 [get_ports SAE]
+set_output_delay {*}$outside -max -1.40 [get_ports SAE]
 
 # WLE falls only on rising edges (E1 after a read, E2 after a write). The falling-edge flop that
 # opens a write row drops at E2.5, after the row is already shut, so no path from a falling edge

@@ -295,7 +295,7 @@ sense_n = Row("n", [
     Island("xkeep1.xn", "VSS DOUT",                        "dout_n",          0.42, 0.50, twin="xkeep2.xn"),
     Island("xdownb",    "VSS dout_n",                      "set",             1.50, 0.15, twin="xdown"),
     Island("xbufn.xn",  "VSS set",                         "out_n",           0.84, 0.15, twin="xbufp.xn"),
-    Island("xln1",      "int1 out_n int1 out_n int1",      "out_p",           1.50, 0.30, twin="xln2"),
+    Island("xln1",      "int1 out_n int1 out_n int1",      "out_p",           4.00, 0.30, twin="xln2"),  # wide fingers, offset sigma
     Island("xin1",      "tail int1 tail int1 tail",        "BL",              2.50, 0.40, twin="xin2"),
     Island("xtail.a",   "VSS tail VSS",                    "SAE",             1.50, 0.15, twin="xtail.b"),
 ])
@@ -303,8 +303,8 @@ sense_p = Row("p", [
     Island("xkeep1.xp", "VDD DOUT",                        "dout_n",          0.84, 0.15, True, twin="xkeep2.xp"),
     Island("xup",       "DOUT VDD DOUT",                   "out_n",           2.00, 0.15, True, twin="xupb"),
     Island("xbufn.xp",  "set VDD set",                     "out_n",           1.75, 0.15, True, twin="xbufp.xp"),
-    Island("xlp1",      "VDD out_n VDD out_n VDD",         "out_p",           1.50, 0.30, twin="xlp2"),
-    Island("xrs1.3",    "out_n VDD int1",                  "SAE",             0.84, 0.15, twin="xrs2.4"),
+    Island("xlp1",      "VDD out_n VDD out_n VDD",         "out_p",           2.50, 0.30, twin="xlp2"),  # regeneration at sf_cold
+    Island("xrs1.3",    "out_n VDD int1",                  "SAE",             1.68, 0.15, twin="xrs2.4"),  # full reset at ss_cold
 ])
 driver_n = Row("n", [
     Island("xwden.xn",  "VSS wde_n",                       "WDE",             0.42, 0.15),

@@ -30,19 +30,23 @@ xin2 int2 BLB tail VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.40 ad=1.45 as=2.175 pd
 * regenerates.
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.74 pd=7.16 ps=14.32
 
-* Cross-coupled pair, out_n falls when BL is above BLB. It is as large as the inputs because its
-* mismatch adds about as much offset, and short enough to resolve within 0.8 ns at ss, 1.4 V,
-* -40 C.
-xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
-xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
-xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
-xlp2 out_p out_n VDD  VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.30 ad=0.87 as=1.305 pd=7.16 ps=10.74
+* Cross-coupled pair, out_n falls when BL is above BLB. A threshold step on the nmos pair moves
+* the offset by 1.0 to 1.1 times the step in the extraction at ff_hot, as much as one on the
+* inputs, so the nmos are 16/0.3 um in four 4 um fingers (the kit's mismatch grows on narrow
+* fingers). At 6/0.3 they gave three quarters of the offset variance. L 0.4 raised that
+* sensitivity by 15% in the schematic. The pmos pair adds under 0.1 mV per mV. It is 10/0.3 um
+* so that the larger latch still regenerates within the SAE pulse near the threshold at sf_cold.
+xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.30 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.30 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.30 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xlp2 out_p out_n VDD  VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.30 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
-* reset to VDD while SAE is low
-xrs1 out_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-xrs2 out_p SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-xrs3 int1  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-xrs4 int2  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+* Reset to VDD while SAE is low. At 0.84 um they left out_p 45 mV low after the 4 ns gap at
+* ss_cold with the 16 um latch, which moved the offset by +-21 mV with the previous decision.
+xrs1 out_n SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
+xrs2 out_p SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
+xrs3 int1  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
+xrs4 int2  SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97
 
 * ------------------------------------------------------------------------------------------------
 * Output latch and driver

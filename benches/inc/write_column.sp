@@ -36,28 +36,28 @@ xarr bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 * Controller outputs: bench edge, buf_2, then the controller's buf_8
 * ------------------------------------------------------------------------------------------------
 * Each line carries the other 15 columns and 7 fF of wire along 16 columns. The column pin
-* capacitances come from the charge into each pin over a full swing at tt: PRE_N 4.1 fF,
-* WDE 1.5 fF, BOOST 3.6 fF and SAE 12.5 fF.
+* capacitances come from the charge into each pin of the extracted column on a 0 to 1.8 V step
+* at tt: PRE_N 6.0 fF, WDE 3.1 fF, BOOST 6.0 fF and SAE 24.9 fF.
 vpre_src pre_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} {tstart+15e-9+tedge} 0)
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 69f
+cpre pre_n 0 97f
 
 vwde_src wde_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} {tstart+15e-9+tedge} 0)
 xwde_buf wde_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
 xwde_drv wde_a   0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
-cwde wde 0 30f
+cwde wde 0 54f
 
 * BOOST fires at E1 only with the ASSIST pin high
 vbst_src bst_src 0 pwl(0 0 {tstart+5e-9} 0 {tstart+5e-9+tedge} {vdd*assist} {tstart+15e-9} {vdd*assist} {tstart+15e-9+tedge} 0)
 xbst_buf bst_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a   0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
-cbst boost 0 62f
+cbst boost 0 97f
 
 vsae_src sae_src 0 0
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 194f
+csae sae 0 381f
 
 * data 0 from the controller's data flop
 vd_src d_src 0 0

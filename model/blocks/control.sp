@@ -39,28 +39,29 @@ xrow aq0 aq1 aq2 aq3 wle pre_n
 * ------------------------------------------------------------------------------------------------
 * Loads of the 16 columns and the array
 * ------------------------------------------------------------------------------------------------
-* Column pins by charge at tt (PRE_N 4.1 fF, WDE 1.5 fF, BOOST 3.6 fF, SAE 12.5 fF, D 1.5 fF) for
-* 16 columns with 7 fF of wire, and each word line with its 16 cells (1.2 fF each) and 7.2 fF of wire.
-cpre   pre_n 0 73f
-cwde   wde   0 31f
-cboost boost 0 65f
-csae   sae   0 207f
-cdq0  dq0  0 3f
-cdq1  dq1  0 3f
-cdq2  dq2  0 3f
-cdq3  dq3  0 3f
-cdq4  dq4  0 3f
-cdq5  dq5  0 3f
-cdq6  dq6  0 3f
-cdq7  dq7  0 3f
-cdq8  dq8  0 3f
-cdq9  dq9  0 3f
-cdq10 dq10 0 3f
-cdq11 dq11 0 3f
-cdq12 dq12 0 3f
-cdq13 dq13 0 3f
-cdq14 dq14 0 3f
-cdq15 dq15 0 3f
+* Extracted column pins by charge on a 0 to 1.8 V step at tt (PRE_N 6.0 fF, WDE 3.1 fF, BOOST
+* 6.0 fF, SAE 24.9 fF, D 7.1 fF) for 16 columns with 7 fF of wire, and each word line with its 16
+* cells (1.2 fF each) and 7.2 fF of wire.
+cpre   pre_n 0 103f
+cwde   wde   0 57f
+cboost boost 0 103f
+csae   sae   0 405f
+cdq0  dq0  0 9f
+cdq1  dq1  0 9f
+cdq2  dq2  0 9f
+cdq3  dq3  0 9f
+cdq4  dq4  0 9f
+cdq5  dq5  0 9f
+cdq6  dq6  0 9f
+cdq7  dq7  0 9f
+cdq8  dq8  0 9f
+cdq9  dq9  0 9f
+cdq10 dq10 0 9f
+cdq11 dq11 0 9f
+cdq12 dq12 0 9f
+cdq13 dq13 0 9f
+cdq14 dq14 0 9f
+cdq15 dq15 0 9f
 cwl0  wl0  0 26.4f
 cwl1  wl1  0 26.4f
 cwl2  wl2  0 26.4f
