@@ -5,7 +5,6 @@
 .include netlists/column.sp
 .include netlists/array.sp
 
-.param diff   = 0
 .param tedge  = 100e-12
 .param vcm    = {vdd - 0.1}
 .param preset = -0.1
@@ -31,8 +30,14 @@ xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
 * 3 ns or more, as in a read, because near the threshold the latch resolves slowly and a short
 * pulse would measure its speed and keep the preset. The gap between the pulses is kept at 4 ns:
 * with 2.5 ns the latch had not reset at ss_cold and the nominal offset read 50 mV.
-vbl_src  bl_src  0 pwl(0 {vcm+preset/2} 7e-9 {vcm+preset/2} {7e-9+tedge} {vcm+diff/2})
-vblb_src blb_src 0 pwl(0 {vcm-preset/2} 7e-9 {vcm-preset/2} {7e-9+tedge} {vcm-diff/2})
+* The trial difference is the DC value of vdiff, so that the search sets it in place, and it
+* enters each bitline through a gate that ramps with the preset's edge.
+vbl_base  bl_base  0 pwl(0 {vcm+preset/2} 7e-9 {vcm+preset/2} {7e-9+tedge} {vcm})
+vblb_base blb_base 0 pwl(0 {vcm-preset/2} 7e-9 {vcm-preset/2} {7e-9+tedge} {vcm})
+vdiff     diff     0 dc 0
+vgate     gate     0 pwl(0 0 7e-9 0 {7e-9+tedge} 1)
+bbl  bl_src  bl_base  v = 0.5 * v(diff) * v(gate)
+bblb blb_src blb_base v = -0.5 * v(diff) * v(gate)
 rbl  bl_src  bl  2k
 rblb blb_src blb 2k
 
@@ -51,20 +56,16 @@ xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
 csae sae 0 381f
 
-vidle_src idle_src 0 0
-xwde_buf idle_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
-xwde_drv wde_a    0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
-cwde wde 0 54f
-xbst_buf idle_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
-xbst_drv bst_a    0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
-cbst boost 0 97f
-xd_buf   idle_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
+* WDE, BOOST and D stay low through the search, so ideal sources hold them
+vwde   wde   0 0
+vboost boost 0 0
+vd     d     0 0
 
 * ------------------------------------------------------------------------------------------------
 * DOUT load
 * ------------------------------------------------------------------------------------------------
-xdout_ff 0 dout 0 0 vbench vbench dout_q sky130_fd_sc_hd__dfxtp_1
-cdout dout 0 10f
+* a flop's D pin (1.7 fF in the tt Liberty) and 10 fF of wire
+cdout dout 0 11.7f
 
 .save v(dout) v(vdd)
 
@@ -75,16 +76,16 @@ cdout dout 0 10f
 * ------------------------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------------------------
-* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Six
-* halvings of the 120 mV range leave a 1.9 mV interval, and the figure is its middle. Its rounding
-* adds 0.3 mV2 to the variance of the offset, which changes a sigma of 8 mV by 0.02 mV. The step is
+* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Five
+* halvings of the 120 mV range leave a 3.75 mV interval, and the figure is its middle. Its rounding
+* adds 1.2 mV2 to the variance of the offset, which changes a sigma of 5 mV by 0.12 mV. The step is
 * 20 ps: at 40 ps the samples with large offsets read up to 4 mV larger, and the sigma of 30 samples
 * at ff_hot was 9.23 mV against 8.38 mV at 20 ps and 8.44 mV at 10 ps.
 .control
-set bisect_param = diff
+set bisect_source = vdiff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
-set bisect_steps = 6
+set bisect_steps = 5
 let bisect_step_v = 20e-12 * step_factor
 set bisect_tran = "$&bisect_step_v 15e-9"
 set bisect_tstop = 15e-9

@@ -162,18 +162,19 @@ one that contains it.
 .. figure:: read.png
 
    Read of row 10 through the whole macro and controller at tt, 1.8 V, 27 C (``plot_read``). SAE
-   fires at E0.5 and the slowest bit settles 3.63 ns after E0 at 50%. The high bitline drops by
-   the sense amplifier's kickback while the word line is still open (design notes 7.2).
+   fires at E0.5, DOUT0 crosses half the supply 3.66 ns after E0, and SAE falls at E1.5. The high
+   bitline drops by the sense amplifier's kickback while the word line is open until E1 (design
+   notes 7.2).
 
 .. figure:: nbl.png
 
    Write of 0 into row 0 at tt, 1.4 V, -40 C with ASSIST high (``plot_nbl``). The cell flips
-   before BOOST fires, and the kick takes the written bitline to -224 mV.
+   before BOOST fires, and the kick takes the written bitline to -223 mV.
 
 .. figure:: write_margin.png
 
    Write-margin search at tt, 1.4 V, -40 C (``plot_write_margin``): the written cell's node for
-   each trial word-line level of the five halvings, passes and failures apart.
+   each trial word-line level of the four halvings, passes and failures apart.
 
 .. figure:: butterfly.png
 
@@ -182,7 +183,7 @@ one that contains it.
 
 .. figure:: column_layout.png
 
-   Column periphery as drawn by ``layout/column.py``, 26.96 x 28.13 um.
+   Column periphery as drawn by ``layout/column.py``, 26.96 x 30.13 um.
 
 7 Model
 =======

@@ -399,10 +399,15 @@ DOUT loads as capacitors                14% less on the macro at tt (note 4.7)
 device bypass on the whole macro        28% less at ss_cold, figures within tolerance (5.3)
 power over 8 accesses, 250 ns           240 ns of the macro at tt less, from 20 accesses over 490 ns
 search ends not simulated               2 transients less in every search
-write margin: 5 halvings at 50 ps       13 s a sample against 15.5 s at 6 halvings
-offset: 6 halvings at 20 ps             one trial less than 7 halvings; the step was halved (4.10)
+write margin: 4 halvings at 50 ps       one trial less than 5, a 75 mV interval (below)
+offset: 5 halvings at 20 ps             one trial less than 6, a 3.75 mV interval (below)
 leak without bypass                     none; its figure no longer depends on the step (5.2)
 model read from a preloaded array       30 ns of the whole macro against 90 ns with its writes
+decoder fault on its own bench          the whole-macro rerun of the words bench (9 CPU-minutes)
+                                        replaced by five 10 s runs (note 2.5)
+search value set in place               no reload of the circuit between trials, 5 to 9% a sample
+idle fixture lines on ideal sources     26 to 34% a sample (DOUT flop as its D pin, SAE, D, WDE and
+                                        BOOST held where they do not move)
 ======================================  ===========================================================
 
 The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
@@ -442,6 +447,32 @@ An offset trial with its second SAE pulse 2.5 ns after the first (12.5 ns in all
 read a nominal offset of 53.4 mV at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with the
 4 ns gap: at the cold slow corners the latch had not reset between the pulses. The 4 ns gap stays.
 
+The CI run of commit 00c7f95, with the controller of note 9.2, the sense amplifier of note 3.13 and
+the decoder bench, took 2572 s and 207.3 CPU-minutes: the macro corners 89, the offset samples 35,
+the write-margin samples 40, words 9, the model bench 8, the assist points 7, the boost-capacitor
+fault's rerun of them and its layout about 6, and the rest under 4 each (sums of each run's wall
+time, which ran single-threaded). Three more levers were then taken, each checked on the same
+samples as the row: ``signoff sim signoff/antler_buffer.toml saoff --corner ff_hot,fs_hot --samples
+30`` and ``wm wm_noassist --corner ss_cold,fs_hot --samples 20``.
+
+* A search trial sets its value in place. Each trial of ``benches/inc/bisect.sp`` set a deck
+  parameter and reloaded the circuit. The offset and write-margin benches now take their trial
+  value from a DC source (the bitline difference through a gated behavioural source, the word-line
+  level through a voltage-controlled source), which the search sets with ``alter``. All 60 offset
+  and 120 write-margin figures were identical, and a sample took 5% (offset) and 9% (write margin)
+  less time.
+* The fixtures hold the lines that do not move with ideal sources: WDE, BOOST and D in the offset
+  bench, SAE and D in the write column, whose drivers were buf_2 and buf_8 cells, and DOUT is
+  loaded by the flop's 1.7 fF D pin instead of a whole dfxtp_1 (as in the macro benches, note 4.7).
+  All 180 figures were identical again (the assist points within 0.01 mV), and a sample took 34%
+  (offset) and 26% (write margin) less time.
+* One halving less in each search. The write-margin rows clear their limits by more than 150 mV,
+  so four halvings (a 75 mV interval) serve them: the worst figures at ss_cold, fs_hot at 1.51 V and
+  without the assist at fs_hot were 512.5, 362.5 and 287.5 mV against 531.25, 381.25 and 306.25 mV
+  at five, each in the interval of the other. The offset limit is 8 mV against sigmas of 4 to
+  5.4 mV, so five halvings (3.75 mV) serve it: the sigma at ff_hot and fs_hot was 5.51 and 5.67 mV
+  against 5.34 and 5.22 mV at six, higher because the wider interval adds its rounding.
+
 5.2 Convergence of the stepped benches
 --------------------------------------
 
@@ -455,13 +486,13 @@ says otherwise.
 Bench        Corner and point                As used                Step / 4               Tolerance
 ===========  ==============================  =====================  =====================  ===========
 snm          sf_cold at 1.95 V, 125 C        319.7 mV               319.7 mV               2 mV
-wm           ss_cold at 1.4 V, -40 C         606.25 mV              606.25 mV              one interval
-wm           fs_hot at 1.51 V, -40 C         456.25 mV              456.25 mV              one interval
-wm_noassist  fs_hot at 1.4 V, -40 C          381.25 mV              381.25 mV              one interval
-wm           fs_hot, samples 1 to 4          568.75, 606.25,        568.75, 606.25,        one interval
-             at 1.4 V, -40 C                 568.75, 568.75 mV      568.75, 568.75 mV
-saoff        ff_hot                          -2.81 mV               -2.81 mV               one interval
-saoff        ff_hot, sigma of 30 samples     8.38 mV                8.44 mV (step / 2)     0.2 mV
+wm           ss_cold at 1.4 V, -40 C         587.5 mV               587.5 mV               one interval
+wm           fs_hot at 1.51 V, -40 C         437.5 mV               437.5 mV               one interval
+wm_noassist  fs_hot at 1.4 V, -40 C          362.5 mV               362.5 mV               one interval
+wm           fs_hot, samples 1 to 4          587.5 mV each          587.5 mV each          one interval
+             at 1.4 V, -40 C                                        (step / 2)
+saoff        ff_hot                          -1.875 mV              -1.875 mV              one interval
+saoff        ff_hot, sigma of 30 samples     5.51 mV                5.51 mV (step / 2)     0.2 mV
 assist       ff_hot at 1.5 V, -40 C          -0.2806 V (BL)         -0.2826 V (BL)         10 mV
 assist       ss_cold at 1.95 V, -40 C        1.9655 V (WL - BL)     1.9656 V (WL - BL)     5 mV
 column_nbl   ss_cold                         -0.1458 V              -0.1458 V              10 mV
@@ -470,10 +501,13 @@ column_nbl   ss_cold                         -0.1458 V              -0.1458 V   
 Each line is ``signoff sim signoff/antler_buffer.toml BENCH --corner CORNER --samples 0 --at
 vdd=V --at temp=T --at step_scale=S`` with S 1 and 0.25 (``signoff/column.toml`` for column_nbl,
 which takes no ``--at`` of supply or temperature). The write-margin and offset lines were run again
-with the searches of this release (five halvings at 50 ps, six at 20 ps); the others stand from
-the earlier landing. The offset's sigma line compares the row's own statistic at 20 ps and 10 ps
-(``--samples 30 --at step_scale=S`` on the 40 ps deck, S 0.5 and 0.25), a half step because a
-quarter would have cost four times the bench. On ten mismatch samples at ff_hot and 40 ps the
+with the searches of this release (four halvings at 50 ps, five at 20 ps, the value set in place)
+on the sense amplifier of note 3.13; the others stand from the earlier landing. Before, at five
+and six halvings, the wm lines read 606.25, 456.25 and 381.25 mV at both steps, and the sample
+line 568.75, 606.25, 568.75 and 568.75 mV; the offset's sigma line read 8.38 and 8.44 mV on the
+earlier sense amplifier. The offset's sigma line compares the row's own statistic at 20 ps and 10 ps
+(``--samples 30 --at step_scale=S``, S 1 and 0.5), and the wm sample line samples 1 to 4 at 50 and
+25 ps (``--samples 4``), a half step because a quarter would have cost four times the bench. On ten mismatch samples at ff_hot and 40 ps the
 six-halving offsets lay within 0.47 mV of the seven-halving ones (sigma 11.09 mV against 10.97 mV
 over those ten).
 
@@ -533,7 +567,8 @@ studies/antler_buffer_studies.toml BENCH --corner CORNER --samples 0 --at vdd=V 
 at the corner's own supply and temperature. ``studies/crossings_table.py`` gathers them into
 ``build/crossings/table.rst`` and names the extracted column of each run by a digest (83c4ae49, the
 drawing of this landing, for every run with a column). All 32 runs printed their figures, and none
-missed a limit. The bitcell and column benches are given below.
+missed a limit. They were made on the controller and sense amplifier before notes 9.2 and 3.13
+and were not repeated on this release. The bitcell and column benches are given below.
 
 ================  ========  ========  ========  =========  ==========  ========  ========
 Corner            Read SNM  WM        WM, no    WL - BL    BL lowest   Cells     SA

@@ -299,3 +299,58 @@ findings, met by running them, are listed below.
      - The 4 ns gap stays, and only the halvings were cut (seven to six).
      - saoff convergence record and ss_cold nominal run. Design notes 5.1.
 
+4 Closing the open rows
+=======================
+
+The work that closed the offset and setup rows changed the sense amplifier, the controller and the
+benches' loads. Its findings, met by running the benches named, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L3
+     - serious
+     - The nmos latch pair passed its threshold mismatch to the input almost one to one (1.09 mV
+       per mV extracted) and at 6/0.3 um in 1.5 um fingers gave three quarters of the offset
+       variance, which the wider input pair could not reach.
+     - Latch nmos 16/0.3 um in 4 um fingers. Reset devices 1.68/0.15 um and latch pmos 10/0.3 um,
+       because with 0.84 um resets the larger latch kept a 45 mV memory of the last decision at
+       ss_cold. SAE to DOUT at ss_cold grew from 1.36 to 1.60 ns.
+     - sa_offset_sigma at every corner and read_access at every corner (signoff run). Design
+       notes 3.13.
+   * - B2
+     - serious
+     - The one-column benches and the controller's port loads stood for the other columns with pin
+       charges taken before the drawing: SAE 12.5 fF against 21.0 fF on the extraction, BOOST
+       3.6 against 6.0 fF, WDE 1.5 against 3.1 fF, D 1.5 against 7.1 fF.
+     - Every fixture and ``flow/antler_ctrl.sdc`` carry the pin charges of the extracted column.
+       The model's read access came within 3.4% of the transistors (8.7% before).
+     - saoff, assist, wm, column_nbl, model and flow benches (signoff run). Design notes 4.11.
+   * - B3
+     - minor
+     - The decoder fault's rerun repeated the words bench, a whole-macro run of 32 accesses, at
+       about 9 CPU-minutes, and no bench looked at the decoder's word lines at every corner.
+     - A decoder bench of its own at every corner, with address, PRE_N and WLE moving on one
+       edge. The planted decoder fault is a slip inside the decoder, which the bench catches.
+     - rowdec_rows row and the rowdec_predecode_slip fault (signoff run). Design notes 2.5.
+   * - C3
+     - minor
+     - The read row now stays open until E1, 4.46 ns after SAE at ss_cold and 3.09 ns at sf_hot
+       (1.74 and 0.53 ns before), so the kickback disturb lasts longer.
+     - None: the accessed cell's Q falls to 1.905 V at sf_hot (1.934 V before) and QB stays at
+       0.245 V. Closing the row at SAE would need a gate on a half-phase path that the slow
+       Liberty corner does not allow.
+     - read_path study at ss_cold and sf_hot (outside CI). Design notes 7.2.
+   * - C4
+     - minor
+     - The copies that feed the falling-edge flops have no reset, so a reset that spans no rising
+       edge of CLK could leave SAE or the write row unknown at the first falling edge.
+     - RST_N must span a rising edge, stated in the datasheet and the README. The reset test's
+       resets each span at least two clock edges.
+     - ctrl_reset row (ctrl bench, signoff run). Design notes 9.2.

@@ -8,7 +8,6 @@ Usage: macro_reads.py PATTERN [FILE]; FILE defaults to $SIGNOFF_DIR/macro_reads.
 Prints bits_right and read_access_ns, or nothing and exits 2 on bad input.
 """
 
-import os
 import pathlib
 import sys
 
@@ -132,18 +131,11 @@ def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ap.PATTERNS:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    if len(argv) == 3:
-        path = argv[2]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("macro_reads: SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "macro_reads.dat")
     try:
+        path = wrdata.bench_table(argv[2] if len(argv) == 3 else None, "macro_reads.dat")
         bits_right, access_ns = score(read_table(path), ap.PATTERNS[argv[1]](),
                                       ap.PRELOAD.get(argv[1]))
-    except BadInput as error:
+    except (BadInput, wrdata.WrdataError) as error:
         print(f"macro_reads: {error}", file=sys.stderr)
         return 2
     print(f"bits_right = {bits_right}")

@@ -11,7 +11,6 @@ a3 as WLE falls, and the slot is right when its own word line rises above half t
 other line does.
 """
 
-import os
 import pathlib
 import sys
 
@@ -90,18 +89,10 @@ def main(argv):
     if len(argv) > 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    if len(argv) == 2:
-        path = argv[1]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("rowdec_lines: SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "rowdec_lines.dat")
-
     names = ["time", "vdd", "wle"] + [f"a{bit}" for bit in range(ADDRESS_BITS)]
     names += [f"wl{line}" for line in range(LINES)]
     try:
+        path = wrdata.bench_table(argv[1] if len(argv) == 2 else None, "rowdec_lines.dat")
         columns = wrdata.read_columns(path, names, min_rows=2)
         right, selected_low, other_high = score(columns)
     except (wrdata.WrdataError, BadInput) as error:

@@ -4,6 +4,7 @@
 """Columns of a file written by wrdata with wr_singlescale and wr_vecnames."""
 
 import math
+import os
 import pathlib
 
 
@@ -47,3 +48,13 @@ def read_columns(path, names=(), min_rows=1):
     if rows < min_rows:
         raise WrdataError(f"{path} holds {rows} points, fewer than {min_rows}")
     return columns
+
+
+def bench_table(path, name):
+    """path if given, else the file name in the run folder that signoff gives in SIGNOFF_DIR."""
+    if path:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WrdataError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)

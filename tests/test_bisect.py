@@ -47,6 +47,19 @@ class OffsetSearch(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["offset_mv"], -12.3, delta=0.15)
 
+    def test_source_set_in_place(self):
+        for threshold, expected in (("0.0123", 12.3), ("-0.0237", -23.7)):
+            code, figures = run_case("column_bisect_source.sp",
+                                     [(".param threshold = 0.0123", f".param threshold = {threshold}")])
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["offset_mv"], expected, delta=0.15)
+
+    def test_source_missing_fails(self):
+        code, figures = run_case("column_bisect_source.sp",
+                                 [("set bisect_source = vprobe", "set bisect_source = vnone")])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("offset_mv", figures)
+
     def test_offset_above_range(self):
         code, figures = run_case("column_bisect_offset.sp",
                                  [(".param threshold = 0.0123", ".param threshold = 0.08")])

@@ -128,6 +128,18 @@ class Score(unittest.TestCase):
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
 
+    def test_run_folder_from_signoff(self):
+        script = str(ROOT / "scripts" / "rowdec_lines.py")
+        with tempfile.TemporaryDirectory() as folder:
+            (pathlib.Path(folder) / "rowdec_lines.dat").write_text(synthetic())
+            found = subprocess.run([sys.executable, script], capture_output=True, text=True,
+                                   env={"SIGNOFF_DIR": folder, "PATH": "/usr/bin:/bin"})
+        self.assertEqual(found.returncode, 0, found.stderr)
+        self.assertIn("rows_right = 16", found.stdout)
+        unset = subprocess.run([sys.executable, script], capture_output=True, text=True,
+                               env={"PATH": "/usr/bin:/bin"})
+        self.assertNotEqual(unset.returncode, 0)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* bisect.sp  threshold search by alterparam over whole transients
+* bisect.sp  threshold search over whole transients
 * ------------------------------------------------------------------------------------------------
 
 .control
@@ -7,8 +7,11 @@
 * ------------------------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------------------------
-* The deck sets bisect_param, bisect_lo, bisect_hi, bisect_steps, bisect_tran, bisect_tstop,
-* bisect_node, bisect_supply, bisect_fraction, bisect_figure, bisect_gain and bisect_ref. A run
+* The deck sets bisect_param or bisect_source, bisect_lo, bisect_hi, bisect_steps, bisect_tran,
+* bisect_tstop, bisect_node, bisect_supply, bisect_fraction, bisect_figure, bisect_gain and
+* bisect_ref. A trial sets the deck parameter bisect_param and reloads the circuit, or, with
+* bisect_source, sets the DC value of that voltage source in place, which saves the reload of
+* every instance's mismatch parameters (about 1 s a trial on the column). A run
 * passes when bisect_node ends above bisect_fraction of bisect_supply, and passes above the
 * threshold x. The figure is bisect_gain * (x - bisect_ref * supply), with x taken midway in the
 * last interval. The ends of the range are not simulated: a search that never passes, or never
@@ -44,7 +47,9 @@ else
   end
 end
 if $?bisect_param = 0
-  set bisect_status = 1
+  if $?bisect_source = 0
+    set bisect_status = 1
+  end
 end
 if $?bisect_node = 0
   set bisect_status = 1
@@ -80,8 +85,12 @@ if $bisect_status = 0
       let bisect_m = ($bisect_low + $bisect_high) / 2
       set bisect_x = "$&bisect_m"
 
-      alterparam $bisect_param = $bisect_x
-      reset
+      if $?bisect_source
+        alter $bisect_source dc = $bisect_x
+      else
+        alterparam $bisect_param = $bisect_x
+        reset
+      end
       tran $bisect_tran
 
       * judge the run, or mark it failed if it stopped early or lacks a node

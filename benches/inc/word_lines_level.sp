@@ -2,8 +2,10 @@
 * word_lines_level.sp  word lines with row 0 at a set high level
 * ------------------------------------------------------------------------------------------------
 
-.param wl_rise = 0
-vwl    vwl    0 {vdd + wl_rise}
+* The trial level wl_rise is the DC value of vwl_rise, so that a search can set it in place
+vwl_rise wl_rise 0 dc 0
+vwl_vdd  wl_vdd  0 {vdd}
+ewl      vwl     wl_vdd wl_rise 0 1
 vunder vunder 0 {-0.5 * vdd}
 
 * Row 0 is driven by an inverter on its own supply at VDD + wl_rise. Its PMOS has almost no

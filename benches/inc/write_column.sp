@@ -54,17 +54,12 @@ xbst_buf bst_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a   0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
 cbst boost 0 97f
 
-vsae_src sae_src 0 0
-xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
-xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 381f
-
-* data 0 from the controller's data flop
-vd_src d_src 0 0
-xd_buf d_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
+* SAE and the data (0) stay put through a write, so ideal sources hold them
+vsae sae 0 0
+vd   d   0 0
 
 * ------------------------------------------------------------------------------------------------
 * DOUT load
 * ------------------------------------------------------------------------------------------------
-xdout_ff 0 dout 0 0 vbench vbench dout_q sky130_fd_sc_hd__dfxtp_1
-cdout dout 0 10f
+* a flop's D pin (1.7 fF in the tt Liberty) and 10 fF of wire
+cdout dout 0 11.7f

@@ -9,9 +9,9 @@
 
 * Each trial is a whole write with row 0 at VDD + wl_rise, judged after E3 and the precharge. The
 * margin is the largest drop below VDD that still writes. Up to 0.2 V above VDD is searched, so a
-* cell that needs more prints -200 mV. Five halvings of the 1.2 V range leave a 37.5 mV interval,
-* and the figure is its middle, within 19 mV of the threshold. Every row clears its limit by more
-* than 100 mV. At a 100 ps step one mismatch sample at fs_hot read 381 mV against 569 mV at 50 and
+* cell that needs more prints -200 mV. Four halvings of the 1.2 V range leave a 75 mV interval,
+* and the figure is its middle, within 38 mV of the threshold. Every row clears its limit by more
+* than 150 mV. At a 100 ps step one mismatch sample at fs_hot read 381 mV against 569 mV at 50 and
 * 25 ps, so the step stays at 50 ps.
 
 * time step, scaled by step_scale for the convergence check
@@ -19,10 +19,10 @@
 .csparam step_factor = {step_scale}
 
 .control
-set bisect_param = wl_rise
+set bisect_source = vwl_rise
 set bisect_lo = -1.0
 set bisect_hi = 0.2
-set bisect_steps = 5
+set bisect_steps = 4
 let bisect_step_v = 50e-12 * step_factor
 set bisect_tran = "$&bisect_step_v 19n"
 set bisect_tstop = 19e-9

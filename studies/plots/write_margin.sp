@@ -26,8 +26,7 @@ if $bisect_status = 0
     let replay_count = $replay_trial + 1
     set replay_trial = "$&replay_count"
 
-    alterparam $bisect_param = $replay_x
-    reset
+    alter $bisect_source dc = $replay_x
     tran $bisect_tran
 
     let qb = v(xarr.xrow0.qb)

@@ -55,10 +55,10 @@ Each block is one file under `netlists/`. The table gives the files and their po
 The column periphery (precharge, write driver with its cap_mim_m3_1 boost capacitor, and sense
 amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
 amplifier is mirror symmetric about the column's centre line, so every matched pair of nets has
-equal junction area and wiring. The cell is 26.96 by 28.13 um (759 um2 by signoff's LVS), about 9
+equal junction area and wiring. The cell is 26.96 by 30.13 um (813 um2 by signoff's LVS), about 9
 bitcell pitches of the 3.0 um estimate wide, so the array is spread or the periphery folded at
 assembly. `signoff/column.toml` judges it alone: DRC in the kit's KLayout deck and in Magic, LVS,
-capacitance extraction (143 fF of wiring) and one row on the column. The picture is
+capacitance extraction (151 fF of wiring) and one row on the column. The picture is
 `doc/column_layout.png` (`make layout-png`).
 
 ![column layout](doc/column_layout.png)
