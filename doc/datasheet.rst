@@ -114,7 +114,8 @@ so the access is aborted and the accessed word is lost (design notes 9.1).
 
 Every row of the specification is listed below with its limit and its worst figure over the corners,
 samples and points that ``signoff run signoff/antler_buffer.toml`` judges. All figures are from the
-CI run of commit 1ac16ee (``.ci/run`` in a fresh clone with an empty HOME). The source column says
+CI run of commit 14becc6 (``.ci/run`` in a fresh clone with an empty HOME), whose verdict is SIGNOFF
+PASS. The source column says
 where each figure comes from: "extracted" is the hand-written array and row decoder with the column
 periphery extracted from its drawing (capacitance), "schematic" the hand-written netlists alone,
 "model" the real-number model, "logic" the RTL in Icarus, and "routed" the controller after the
@@ -125,32 +126,34 @@ Row                                Limit        tt         Worst (where)        
 =================================  ===========  =========  ================================  =========
 function_tt                        >= 512 bits  512        512 at tt                         extracted
 function                           >= 512 bits  512        512 at every corner               extracted
-read_access                        <= 8 ns      3.81 ns    6.45 ns (ss_cold)                 extracted
-write_margin                       >= 250 mV    606 mV     531 mV (ss_cold, 1.4 V, -40 C)    extracted
+read_access                        <= 8 ns      3.83 ns    6.55 ns (ss_cold)                 extracted
+write_margin                       >= 250 mV    588 mV     512 mV (ss_cold, 1.4 V, -40 C)    extracted
 read_snm                           >= 120 mV    336 mV     286 mV (sf_cold, 1.95 V, 125 C)   schematic
 assist_wl_minus_bl                 <= 1.98 V    1.963 V    1.966 V (ss_cold, 1.95 V, -40 C)  extracted
-assist_bl_min                      >= -0.40 V   -0.258 V   -0.293 V (ff_hot, 1.5 V, 125 C)   extracted
+assist_bl_min                      >= -0.40 V   -0.257 V   -0.292 V (ff_hot, 1.5 V, 125 C)   extracted
 unselected_kept                    >= 15 cells  15         15 at all 30 points               extracted
-sa_offset_sigma                    <= 8 mV      7.47 mV    8.60 mV (fs_hot), missed          extracted
-standby_leakage                    <= 10 uA                1.53 uA (ff_hot only)             extracted
-supply_power                       <= 0.6 mW    0.421 mW   (tt only)                         extracted
-model_read_access                  <= 15%       6.4%       8.7% (sf_cold)                    model
+sa_offset_sigma                    <= 8 mV      4.70 mV    5.67 mV (fs_hot)                  extracted
+standby_leakage                    <= 10 uA                1.54 uA (ff_hot only)             extracted
+supply_power                       <= 0.6 mW    0.457 mW   (tt only)                         extracted
+model_read_access                  <= 15%       2.4%       3.4% (ff_hot)                     model
 ctrl_bench                         0 failures   0          (no corner)                       logic
 ctrl_reset                         0 outputs    0          (no corner)                       logic
-flow_setup_slack                   >= 0 ns      -1.88 ns   slow Liberty corner, missed       routed
-flow_hold_slack                    >= 0 ns      0.0017 ns  slow Liberty corner               routed
+flow_setup_slack                   >= 0 ns      0.133 ns   slow Liberty corner               routed
+flow_hold_slack                    >= 0 ns      0.219 ns   fast Liberty corner               routed
 flow_route_violations              0            0                                            routed
-write_margin_no_assist (stretch)   >= 150 mV    419 mV     306 mV (fs_hot, 1.4 V, -40 C)     extracted
-standby_leakage_stretch (stretch)  <= 3 uA                 1.53 uA (ff_hot only)             extracted
+write_margin_no_assist (stretch)   >= 150 mV    438 mV     288 mV (fs_hot, 1.4 V, -40 C)     extracted
+standby_leakage_stretch (stretch)  <= 3 uA                 1.54 uA (ff_hot only)             extracted
 function_words (project)           >= 256 bits  256        (tt only)                         extracted
-write_margin_1v51 (project)        >= 100 mV               381 mV (fs_hot, 1.51 V, -40 C)    extracted
+rowdec_rows (project)              >= 16 rows   16         16 at every corner                schematic
+write_margin_1v51 (project)        >= 100 mV               362 mV (fs_hot, 1.51 V, -40 C)    extracted
 =================================  ===========  =========  ================================  =========
 
 The write margins, read SNM and offset are the worst of 20 (30 for the offset's sigma) mismatch
 samples at each corner. The bitcell is always the schematic, so "extracted" here means the
-schematic array and decoder with the extracted column. The offset sigma at each corner over 30
-samples is 7.47 mV at tt, 5.77 mV at ss_cold, 8.38 mV at ff_hot, 5.93 mV at sf_cold and 8.60 mV
-at fs_hot.
+schematic array and decoder with the extracted column. The write margins are the middles of 75 mV
+intervals and the offsets of 3.75 mV intervals (design notes 5.1). The offset sigma at each corner
+over 30 samples is 4.70 mV at tt, 3.82 mV at ss_cold, 5.51 mV at ff_hot, 4.37 mV at sf_cold and
+5.67 mV at fs_hot.
 
 6 Curves
 ========
@@ -200,20 +203,21 @@ from SAE to DOUT at 0.9 and 0.25 of VDD. A write stores its word where the block
 is positive, and a read below 48 mV of differential returns X. The model also carries the NBL depth
 of the assist block run and flags the assist bounds and the controller's protocol slips. Its read
 access against a whole-path transistor read at each corner is given below (``model`` bench, CI run
-of commit 1ac16ee).
+of commit 14becc6).
 
 ==========  ==========  ===========  ======
 Corner      Model       Transistors  Error
 ==========  ==========  ===========  ======
-tt          3.556 ns    3.799 ns     6.4%
-ss_cold     5.923 ns    6.390 ns     7.3%
-ff_hot      3.369 ns    3.523 ns     4.4%
-sf_cold     5.557 ns    6.086 ns     8.7%
-fs_hot      3.435 ns    3.616 ns     5.0%
+tt          3.718 ns    3.809 ns     2.4%
+ss_cold     6.625 ns    6.488 ns     2.1%
+ff_hot      3.502 ns    3.624 ns     3.4%
+sf_cold     6.311 ns    6.156 ns     2.5%
+fs_hot      3.527 ns    3.623 ns     2.6%
 ==========  ==========  ===========  ======
 
-The model reads early at every corner because it leaves out the kickback on the high bitline, the
-slower SAE edge of 16 real column pins and the worst of 16 DOUT bits (design notes 8.2).
+The model reads late at the slow corners and early at the fast ones. It leaves out the kickback on
+the high bitline and the worst of 16 DOUT bits, and its block runs now load SAE with the extracted
+column's pin charge (design notes 4.11 and 8.2).
 
 The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` moves the model's assist depth at
 ss_cold from -0.190 V to -0.306 V (design notes 8.3).
@@ -224,20 +228,21 @@ ss_cold from -0.190 V to -0.306 V (design notes 8.3).
 The controller is ``rtl/antler_ctrl.sv``. Its self-checking testbench against the model and its
 reset test in Icarus form the ``ctrl`` bench, and ``flow/run_flow.sh`` takes it through the kit's
 stock OpenROAD flow (sky130hd) with a slow (ss_n40C_1v40) and a fast (ff_100C_1v95) Liberty corner
-and a 5% derate. The figures are given below (CI run of commit 1ac16ee).
+and a 5% derate. The figures are given below (CI run of commit 14becc6).
 
 ==================================  ===========  ==========
 Figure                              Limit        Result
 ==================================  ===========  ==========
 Testbench failures                  0            0
 Outputs unknown after reset         0            0
-Setup slack, worst corner           >= 0 ns      -1.88 ns
-Hold slack, worst corner            >= 0 ns      0.0017 ns
+Setup slack, worst corner           >= 0 ns      0.133 ns
+Hold slack, worst corner            >= 0 ns      0.219 ns
 Routing violations                  0            0
 ==================================  ===========  ==========
 
-The setup slack is missed on Liberty timing at the slow corner (design notes 9.2), while the
-transistor benches meet every function and access row at ss_cold through the same controller.
+The worst setup path is the write row's half-phase edge of WLE at the slow corner. SAE and WLE are
+constrained by what the macro does with them, SAE by the 8 ns read access less the columns' own
+1.60 ns and WLE by the launch of BOOST at E1 (design notes 9.2).
 
 9 Carry to SKY130
 =================
@@ -247,7 +252,7 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
 - Supply. The kit's 1.8 V devices allow 1.4 to 1.95 V. At 1.4 V and -40 C the assist is worth
   most, and at 1.95 V a kick of the same capacitor would break the 1.98 V bound on WL minus BL. The
   chip therefore drives ASSIST high only up to 1.5 V, and the project row write_margin_1v51 holds
-  the margin just above that point with the assist off (381 mV worst, at fs_hot).
+  the margin just above that point with the assist off (362 mV worst, at fs_hot).
 - No high-threshold nfet. The kit's models hold pfet_01v8_hvt but no high-threshold nfet, so the
   cell's pull-downs and access devices are nfet_01v8. The array's standby current at ff, 1.95 V,
   125 C is set by their leakage. The off PMOS of the word-line drivers use pfet_01v8_hvt.
@@ -257,18 +262,11 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
   such pitches wide, so the array is spread or the periphery folded at assembly.
 - Junction limit when hot. The written bitline's n+ junctions (write driver and access devices)
   forward-bias below about -0.40 V at 125 C, which bounds the kick at the hot corners. The deepest
-  written bitline over every corner and supply with ASSIST as pinned is -0.293 V, at ff_hot, 1.5 V, 125 C.
+  written bitline over every corner and supply with ASSIST as pinned is -0.292 V, at ff_hot, 1.5 V,
+  125 C.
 
 10 Open items
 =============
 
-The items below are open in ``signoff/pending``, which CI prints.
-
-- sa_offset_sigma is missed on the extracted column: 8.60 mV at fs_hot and 8.38 mV at ff_hot
-  against 8 mV. Three attempts are recorded in the design notes (3.10 to 3.12); the schematic
-  column met the row.
-- flow_setup_slack is missed at the slow Liberty corner (-1.88 ns); the fix is in the controller's
-  RTL and is not made in this release (design notes 9.2).
-- The CI run's CPU time is over its budget of 200 CPU-minutes (design notes 5.1).
-
-Nothing in this release is signed off while these items stand.
+``signoff/pending``, which CI prints, holds no row. The CI run of commit 14becc6 took 162.7
+CPU-minutes against a budget of 200 (design notes 5.1).

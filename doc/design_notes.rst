@@ -473,6 +473,10 @@ samples as the row: ``signoff sim signoff/antler_buffer.toml saoff --corner ff_h
   5.4 mV, so five halvings (3.75 mV) serve it: the sigma at ff_hot and fs_hot was 5.51 and 5.67 mV
   against 5.34 and 5.22 mV at six, higher because the wider interval adds its rounding.
 
+The CI run of commit 14becc6, with those levers, took 2087 s and 162.7 CPU-minutes, within the
+budget of 200: the macro corners 85, the offset samples 17, the write-margin samples 24, words 8,
+the model bench 7 and the rest under 4 each.
+
 5.2 Convergence of the stepped benches
 --------------------------------------
 
@@ -719,19 +723,20 @@ exceeds by a wide margin (the bitlines have swung fully by the time SAE arrives)
 8.2 Agreement
 -------------
 
-The model bench in the CI run of commit 1ac16ee gave the figures below. The model reads early at
-every corner. It leaves out the kickback that takes the high bitline down by 435 mV at ss_cold
-(section 7.2), the slower SAE edge of 16 real column pins against their lumped capacitance, and the
-worst of 16 DOUT bits.
+The model bench in the CI run of commit 14becc6 gave the figures below. The model reads late at the
+slow corners and early at the fast ones, within 3.4% everywhere. It leaves out the kickback that
+takes the high bitline down by 465 mV at ss_cold (section 7.2) and the worst of 16 DOUT bits. In the
+CI run of commit 1ac16ee, before its block runs loaded SAE with the extracted pin charge (note
+4.11), it read early at every corner, by 4.4 to 8.7%.
 
 =========  ==============  ===================  ======
 Corner     Model (ns)      Transistors (ns)     Error
 =========  ==============  ===================  ======
-tt         3.556           3.799                6.4%
-ss_cold    5.923           6.390                7.3%
-ff_hot     3.369           3.523                4.4%
-sf_cold    5.557           6.086                8.7%
-fs_hot     3.435           3.616                5.0%
+tt         3.718           3.809                2.4%
+ss_cold    6.625           6.488                2.1%
+ff_hot     3.502           3.624                3.4%
+sf_cold    6.311           6.156                2.5%
+fs_hot     3.527           3.623                2.6%
 =========  ==============  ===================  ======
 
 8.3 Boost-capacitor slip seen by the model
@@ -742,7 +747,9 @@ square instead of 2.4 um) was applied to a copy of the project, the column drawn
 model bench run at ss_cold. The model's assist depth went from -0.190 V to -0.306 V and its write
 margin from 606 mV to 831 mV, while its read access stayed at 5.923 ns. The depth is still above
 -0.40 V at 1.4 V, so the model raises no assist violation there; the signoff row assist_bl_min
-catches the fault at the cap-high corners, at 1.5 V.
+catches the fault at the cap-high corners, at 1.5 V. These runs were made on the controller and
+sense amplifier before notes 9.2 and 3.13 and were not repeated. In the CI run of commit 14becc6
+the fault still failed assist_bl_min, at -0.419 V (ff_hot, 1.5 V, -40 C).
 
 9 Controller bench and routed flow
 ==================================
@@ -836,6 +843,8 @@ change held every figure that was run again (``signoff sim signoff/antler_buffer
 --corner ss_cold,sf_cold``, ``words power model --corner tt``, ``model --corner ss_cold``): 512 bits
 right at ss_cold and sf_cold, read access 6.12 and 5.82 ns (6.45 ns at ss_cold before, because SAE
 no longer passes a gate), 256 bits of the words bench, power 0.392 mW at tt (0.421 mW before) and
-a model error of 5.4% at tt and 7.6% at ss_cold. The routed controller of this release has +0.171
-ns of setup slack at the slow corner and +0.245 ns of hold, with no routing violation (``bash
-flow/run_flow.sh``).
+a model error of 5.4% at tt and 7.6% at ss_cold. The routed controller had +0.171 ns of setup
+slack at the slow corner and +0.245 ns of hold, with no routing violation (``bash
+flow/run_flow.sh``). With the port loads of note 4.11 and the SAE budget of the sense amplifier of
+note 3.13, the CI run of commit 14becc6 gave +0.133 ns of setup (WLE, slow corner), +0.219 ns of
+hold (RST_N removal, fast corner) and no routing violation.

@@ -179,10 +179,10 @@ the ``.ci/run`` of this landing, whose figures the README gives.
        (28% at ss_cold), and power runs 250 ns instead of 490 ns. The searches take six halvings
        (write margin, 19 mV) and seven (offset, 0.94 mV) and no longer simulate the ends of
        their ranges, at 50 ps and 40 ps steps instead of 20 ps and 10 ps.
-     - The CPU-time line of ``.ci/run``. The CI run of 79b21a7 took 242.0 CPU-minutes and that of
-       1ac16ee, with the model, controller bench and flow added and the searches at converged
-       steps, 206.2, still over the budget, which stays open in ``signoff/pending`` (ci_budget,
-       design notes 5.1).
+     - The CPU-time line of ``.ci/run``. The CI run of 79b21a7 took 242.0 CPU-minutes, that of
+       00c7f95 207.3, and that of 14becc6, with the search values set in place, idle fixture lines
+       on ideal sources, one halving less in each search and the decoder fault on its own bench,
+       162.7 CPU-minutes in 2087 s, within the budget (design notes 5.1).
    * - W2
      - serious
      - One write-margin sample gave 735.2 mV at a 20 ps step and 693.0 mV at 200 ps, so no
@@ -226,9 +226,9 @@ the ``.ci/run`` of this landing, whose figures the README gives.
      - minor
      - The offset sigma of 7.04 mV at ff_hot is 12% under 8 mV before the layout adds its own.
      - The sense amplifier is drawn mirror symmetric, and its inputs are 10/0.4 um.
-     - sa_offset_sigma on the extracted column (signoff run). Missed: 8.60 mV at fs_hot and
-       8.38 mV at ff_hot in the CI run of 1ac16ee (at the converged 20 ps step), listed in
-       ``signoff/pending`` (design notes 3.12 and 4.10).
+     - sa_offset_sigma on the extracted column (signoff run). Missed at 8.60 mV (fs_hot) in the
+       CI run of 1ac16ee, and met at 5.67 mV (fs_hot) in that of 14becc6 after the latch change of
+       finding L3 (design notes 3.12, 3.13 and 4.10).
    * - L1
      - serious
      - The first drawing of the sense amplifier gave +135.7 mV of systematic offset on its
@@ -241,7 +241,7 @@ the ``.ci/run`` of this landing, whose figures the README gives.
        the offset sigma was 9.01 mV at ff_hot.
      - Inputs of 10/0.4 um (4 um2), about twice the planned bitline load. The kick at ss, 1.4 V,
        -40 C became 29 mV shallower and the read path slower, both within their rows. The
-       extracted sigma did not fall with it, so the row stays open.
+       extracted sigma did not fall with it, because the latch pair held most of it (finding L3).
      - read_access, write_margin and assist rows (signoff run). Design notes 3.11 and 3.12.
 
 3 Model, controller bench and flow
@@ -261,10 +261,11 @@ findings, met by running them, are listed below.
      - Covered by
    * - M1
      - minor
-     - The model reads 4 to 9% early at every corner (8.7% at sf_cold). It leaves out the
-       kickback on the high bitline, the slower SAE edge of 16 real column pins and the worst of
-       16 DOUT bits.
-     - None: within the specification's 15%.
+     - The model read 4 to 9% early at every corner (8.7% at sf_cold). It leaves out the
+       kickback on the high bitline and the worst of 16 DOUT bits, and its block runs loaded SAE
+       with too little pin charge.
+     - The block runs carry the extracted pin charges (finding B2), which brought every corner
+       within 3.4%. The rest is within the specification's 15%.
      - model_read_access row at every corner (model bench, signoff run). Design notes 8.2.
    * - M2
      - minor

@@ -97,38 +97,34 @@ stock OpenROAD flow by `flow/run_flow.sh`.
 Every row of the specification, with its limit, its figure at tt and its worst figure over the
 corners, samples and points that `signoff run` judges, is tabulated in the datasheet
 (`doc/datasheet.rst`, section 5), with the source of each figure. All are from the CI run of commit
-1ac16ee (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
+14becc6 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
 netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
-drawing, in ngspice. The verdict of that run is SIGNOFF OPEN for `signoff/antler_buffer.toml`, with
-two rows missed and listed in `signoff/pending`:
+drawing, in ngspice. The verdict of that run is SIGNOFF PASS for `signoff/antler_buffer.toml`
+(20 of 20 rows, 3 of 3 faults) and for `signoff/column.toml`, and `signoff/pending` holds no row.
 
-- sa_offset_sigma: 8.60 mV at fs_hot (8.38 mV at ff_hot) against 8 mV (design notes 3.10 to 3.12 and 4.10);
-- flow_setup_slack: -1.88 ns at the slow Liberty corner (design notes 9.2).
-
-Every other row is met, and `signoff/column.toml` ends SIGNOFF PASS. The model's read access lies
-within 8.7% of the transistors at every corner. The planted faults failed their rows in the
-same run: the decoder fault (`tests/faults/rowdec_a3_tied_low.patch`) in function_words, the
-boost-capacitor slip (`tests/faults/boost_cap_slip.patch`) in assist_bl_min, the controller's
-sense-enable slip (`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench, and the layout fault
+The planted faults failed their rows in the same run: the decoder slip
+(`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
+(`tests/faults/boost_cap_slip.patch`) in assist_bl_min, the controller's sense-enable slip
+(`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench, and the layout fault
 (`tests/faults/column_layout_blb_open.patch`) in the column's LVS.
 
-The table below sets the extracted figures beside those of the schematic column in the CI run of
-commit 1b55dcf, where the column was not drawn and its inputs were 4/0.4 um. The offset figures of
-both were taken at a 40 ps step, which reads the sigma about 9% high (design notes 4.10); the
-extracted sigma at the 20 ps step of this release is given in the last line.
+The table below sets the extracted figures of this release beside those of the schematic column
+in the CI run of commit 1b55dcf, where the column was not drawn, its inputs were 4/0.4 um and its
+latch pair 6/0.3 um, and the offset search ran at a 40 ps step, which reads the sigma about 9% high
+(design notes 4.10).
 
-| row | schematic column (1b55dcf) | extracted column (1ac16ee) |
+| row | schematic column (1b55dcf) | extracted column (14becc6) |
 |---|---|---|
-| read_access, worst | 5.45 ns (ss_cold) | 6.45 ns (ss_cold) |
+| read_access, worst | 5.45 ns (ss_cold) | 6.55 ns (ss_cold) |
 | assist_wl_minus_bl, worst | 1.966 V | 1.966 V |
-| assist_bl_min, worst | -0.362 V (ff_hot, 1.5 V, -40 C) | -0.293 V (ff_hot, 1.5 V, 125 C) |
-| write_margin, worst | 585 mV (ss_cold) | 531 mV (ss_cold) |
-| supply_power | 0.244 mW | 0.421 mW |
-| sa_offset_sigma, worst | 7.04 mV (ff_hot, 40 ps) | 8.60 mV (fs_hot, 20 ps) |
+| assist_bl_min, worst | -0.362 V (ff_hot, 1.5 V, -40 C) | -0.292 V (ff_hot, 1.5 V, 125 C) |
+| write_margin, worst | 585 mV (ss_cold) | 512 mV (ss_cold, 75 mV interval) |
+| supply_power | 0.244 mW | 0.457 mW |
+| sa_offset_sigma, worst | 7.04 mV (ff_hot, 40 ps) | 5.67 mV (fs_hot, 20 ps) |
 
-The kick is shallower and the read slower on the extraction, because the drawn column adds 143 fF
-of wiring and the wider sense inputs load the bitlines. The power rose with the same capacitance
-and is averaged over 8 accesses instead of 20.
+The kick is shallower and the read slower on the extraction, because the drawn column adds 151 fF
+of wiring, the wider sense inputs load the bitlines and the larger latch of design note 3.13 loads
+SAE. The power rose with the same capacitance and is averaged over 8 accesses instead of 20.
 
 Corner crossings, the macro at 1.51 V with the assist off, the read-path budget, the convergence of
 every stepped bench, the model and the controller's flow are in `doc/design_notes.rst`, sections 5
@@ -166,10 +162,10 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 ## 7 Run time
 
-The CI run of commit 1ac16ee took 2818 s of wall time on 8 cores (`signoff run -j 6`, set by
-`.ci/run` from the 23 GB available at 3.6 GB a job) and 206.2 CPU-minutes of its children, over the
-budget of 200 CPU-minutes, which stays open in `signoff/pending`. The CI run of commit 97d7eb6,
-with the same benches, took 3166 s and 235.8 CPU-minutes. The five whole-macro corners took
-about 84 CPU-minutes, the 150 offset samples 34, the 240 write-margin samples 42, the words bench and
-the decoder fault's rerun of it about 9 each, and the model bench 8. `.ci/run` prints its wall time
-and CPU time as its last lines. The levers taken and measured are in `doc/design_notes.rst` 5.1.
+The CI run of commit 14becc6 took 2087 s of wall time on 8 cores (`signoff run -j 6`, set by
+`.ci/run` from the 23 GB available at 3.6 GB a job) and 162.7 CPU-minutes of its children, within
+the budget of 200 CPU-minutes. The five whole-macro corners took about 85 CPU-minutes, the 150
+offset samples 17, the 240 write-margin samples 24, the words bench 8, the model bench 7 and the
+rest under 4 each. The CI run of commit 00c7f95, before the last three levers of design notes 5.1,
+took 2572 s and 207.3 CPU-minutes, and earlier runs moved by about 15% between runs with the same
+benches. `.ci/run` prints its wall time and CPU time as its last lines.
