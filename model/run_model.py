@@ -20,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import access_pattern as ap  # noqa: E402
 import macro_reads  # noqa: E402
+import wrdata  # noqa: E402
 
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -248,7 +249,7 @@ def main():
         model_ns, model_nbl = run_model(parameters, vdd, work)
         transistor_ns = transistor_read(env, work)
         error = error_pct(model_ns, transistor_ns)
-    except (BenchError, macro_reads.BadInput, OSError, ValueError) as problem:
+    except (BenchError, macro_reads.BadInput, wrdata.WrdataError, OSError, ValueError) as problem:
         print(f"run_model: {problem}", file=sys.stderr)
         return 1
 

@@ -40,32 +40,6 @@ def read_table(path):
     return columns
 
 
-def value_at(time, values, t):
-    """Linear interpolation; t must lie inside the record."""
-    if t < time[0] or t > time[-1]:
-        raise BadInput(f"time {t * 1e9:.3f} ns outside the record")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = (t - time[low]) / span if span > 0 else 0.0
-    return values[low] + share * (values[high] - values[low])
-
-
-def rising_edges(time, values, level):
-    edges = []
-    for index in range(1, len(time)):
-        a, b = values[index - 1], values[index]
-        if a < level <= b:
-            share = (level - a) / (b - a)
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
-
-
 def settle_time(time, values, start, stop, rail, band):
     """Last moment in [start, stop] at which values enter the band around rail for good."""
     last_out = None
@@ -92,7 +66,7 @@ def score(columns, slots, preload=None):
     supply = sorted(columns["vdd"])[len(columns["vdd"]) // 2]
     if supply <= 0:
         raise BadInput("supply column is not positive")
-    edges = rising_edges(time, columns["clk"], supply / 2)
+    edges = wrdata.crossings(time, columns["clk"], supply / 2)
     reads = ap.expected_reads(slots, preload)
     if not reads:
         raise BadInput("pattern has no read")
@@ -111,7 +85,7 @@ def score(columns, slots, preload=None):
         measured = []
         for bit in range(ap.BITS):
             dout = columns[f"dout{bit}"]
-            level = 1 if value_at(time, dout, sample) > supply / 2 else 0
+            level = 1 if wrdata.value_at(time, dout, sample) > supply / 2 else 0
             measured.append(level)
             expected = (word >> bit) & 1
             moved = (previous is None or expected == (previous_word >> bit) & 1

@@ -25,25 +25,6 @@ class BadInput(Exception):
     pass
 
 
-def crossings(time, values, level, rising):
-    """Times at which values cross level in the direction asked, by linear interpolation."""
-    found = []
-    for i in range(1, len(values)):
-        before, after = values[i - 1], values[i]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(time[i - 1] + share * (time[i] - time[i - 1]))
-    return found
-
-
-def value_at(time, values, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1]) if time[i] > time[i - 1] else 1.0
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    return values[-1]
-
-
 def score(columns):
     """Slots right, the lowest peak of a selected line and the highest peak of any other line."""
     time = columns["time"]
@@ -52,8 +33,8 @@ def score(columns):
         raise BadInput("supply column is not positive")
     half = supply / 2
 
-    starts = crossings(time, columns["wle"], half, rising=True)
-    ends = crossings(time, columns["wle"], half, rising=False)
+    starts = wrdata.crossings(time, columns["wle"], half)
+    ends = wrdata.crossings(time, columns["wle"], half, rising=False)
     if len(starts) < LINES:
         raise BadInput(f"{len(starts)} WLE pulses, expected at least {LINES}")
 
@@ -68,7 +49,7 @@ def score(columns):
             raise BadInput(f"WLE pulse at {start:.4g} s does not fall inside its slot")
         address = 0
         for bit in range(ADDRESS_BITS):
-            if value_at(time, columns[f"a{bit}"], falls[0]) > half:
+            if wrdata.value_at(time, columns[f"a{bit}"], falls[0]) > half:
                 address |= 1 << bit
         seen.add(address)
 

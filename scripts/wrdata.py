@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # wrdata.py  reader of ngspice wrdata tables
 # ------------------------------------------------------------------------------------------------
-"""Columns of a file written by wrdata with wr_singlescale and wr_vecnames."""
+"""Columns of a file written by wrdata with wr_singlescale and wr_vecnames, and readings of them."""
 
 import math
 import os
@@ -58,3 +58,30 @@ def bench_table(path, name):
     if not folder:
         raise WrdataError("SIGNOFF_DIR is not set")
     return os.path.join(folder, name)
+
+
+def value_at(time, values, t):
+    """Linear interpolation; t must lie inside the record."""
+    if t < time[0] or t > time[-1]:
+        raise WrdataError(f"time {t * 1e9:.3f} ns outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (t - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in the direction asked, by linear interpolation."""
+    found = []
+    for index in range(1, len(time)):
+        a, b = values[index - 1], values[index]
+        if (a < level <= b) if rising else (a > level >= b):
+            share = (level - a) / (b - a)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
