@@ -83,7 +83,9 @@ PRE_N and WLE moving on one edge as on a read. ``scripts/rowdec_lines.py`` reads
 fall of WLE and counts a slot right when that address's line rises above half the supply and no
 other does. Every corner gave 16 rows right, the selected line at least 1.431 V (sf_cold) and the
 highest unselected line 1.9 mV (fs_hot), so no glitch of note 2.1 remains (``signoff sim
-signoff/antler_buffer.toml rowdec``, about 10 CPU-seconds a corner). The planted decoder fault is
+signoff/antler_buffer.toml rowdec``, about 10 CPU-seconds a corner). Its first run stopped the
+transient at 162 ns, past the start of a 17th WLE pulse, which the scorer rejected as a pulse that
+does not fall inside its slot; the transient now ends at 160 ns. The planted decoder fault is
 now a slip inside the decoder (``tests/faults/rowdec_predecode_slip.patch``, the third high
 predecode gate taking A3B for A3), which left 8 rows right at tt. The words bench keeps its row on
 the whole macro at tt.
@@ -750,6 +752,17 @@ margin from 606 mV to 831 mV, while its read access stayed at 5.923 ns. The dept
 catches the fault at the cap-high corners, at 1.5 V. These runs were made on the controller and
 sense amplifier before notes 9.2 and 3.13 and were not repeated. In the CI run of commit 14becc6
 the fault still failed assist_bl_min, at -0.419 V (ff_hot, 1.5 V, -40 C).
+
+8.4 Address check racing the read word line
+-------------------------------------------
+
+With the controller of note 9.2 the model bench counted two violations of "address changed with
+the word line open" at tt, at the E0 of each read (``signoff sim signoff/antler_buffer.toml model
+--corner tt``). A_Q and WLE move on the same clock edge, and the model's address check saw WLE
+already high in that time step; the model also took the open row from A_Q at the rise of WLE, the
+same race. The row is now taken when the model's word line rises, T_WL later, and the address check
+looks at WLE 1 ps late, so an address change at the edge that raises WLE is not counted. The
+controller's bench still requires the model to flag the reset inside a write.
 
 9 Controller bench and routed flow
 ==================================
