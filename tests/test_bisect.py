@@ -122,7 +122,21 @@ class AssistMeasure(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["wl_minus_bl_v"], 1.81, delta=0.005)
         self.assertAlmostEqual(figures["bl_min_v"], -0.31, delta=0.005)
+        self.assertAlmostEqual(figures["nbl_min_v"], -0.335, delta=0.005)
         self.assertEqual(figures["unselected_kept"], 15)
+
+    def test_nbl_deeper_dip_second(self):
+        # the lower of two NBL dips counts, whichever comes first
+        code, figures = run_case("column_assist_levels.sp",
+                                 [(".param nbl_first = -0.335", ".param nbl_first = -0.2"),
+                                  (".param nbl_second = -0.2", ".param nbl_second = -0.335")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["nbl_min_v"], -0.335, delta=0.005)
+
+    def test_nbl_missing(self):
+        code, figures = run_case("column_assist_levels.sp", [("xcol 0 periphery", "xother 0 periphery")])
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
 
     def test_deeper_blb(self):
         # BLB is now the lower line, later in the pulse; bl_min_v still follows BL alone

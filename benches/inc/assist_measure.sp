@@ -16,6 +16,8 @@ let assist_wl_bl = assist_sentinel
 let assist_wl_bl = vecmax(v(wl0) - assist_low)
 let assist_bl_min = assist_sentinel
 let assist_bl_min = vecmin(v(bl))
+let assist_nbl_min = assist_sentinel
+let assist_nbl_min = vecmin(v(xcol.xwd.nbl))
 
 * unselected cells still holding Q high
 let assist_kept = 0
@@ -33,13 +35,14 @@ foreach assist_row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-let assist_bad = (assist_wl_bl = assist_sentinel) + (assist_bl_min = assist_sentinel) + assist_missing
+let assist_bad = (assist_wl_bl = assist_sentinel) + (assist_bl_min = assist_sentinel) + (assist_nbl_min = assist_sentinel) + assist_missing
 if assist_bad gt 0
   echo "assist: missing nodes, no figures"
   quit 1
 end
 echo "wl_minus_bl_v = $&assist_wl_bl"
 echo "bl_min_v = $&assist_bl_min"
+echo "nbl_min_v = $&assist_nbl_min"
 echo "unselected_kept = $&assist_kept"
 
 .endc

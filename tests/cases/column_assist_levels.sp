@@ -5,6 +5,8 @@
 .param bl_time = 6e-9
 .param blb_time = 9e-9
 .param flipped = 0
+.param nbl_first = -0.335
+.param nbl_second = -0.2
 .subckt state gnd level=1
 vq  q  gnd {level}
 vqb qb gnd {1 - level}
@@ -27,6 +29,13 @@ xrow14 gnd state
 xrow15 gnd state
 .ends
 xarr 0 cells
+.subckt driver gnd
+vnbl nbl gnd pwl(0 0 4e-9 0 5e-9 {nbl_first} 6e-9 0 11e-9 0 12e-9 {nbl_second} 13e-9 0)
+.ends
+.subckt periphery gnd
+xwd gnd driver
+.ends
+xcol 0 periphery
 vwl  wl0 0 pwl(0 0 2e-9 0 2.1e-9 {wl_peak} 10e-9 {wl_peak} 10.1e-9 0)
 vbl  bl  0 pwl(0 1.4 3e-9 0 {bl_time} {bl_low} {bl_time+1e-9} 0 14e-9 0 15e-9 1.4)
 vblb blb 0 pwl(0 1.4 3e-9 1.4 {blb_time} {blb_low} {blb_time+1e-9} 1.4)
