@@ -34,10 +34,15 @@ M1_W       = 260
 JUMPER_W   = 370
 X_START    = 1200
 
+DUMMY      = "~"    # gate of a dummy finger, tied to the stripe outside it
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("column")
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+# cell being drawn
+TARGET = [top]
 
 
 def snap(value):
@@ -54,7 +59,7 @@ def box(layer, x1, y1, x2, y2):
         x1, x2 = 2 * MIRROR[-1] - x1, 2 * MIRROR[-1] - x2
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((snap(y1), snap(y2)))
-    top.shapes(index[layer]).insert(db.Box(x1, y1, x2, y2))
+    TARGET[-1].shapes(index[layer]).insert(db.Box(x1, y1, x2, y2))
 
 
 def cut(layer, x, y, size):
@@ -62,7 +67,7 @@ def cut(layer, x, y, size):
 
 
 def label(layer, text, x, y):
-    top.shapes(index[layer]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+    TARGET[-1].shapes(index[layer]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
 
 
 def spread(length, size, space, edge):
@@ -79,7 +84,8 @@ def spread(length, size, space, edge):
 class Island:
     """One diffusion with its fingers. Gates of the first finger's net meet in a bar on the channel
     side, those of a second net in a bar on the rail side. A stripe net written ~name is a series
-    node and gets no contacts."""
+    node and gets no contacts. A dummy finger (gate ~) is tied to the stripe outside it, on the
+    rail side at the island's first finger and on the channel side elsewhere, clear of both bars."""
 
     def __init__(self, name, stripes, gates, w, l, hvt=False, twin=None):
         self.name, self.twin, self.axis = name, twin, None
@@ -87,14 +93,15 @@ class Island:
         gates = gates.split()
         self.gates = gates * (len(self.stripes) - 1) if len(gates) == 1 else gates
         assert len(self.gates) == len(self.stripes) - 1, name
-        self.w, self.l, self.hvt = int(w * 1000), int(l * 1000), hvt
-        self.inner = self.gates[0]
-        self.outer = next((net for net in self.gates if net != self.inner), None)
+        self.w, self.l, self.hvt = int(round(w * 1000)), int(round(l * 1000)), hvt
+        live = [net for net in self.gates if net != DUMMY]
+        self.inner = live[0] if live else None
+        self.outer = next((net for net in live if net != self.inner), None)
 
     def plan(self, supply):
         self.supply = supply
         self.tap_stripe = next((i for i, net in enumerate(self.stripes) if net == supply), None)
-        self.left_column = self.tap_stripe is None
+        self.left_column = self.tap_stripe is None and self.inner is not None
         self.left = 465 if self.left_column else 40
         self.right = 465 if self.outer else 40
         self.width = len(self.gates) * (SD + self.l) + SD
@@ -120,43 +127,50 @@ class Island:
 
 
 class Row:
-    def __init__(self, kind, islands):
+    """Islands of one polarity. The outer islands are listed from the outside in and repeated as
+    their mirror images across the axis, the centre islands stand once, in order, between them."""
+
+    def __init__(self, kind, outside, centre):
         self.kind = kind
         self.sign = 1 if kind == "n" else -1
         self.supply = "VSS" if kind == "n" else "VDD"
-        self.islands = islands
-        self.wmax = max(island.w for island in islands)
-        self.outer = any(island.outer for island in islands)
+        self.outside, self.centre = outside, centre
+        self.islands = outside + centre
+        self.wmax = max(island.w for island in self.islands)
+        self.outer = any(island.outer for island in self.islands)
+        for island in self.islands:
+            island.plan(self.supply)
 
         # a rail-side gate bar needs room between the diffusion and the tap
         self.tap_top = -(self.wmax + (990 if self.outer else 340))
         self.rail = self.tap_top - 205
-        x, previous, hvt = X_START, None, None
-        for island in islands:
-            island.plan(self.supply)
-            if previous is not None:
-                x += previous.right + 280 + island.left + (600 if island.hvt != hvt else 0)
-            else:
-                x += island.left
+
+    @staticmethod
+    def gap(before, after):
+        return before.right + 280 + after.left + (600 if before.hvt != after.hvt else 0)
+
+    def place(self, axis):
+        """Centre islands centred on axis, outer islands and their mirror images around them."""
+        x, previous = 0, None
+        for island in self.centre:
+            x += self.gap(previous, island) if previous else 0
             island.x0 = x
             x += island.width
-            previous, hvt = island, island.hvt
-        self.x_begin = X_START
-        self.x_end = x + previous.right
+            previous = island
+        span = self.centre[0].left + x + self.centre[-1].right
+        span += span % 10
+        start = snap(axis - span / 2)
+        for island in self.centre:
+            island.x0 += start + self.centre[0].left
 
-    def natural_axis(self):
-        last = self.islands[-1]
-        return last.x0 + last.width + last.right + 140
-
-    def mirror(self, axis):
-        """Shift the islands so the last one ends at axis, then add their mirror images."""
-        shift = axis - self.natural_axis()
-        assert shift >= 0, shift
-        for island in self.islands:
-            island.x0 += shift
-        self.islands += [island.mirrored(axis) for island in reversed(self.islands)]
-        self.x_begin = X_START + shift
-        self.x_end = 2 * axis - self.x_begin
+        after = self.centre[0]
+        for island in reversed(self.outside):
+            island.x0 = after.x0 - self.gap(island, after) - island.width
+            after = island
+        self.islands = self.outside + self.centre + [island.mirrored(axis) for island in reversed(self.outside)]
+        self.x_begin = min(island.extent()[0] for island in self.islands)
+        self.x_end = max(island.extent()[1] for island in self.islands)
+        return axis - self.x_begin
 
     def y(self, local):
         return self.y_edge + self.sign * local
@@ -166,6 +180,21 @@ class Row:
 
     def cut(self, layer, x, local, size):
         cut(layer, x, self.y(local), size)
+
+
+class DriverRow(Row):
+    """A row drawn once from X_START, left to right."""
+
+    def __init__(self, kind, islands):
+        super().__init__(kind, [], islands)
+        x, previous = X_START, None
+        for island in islands:
+            x += self.gap(previous, island) if previous else island.left
+            island.x0 = x
+            x += island.width
+            previous = island
+        self.x_begin = X_START
+        self.x_end = x + previous.right
 
 
 def gate_contact(row, x, low, high, pins, net):
@@ -223,10 +252,14 @@ def draw_island_shapes(row, island, pins):
     outer_low, outer_high = -w - 690, -w - 360
     for i, net in enumerate(island.gates):
         x = island.stripe_x(i) + SD
-        if net == island.inner:
+        if net == DUMMY:
+            draw_dummy(row, island, i, li_low, li_high)
+        elif net == island.inner:
             row.box("poly", x, -w - 130, x + l, INNER_BAR[1])
         else:
             row.box("poly", x, outer_low, x + l, 130)
+    if island.inner is None:
+        return
     inner_x = [island.stripe_x(i) + SD for i, net in enumerate(island.gates) if net == island.inner]
     if island.left_column:
         contact = x0 - 280
@@ -239,6 +272,27 @@ def draw_island_shapes(row, island, pins):
         contact = x0 + island.width + 280
         row.box("poly", min(outer_x), outer_low, contact, outer_high)
         gate_contact(row, contact, outer_low, outer_high, pins, island.outer)
+
+
+def draw_dummy(row, island, i, li_low, li_high):
+    """Dummy finger i, its gate taken through licon and li to the stripe outside it."""
+    w, l = island.w, island.l
+    x = island.stripe_x(i) + SD
+    if i == 0 and len(island.gates) > 1:
+        stripe, low, high = 0, -w - 690, 130
+        pad = (-w - 690, -w - 360)
+        li = (pad[0] + 165 - 85 - 80, li_low)
+    else:
+        stripe, low, high = i + 1, -w - 130, INNER_BAR[1]
+        pad = INNER_BAR
+        li = (li_high, pad[1] - 165 + 85 + 80)
+    centre_x = island.stripe_x(stripe) + SD / 2
+    centre_y = (pad[0] + pad[1]) / 2
+    row.box("poly", x, low, x + l, high)
+    row.box("poly", centre_x - 165, pad[0], centre_x + 165, pad[1])
+    row.box("npc", centre_x - 185, centre_y - 185, centre_x + 185, centre_y + 185)
+    row.cut("licon", centre_x, centre_y, CUT)
+    row.box("li", centre_x - 85, li[0], centre_x + 85, li[1])
 
 
 def draw_row(row, width):
@@ -279,8 +333,8 @@ def draw_row(row, width):
 # Floorplan
 # ------------------------------------------------------------------------------------------------
 
-# Matched nets of the sense amplifier. Its left half holds the "1" devices and the right half is
-# their mirror image with these nets exchanged.
+# Matched nets of the sense amplifier. The outer devices of its left half are the "1" devices and
+# their mirror images across the axis are the "2" devices, with these nets exchanged.
 PAIRS = {"BL": "BLB", "int1": "int2", "out_n": "out_p", "set": "reset", "DOUT": "dout_n"}
 PAIRS.update({second: first for first, second in list(PAIRS.items())})
 
@@ -289,24 +343,63 @@ def twin(net):
     return PAIRS.get(net, net)
 
 
-# name, stripe nets, gate nets by finger, finger w and l (um), high threshold, mirrored device
-# Sense rows list their left half from the outside in, the tail is split across the axis.
-sense_n = Row("n", [
-    Island("xkeep1.xn", "VSS DOUT",                        "dout_n",          0.42, 0.50, twin="xkeep2.xn"),
-    Island("xdownb",    "VSS dout_n",                      "set",             1.50, 0.15, twin="xdown"),
-    Island("xbufn.xn",  "VSS set",                         "out_n",           0.84, 0.15, twin="xbufp.xn"),
-    Island("xln1",      "int1 out_n int1 out_n int1",      "out_p",           4.00, 0.30, twin="xln2"),  # wide fingers, offset sigma
-    Island("xin1",      "tail int1 tail int1 tail",        "BL",              2.50, 0.40, twin="xin2"),
-    Island("xtail.a",   "VSS tail VSS",                    "SAE",             1.50, 0.15, twin="xtail.b"),
-])
-sense_p = Row("p", [
-    Island("xkeep1.xp", "VDD DOUT",                        "dout_n",          0.84, 0.15, True, twin="xkeep2.xp"),
-    Island("xup",       "DOUT VDD DOUT",                   "out_n",           2.00, 0.15, True, twin="xupb"),
-    Island("xbufn.xp",  "set VDD set",                     "out_n",           1.75, 0.15, True, twin="xbufp.xp"),
-    Island("xlp1",      "VDD out_n VDD out_n VDD",         "out_p",           2.50, 0.30, twin="xlp2"),  # regeneration at sf_cold
-    Island("xrs1.3",    "out_n VDD int1",                  "SAE",             1.68, 0.15, twin="xrs2.4"),  # full reset at ss_cold
-])
-driver_n = Row("n", [
+def abba(source, drain_a, drain_b, fingers):
+    """Stripes of two devices sharing a source, A B B A with fingers each, between dummies."""
+    assert fingers % 4 == 0, fingers
+    stripes = [source, source]
+    for drain, count in ((drain_a, fingers // 2), (drain_b, fingers), (drain_a, fingers // 2)):
+        stripes += [drain if k % 2 == 0 else source for k in range(count)]
+    return " ".join(stripes + [source])
+
+
+def abba_gates(gate_a, gate_b, fingers):
+    half = [gate_a] * (fingers // 2)
+    return " ".join([DUMMY] + half + [gate_b] * fingers + half + [DUMMY])
+
+
+def sense_amp_rows(input_pair=(2.50, 4), latch_n=(4.00, 4), latch_p=(2.50, 4)):
+    """Rows of the sense amplifier. Each matched pair is given as finger width (um) and fingers per
+    device, and is drawn A B B A with a dummy finger at each end."""
+    in_w, in_fingers = input_pair
+    ln_w, ln_fingers = latch_n
+    lp_w, lp_fingers = latch_p
+    assert ln_fingers % 2 == 0, ln_fingers
+    half = ln_fingers // 2
+
+    def latch_half(name, source, drain, gate):
+        stripes = [source if k % 2 == 0 else drain for k in range(half + 1)]
+        return Island(name, " ".join(stripes), gate, ln_w, 0.30)
+
+    inputs = Island("xin", abba("tail", "int1", "int2", in_fingers), abba_gates("BL", "BLB", in_fingers),
+                    in_w, 0.40)
+    n_row = Row("n", [
+        Island("xkeep1.xn", "VSS DOUT",                    "dout_n",          0.42, 0.50, twin="xkeep2.xn"),
+        Island("xdownb",    "VSS dout_n",                  "set",             1.50, 0.15, twin="xdown"),
+        Island("xbufn.xn",  "VSS set",                     "out_n",           0.84, 0.15, twin="xbufp.xn"),
+        Island("xtail.a",   "VSS tail VSS",                "SAE",             1.50, 0.15, twin="xtail.b"),
+    ], [
+        Island("xln.dummy", "VSS VSS",                     DUMMY,             ln_w, 0.30),
+        latch_half("xln1.a", "int1", "out_n", "out_p"),
+        latch_half("xln2.a", "int2", "out_p", "out_n"),
+        inputs,
+        latch_half("xln2.b", "int2", "out_p", "out_n"),
+        latch_half("xln1.b", "int1", "out_n", "out_p"),
+        Island("xln.dummy", "VSS VSS",                     DUMMY,             ln_w, 0.30),
+    ])
+    p_row = Row("p", [
+        Island("xkeep1.xp", "VDD DOUT",                    "dout_n",          0.84, 0.15, True, twin="xkeep2.xp"),
+        Island("xup",       "DOUT VDD DOUT",               "out_n",           2.00, 0.15, True, twin="xupb"),
+        Island("xbufn.xp",  "set VDD set",                 "out_n",           1.75, 0.15, True, twin="xbufp.xp"),
+        Island("xrs1.3",    "out_n VDD int1",              "SAE",             1.68, 0.15, twin="xrs2.4"),  # full reset at ss_cold
+    ], [
+        Island("xlp",       abba("VDD", "out_n", "out_p", lp_fingers), abba_gates("out_p", "out_n", lp_fingers),
+               lp_w, 0.30),
+    ])
+    return n_row, p_row
+
+
+# name, stripe nets, gate nets by finger, finger w and l (um), high threshold
+driver_n = DriverRow("n", [
     Island("xwden.xn",  "VSS wde_n",                       "WDE",             0.42, 0.15),
     Island("xdn.xn",    "VSS d_n",                         "D",               0.42, 0.15),
     Island("xgbl.xn",   "VSS gbl VSS",                     "D wde_n",         0.64, 0.15),
@@ -320,7 +413,7 @@ driver_n = Row("n", [
     Island("xpdbl",     "BL nbl",                          "gbl",             2.00, 0.15),
     Island("xpdblb",    "nbl BLB",                         "gblb",            2.00, 0.15),
 ])
-driver_p = Row("p", [
+driver_p = DriverRow("p", [
     Island("xwden.xp",  "VDD wde_n",                       "WDE",             0.84, 0.15, True),
     Island("xdn.xp",    "VDD d_n",                         "D",               0.84, 0.15, True),
     Island("xgbl.xp",   "VDD ~mid gbl",                    "D wde_n",         1.26, 0.15, True),
@@ -341,19 +434,20 @@ driver_p = Row("p", [
 
 # Tracks are numbered from each row into the channel, nets sharing a track lie apart along it.
 # Jumpers (x in um) join a net's nmos and pmos tracks in met3. The plate track holds nothing else,
-# so the capacitor can grow without meeting another net. Sense tracks name the left half's net,
-# the mirrored half puts the matched net on the same track.
+# so the capacitor can grow without meeting another net. Every matched sense net keeps one track
+# on each side, and the pairs are nested about int1 and int2, so each net has its twin's
+# neighbours and the extracted loads of a pair differ by under 1 fF.
 SENSE_TRACKS = {
-    "n": [["int1"], ["out_n"], ["set"], ["out_p"], ["tail"], ["DOUT"], ["dout_n"], ["SAE"], ["BL"]],
-    "p": [["out_n"], ["SAE"], ["out_p"], ["int1"], ["set"], ["DOUT"], ["dout_n"]],
+    "n": [["tail"], ["set", "reset"], ["DOUT"], ["out_n"], ["int1"], ["int2"], ["out_p"], ["dout_n"], ["SAE"],
+          ["BL", "BLB"]],
+    "p": [["SAE"], ["set", "reset"], ["DOUT"], ["out_n"], ["int1"], ["int2"], ["out_p"], ["dout_n"]],
 }
-
-# The cross-coupled nets change track under the axis. The first net of each pair jumps over in
-# met3, the second stays in met2.
-SENSE_CROSSINGS = [("n", "DOUT", "dout_n"), ("n", "out_n", "out_p")]
-CROSS_REACH     = 560
-JUMPER_PITCH    = 760
-JUMPER_CLEAR    = 1250    # from the axis, clear of the bitline drops and crossings
+SENSE_LEFT   = ["int1", "out_n", "set", "DOUT"]    # jumpers left of the axis, twins mirrored
+BALANCED     = [("int1", "int2"), ("out_n", "out_p"), ("DOUT", "dout_n")]
+LABELLED     = ["out_n", "out_p"]    # net labels for the centroid check
+RISE_OFFSET  = 600     # bitline riser beside its input gate contact
+JUMPER_PITCH = 760
+JUMPER_CLEAR = 1250    # from the axis, clear of the SAE jumper
 
 DRIVER_TRACKS = {
     "n": [["plate"], ["WDE", "D", "gblb"], ["wde_n", "BOOST", "dly1", "dly3", "nbl"], ["d_n", "clamp_g", "BL", "BLB"],
@@ -408,76 +502,55 @@ def draw_channel(tier, reach):
         box("met2", min(xs) - 200, y - TRACK_W / 2, max(xs) + 200, y + TRACK_W / 2)
 
 
-def draw_mirror_channel(tier, axis):
-    """Channel of a mirrored tier. Each net's left and right parts are routed as mirror images."""
+def draw_sense_channel(tier, axis, rise):
+    """Pins run in met1 to their own track. Jumpers of the left half are mirrored for their twins,
+    SAE crosses on the axis, and a matched pair's tracks are drawn to the same length."""
     slot = {side: {net: number for number, nets in enumerate(rows) for net in nets}
             for side, rows in tier["tracks"].items()}
-    segments = {}
-
-    def segment(side, net, x):
-        left = x < axis
-        half = "both" if twin(net) == net else ("left" if left else "right")
-        number = slot[side][net if left else twin(net)]
-        return segments.setdefault((side, net, half), [number, []])[1]
-
-    # pins down to their tracks
-    reach = {}
+    spans = {("n", net): [x] for net, x in rise.items()}
     for side in ("n", "p"):
         row = tier[side + "_row"]
         for net, x, local in tier["pins"][side]:
-            y = track_y(tier, side, slot[side][net if x < axis else twin(net)])
+            y = track_y(tier, side, slot[side][net])
             box("met1", x - M1_W / 2, row.y(local), x + M1_W / 2, y + row.sign * (75 + 85))
             via1(x, y)
-            segment(side, net, x).append(x)
-            if x < axis:
-                reach.setdefault(net, {}).setdefault(side, []).append(x)
+            spans.setdefault((side, net), []).append(x)
 
-    # jumpers of the left half, placed from the axis outwards, and their mirror images
+    # jumper slots left of the axis, clear of both bitline risers
+    slots = []
+    for k in range(60):
+        x = axis - JUMPER_CLEAR - k * JUMPER_PITCH
+        if all(abs(x - r) >= JUMPER_PITCH and abs(2 * axis - x - r) >= JUMPER_PITCH for r in rise.values()):
+            slots.append(x)
     wanted = []
-    for net, sides in reach.items():
-        if len(sides) == 2:
-            low = max(min(xs) for xs in sides.values())
-            high = min(max(xs) for xs in sides.values())
-            wanted.append(((low + high) / 2, net))
-    jumpers, limit = [], axis - JUMPER_CLEAR
+    for net in SENSE_LEFT:
+        xs = [x for side in ("n", "p") for x in spans[(side, net)] if x < axis] or spans[("n", net)]
+        wanted.append((sum(xs) / len(xs), net))
+    jumpers = [("SAE", axis)]
     for x, net in sorted(wanted, reverse=True):
-        limit = snap(min(x, limit))
-        jumpers.append((net, limit))
-        limit -= JUMPER_PITCH
-    jumpers += [(twin(net), 2 * axis - x) for net, x in jumpers]
+        place = min(slots, key=lambda slot_x: abs(slot_x - x))
+        slots.remove(place)
+        jumpers += [(net, place), (twin(net), 2 * axis - place)]
     for net, x in jumpers:
         ends = []
         for side in ("n", "p"):
-            y = track_y(tier, side, slot[side][net if x < axis else twin(net)])
+            y = track_y(tier, side, slot[side][net])
             via2(x, y)
-            segment(side, net, x).append(x)
+            spans[(side, net)].append(x)
             ends.append(y)
         box("met3", x - JUMPER_W / 2, min(ends) - 185, x + JUMPER_W / 2, max(ends) + 185)
 
-    # bitline drops onto the input gate tracks
-    for net, x in tier["bitlines"].items():
-        via2(x, track_y(tier, "n", slot["n"]["BL"]))
-        segment("n", net, x).append(x)
-
-    # crossings under the axis, the met3 hop runs midway between the two tracks
-    for side, over, under in tier["crossings"]:
-        y_left = track_y(tier, side, slot[side][over])
-        y_right = track_y(tier, side, slot[side][under])
-        y_middle = (y_left + y_right) / 2
-        segments[(side, over, "left")][1].append(axis - CROSS_REACH)
-        segments[(side, over, "right")][1].append(axis + CROSS_REACH)
-        via2(axis - CROSS_REACH, y_left)
-        via2(axis + CROSS_REACH, y_right)
-        for x, y in ((axis - CROSS_REACH, y_left), (axis + CROSS_REACH, y_right)):
-            box("met3", x - 185, min(y, y_middle) - 185, x + 185, max(y, y_middle) + 185)
-        box("met3", axis - CROSS_REACH - 185, y_middle - 185, axis + CROSS_REACH + 185, y_middle + 185)
-        segments[(side, under, "left")][1].append(axis - 50)
-        segments[(side, under, "right")][1].append(axis + 50)
-        box("met2", axis - 150, min(y_left, y_right) - 150, axis + 150, max(y_left, y_right) + 150)
-
-    for (side, net, half), (number, xs) in segments.items():
-        y = track_y(tier, side, number)
-        box("met2", min(xs) - 200, y - TRACK_W / 2, max(xs) + 200, y + TRACK_W / 2)
+    # tracks, matched pairs to a common length
+    reach = {key: (min(xs) - 200, max(xs) + 200) for key, xs in spans.items()}
+    for first, second in BALANCED:
+        for side in ("n", "p"):
+            both = reach[(side, first)] + reach[(side, second)]
+            reach[(side, first)] = reach[(side, second)] = (min(both), max(both))
+    for (side, net), (start, end) in reach.items():
+        y = track_y(tier, side, slot[side][net])
+        box("met2", start, y - TRACK_W / 2, end, y + TRACK_W / 2)
+        if net in LABELLED and side == "n":
+            label("met2_label", net, start + 200, y)
 
 
 def stack(tier, base):
@@ -505,12 +578,14 @@ def in_nm(jumpers):
 # Places
 # ------------------------------------------------------------------------------------------------
 
-# The sense axis is the middle of the column, so taps, rails and implants are mirrored too.
+# The sense axis is the middle of the column, so its outer devices, taps and rails are mirrored too.
+sense_n, sense_p = sense_amp_rows()
 driver_width = max(row.x_end for row in (driver_n, driver_p)) + X_START
-axis = 5 * -(-max(sense_n.natural_axis(), sense_p.natural_axis(), driver_width / 2) // 5)
+half_width = max(row.place(0) for row in (sense_n, sense_p)) + X_START
+axis = 5 * -(-max(half_width, driver_width / 2) // 5)
 width = 2 * axis
-sense_n.mirror(axis)
-sense_p.mirror(axis)
+sense_n.place(axis)
+sense_p.place(axis)
 
 bl_x = snap(find(driver_p, "xpeq").x0 + SD / 2)
 blb_x = bl_x + 800
@@ -519,31 +594,46 @@ capm_x0 = find(driver_n, "xdly2.xn").x0
 capm_x1 = capm_x0 + snap(MIM_W * 1000)
 plate_x = capm_x1 + 500
 
-sense = {"n_row": sense_n, "p_row": sense_p, "tracks": SENSE_TRACKS, "crossings": SENSE_CROSSINGS,
-         "bitlines": {"BL": axis - 400, "BLB": axis + 400}}
+sense = {"n_row": sense_n, "p_row": sense_p, "tracks": SENSE_TRACKS}
 driver = {"n_row": driver_n, "p_row": driver_p, "tracks": DRIVER_TRACKS,
           "jumpers": {"BL": bl_x, "BLB": blb_x, "nbl": nbl_x, **in_nm(DRIVER_JUMPERS)}}
 height = stack(driver, stack(sense, 0) + 400) + 300
 
 # ------------------------------------------------------------------------------------------------
-# Rows and channels
+# Sense amplifier cell
 # ------------------------------------------------------------------------------------------------
 
-for tier in (sense, driver):
-    tier["pins"] = {"n": draw_row(tier["n_row"], width), "p": draw_row(tier["p_row"], width)}
-draw_mirror_channel(sense, axis)
+# The amplifier is its own cell, as wide as the column, placed at the origin.
+sense_cell = layout.create_cell("sense_amp")
+TARGET.append(sense_cell)
+sense["pins"] = {"n": draw_row(sense_n, width), "p": draw_row(sense_p, width)}
+contacts = {net: x for net, x, _ in sense["pins"]["n"] if net in ("BL", "BLB")}
+rise = {"BL": contacts["BL"] - RISE_OFFSET, "BLB": contacts["BLB"] + RISE_OFFSET}
+draw_sense_channel(sense, axis, rise)
+TARGET.pop()
+top.insert(db.CellInstArray(sense_cell.cell_index(), db.Trans()))
+
+# ------------------------------------------------------------------------------------------------
+# Driver rows and channel
+# ------------------------------------------------------------------------------------------------
+
+driver["pins"] = {"n": draw_row(driver_n, width), "p": draw_row(driver_p, width)}
 draw_channel(driver, {("n", "plate"): [plate_x]})
 
 # ------------------------------------------------------------------------------------------------
 # Bitlines
 # ------------------------------------------------------------------------------------------------
 
-# The bitlines rise beside the sense axis and step over to the driver columns in met4 across the
-# pmos tap. The steps stay low because the lower legs pass within 1.2 um of the capacitor's bottom
-# plate otherwise (capm.2b_a). BL steps higher, so its upper leg never meets the lower leg of BLB.
+# The bitlines rise beside the input pair's gate contacts and step over to the driver columns in
+# met4 across the pmos tap. The steps stay low because the lower legs pass within 1.2 um of the
+# capacitor's bottom plate otherwise (capm.2b_a). BL steps higher, so its upper leg never meets
+# the lower leg of BLB.
 sense_bl = track_y(sense, "n", track_of(sense, "n", "BL"))
 step_y = sense_p.y(sense_p.rail) - 250
-for net, low_x, high_x, y in (("BL", axis - 400, bl_x, step_y), ("BLB", axis + 400, blb_x, step_y - 640)):
+for net in ("BL", "BLB"):
+    via2(rise[net], sense_bl)
+for net, high_x, y in (("BL", bl_x, step_y), ("BLB", blb_x, step_y - 640)):
+    low_x = rise[net]
     box("met3", low_x - 200, sense_bl - 200, low_x + 200, y + 200)
     box("met4", min(low_x, high_x) - 200, y - 170, max(low_x, high_x) + 200, y + 170)
     cut("via3", low_x, y, 200)
@@ -583,12 +673,35 @@ box("met4", nbl_x - 300, capm_y1 - 600, nbl_x + 300, nbl_y + 650)
 
 rails = {"VSS": [row.y(row.rail) for row in (sense_n, driver_n)],
          "VDD": [row.y(row.rail) for row in (sense_p, driver_p)]}
+
+
+def rail_stack(x, y, met3=True):
+    """Via1 pair from a met1 rail to a met2 pad, and via2 pair up to met3."""
+    box("met2", x - 300, y - 385, x + 300, y + 385)
+    via1(x - 160, y)
+    via1(x + 160, y)
+    if met3:
+        via2(x, y - 200)
+        via2(x, y + 200)
+
+
+# Each supply has a met2 strap on one side and a met3 strap on the other, so both rails of the
+# sense amplifier are fed from both ends. A met3 strap leaves its rail beside the other supply's
+# met2 strap, where that strap would otherwise take its via landing.
 for net, x in (("VSS", 400), ("VDD", width - 400)):
     box("met2", x - 300, min(rails[net]) - 240, x + 300, max(rails[net]) + 240)
     for y in rails[net]:
         via1(x - 160, y)
         via1(x + 160, y)
     label("met2_label", net, x, rails[net][0])
+for net, x, side in (("VDD", 400, 1), ("VSS", width - 400, -1)):
+    low, high = min(rails[net]), max(rails[net])
+    shifted = x + side * 740
+    jog = low if net == "VDD" else high
+    rail_stack(shifted, jog)
+    rail_stack(x, high if net == "VDD" else low)
+    box("met3", x - 300, low - 385, x + 300, high + 385)
+    box("met3", min(x, shifted) - 300, jog - 385, max(x, shifted) + 300, jog + 385)
 
 # control and output pins on their tracks
 for tier, nets in ((sense, ("SAE", "DOUT")), (driver, ("PRE_N", "WDE", "BOOST", "D"))):
