@@ -266,8 +266,59 @@ sense amplifier (``signoff sim signoff/antler_buffer.toml macro --corner ss_cold
 pair is unchanged, so the assist bench's bitline depth moved by under 1 mV (-0.190 V at ss, 1.4 V,
 -40 C and -0.292 V at ff, 1.5 V, 125 C, ``signoff sim signoff/antler_buffer.toml assist --corner
 ss_cold,ff_hot -j 3``, extracted, the same on the previous drawing). ``signoff run
-signoff/column.toml`` passes on the new drawing, which is 26.96 x 30.13 um instead of 26.96 x
-28.13 um.
+signoff/column.toml`` passed on that drawing, which grew from 26.96 x 28.13 um to 26.96 x 30.13
+um (note 3.15 gives the present one).
+
+3.14 NBL node below the bitline
+-------------------------------
+
+The assist rows judged the bitline alone, but the kick reaches the bitline through the write
+driver's pull-down, so the NBL node inside the driver (``xwd.nbl``, the MIM top plate, the clamp's
+drain and both pull-downs' sources) goes lower than the bitline by the pull-down's drop and
+carries n+ junctions of its own. The assist bench now prints the node's lowest voltage as
+``nbl_min_v``, and the project row assist_nbl_min holds it at or above -0.40 V at every corner and
+supply point of the assist rows. From ``signoff sim signoff/antler_buffer.toml assist --corner
+ss_cold``, ``ff_hot`` and ``fs_hot`` on the extracted column, the node lies 32 mV below the bitline at
+ss, 1.4 V, -40 C (-0.222 against -0.190 V) and 70 mV below it at the deepest point, ff at 1.5 V and
+125 C (-0.361 against -0.292 V), 39 mV inside the limit. At 1.95 V the ASSIST pin is low and the
+node stays within 3 mV of ground. The row shares the assist bench's runs and adds no simulation.
+
+3.15 Sense pairs not in common centroid
+---------------------------------------
+
+The drawing of note 3.10 put each sense-amplifier device on one side of the column's axis and its
+twin as the mirror image. The gate centroids of the input pair, the latch nmos pair and the latch
+pmos pair lay 6.47, 13.74 and 6.07 um apart, so a linear threshold gradient added offset that no
+mismatch sample models (about 2 mV at 0.1 mV/um). The latch nodes changed track under the axis, one
+of them through met3 and two via2 while its twin stayed in met2, and each rail was strapped on one
+side only.
+
+The amplifier is now a cell of its own (``sense_amp`` in ``layout/column.py``), drawn from the
+finger width and count of each pair so that it can be refolded for a narrower tile. The input pair
+and the latch pmos pair are single diffusions drawn A A B B B B A A, with an end dummy tied to the
+shared source (tail, VDD). The latch nmos pair is four two-finger diffusions, A B to the left of the
+input pair and B A to the right, with a dummy diffusion on VSS at each end. A dummy that shared the
+latch diffusion would have loaded one latch source only. Every matched net has one met2 track on
+each side of the channel and one met3 jumper, with equal contact and via counts on both nets of a
+pair, and each rail has a met2 strap on one side and a met3 strap on the other. A first track order
+coupled SAE 1.36 fF to int1 and 0.35 fF to int2 and moved the nominal offset to -28.1 mV at tt. The
+tracks are now nested about int1 and int2, and each pair's extracted loads lie within 0.8 fF (int1
+18.36 fF against int2 18.46 fF, out_n 25.75 fF against out_p 26.53 fF).
+
+``scripts/centroid.py`` reads the GDS back, finds each gate as poly over diffusion, traces its net
+to the labels and prints each pair's centroid separation. The rows sense_pair_centroid_input,
+_latch_n and _latch_p hold all three at 0 um within the 5 nm grid, and the drawing gives 0.0000 um
+for each. The column is 32.32 by 32.31 um (1044 um2 by signoff's LVS, 188 fF of wiring) instead of
+26.96 by 30.13 um and 151 fF, and ``signoff run signoff/column.toml`` passes, with the planted BLB
+open still caught by LVS. The longer internal wires slow the read: SAE at ss_cold comes 0.21 ns and
+the slowest DOUT bit 0.27 ns later (section 7.1).
+
+With no mismatch, the offset found by a search narrowed to +-15 mV in 8 halvings (0.12 mV interval,
+copies of the saoff deck of note 3.13) was -0.88, +6.74, +1.23 and +1.00 mV at tt, ss_cold, ff_hot
+and fs_hot, against -1.11, +5.45, -1.82 and -2.17 mV on the mirrored drawing. The six dummies and
+the new device order deal each seed's draws out to different devices, so the offset of one sample
+is not comparable between the two drawings. Over 60 samples at fs_hot (two seeds, the
+one-history bench of note 3.13) the sigma was 4.83 mV on the new drawing and 4.80 mV on the old one.
 
 4 Benches
 =========
@@ -641,15 +692,16 @@ Step            From         To                Step (ns)  From E0 (ns)
 ==============  ===========  ================  =========  ============
 Word line       E0 at CLK    WL10              2.47       2.47
 Bitline         WL10         BLB0 at 50%       0.42       2.89
-Sense enable    E0.5 at CLK  SAE               2.11       4.61
-Output          SAE          slowest DOUT bit  1.60       6.22
+Sense enable    E0.5 at CLK  SAE               2.32       4.82
+Output          SAE          slowest DOUT bit  1.67       6.49
 ==============  ===========  ================  =========  ============
 
 SAE is launched from the falling edge E0.5, 2.5 ns after E0, so the low bitline has crossed half
-the supply 1.72 ns before the sense amplifier fires. With the controller and sense amplifier
+the supply 1.93 ns before the sense amplifier fires. With the controller and sense amplifier
 before notes 9.2 and 3.13, SAE came at 4.70 ns and the slowest bit at 6.04 ns. The controller
-alone brought them to 4.41 and 5.77 ns, because SAE no longer passes a gate, and the larger latch
-of note 3.13 added 0.20 and 0.45 ns.
+alone brought them to 4.41 and 5.77 ns, because SAE no longer passes a gate, the larger latch of
+note 3.13 added 0.20 and 0.45 ns, and the common-centroid drawing of note 3.15, whose internal
+nodes carry twice the wiring, another 0.21 and 0.27 ns.
 
 7.2 Kickback and the accessed cell
 ----------------------------------
@@ -665,9 +717,9 @@ with ``--corner ss_cold,sf_hot``.
 =======================================  =========  ==========
 Figure                                   ss_cold    sf_hot
 =======================================  =========  ==========
-Word line open after SAE (ns)            4.46       3.09
-Drop of BL0 below VDD, word line open    465 mV     802 mV
-Q, lowest                                1.393 V    1.905 V
+Word line open after SAE (ns)            4.26       3.05
+Drop of BL0 below VDD, word line open    443 mV     788 mV
+Q, lowest                                1.393 V    1.913 V
 QB, highest                              0.107 V    0.245 V
 =======================================  =========  ==========
 
@@ -677,6 +729,24 @@ controller before note 9.2 closed the read row at E0.5 and left it open 1.74 and
 with drops of 435 and 799 mV and Q at 1.393 and 1.934 V. The longer open row costs 29 mV on Q at
 sf_hot and nothing at ss_cold, where the bitline has already swung fully. The kickback grew with
 the wider input pair (note 3.11): on the 4 um pair the sf_hot drop was 555 mV.
+
+These figures are for nominal devices. With mismatch, the read_kept bench
+(``benches/read_kept.sp``) reads row 0 of two extracted columns, each with its 16 schematic cells,
+through the schematic row decoder, with PRE_N, WLE and SAE in the controller's read slot (the row
+stays open 3.05 ns after SAE at sf, 1.95 V, 125 C, as in the macro). Row 0 holds 1 in one column and
+0 in the other, so the kickback lands on BL in one and on BLB in the other, and every other row
+holds the opposite value, whose leakage pulls the same bitline down. A cell counts as kept when its
+stored difference is above VDD/2 after the next precharge. The project row read_kept runs it over 20
+samples at sf and fs, 1.95 V, 125 C. In ``signoff sim signoff/antler_buffer.toml read_kept --corner
+sf_cold --at vdd=1.95 --at temp=125 --samples 20`` and ``--corner fs_hot --samples 20`` (extracted
+column), every cell was kept. The high bitline dropped 0.773 to 0.812 V at sf and 0.766 to
+0.775 V at fs, and the lowest high node was 1.883 V and 1.939 V. The access device's source sits on
+the dropped bitline (about 1.15 V) with its body at ground, so its raised threshold lets the
+pull-up hold Q. In a copy of the extracted deck with the input pair 2.5 times wider the drop
+reached 0.978 V and Q 1.713 V, and both cells were still kept. The row therefore stays open until
+E1. The bench's 20 ps step gave a drop of 0.80271 V and Q of 1.9049 V at sf, 1.95 V, 125 C against
+0.802685 and 1.90494 V at 5 ps, on the drawing before note 3.15. A sample takes 5.9 CPU-seconds, and
+the row's 40 samples about 4 CPU-minutes.
 
 8 Real-number model
 ===================

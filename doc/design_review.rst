@@ -355,3 +355,56 @@ benches' loads. Its findings, met by running the benches named, are listed below
      - RST_N must span a rising edge, stated in the datasheet and the README. The reset test's
        resets each span at least two clock edges.
      - ctrl_reset row (ctrl bench, signoff run). Design notes 9.2.
+
+5 Review of the release
+=======================
+
+The release 60f5693 was reviewed by reading its netlists, benches, layout script, model,
+controller bench and flow, and by running it in a clean clone and at crossings outside the
+specification's corners. Its findings on the column are closed below. The findings on the
+column's width, the controller netlist, the assist at the low MIM corner, the write polarity, the
+model's bitline terms and the corner crossings (V2, V3, V4, V5, V7 and V8) are not worked yet and
+stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Each sense-amplifier device was drawn on one side of the column's axis and its twin as the
+       mirror image, so the gate centroids of the input pair, the latch nmos pair and the latch
+       pmos pair lay 6.47, 13.74 and 6.07 um apart, and a linear threshold gradient added offset
+       that no mismatch sample shows. One latch node crossed the axis in met3 through two via2
+       while its twin stayed in met2, and each rail was strapped on one side only.
+     - The amplifier is its own cell with finger width and count as parameters. The input and
+       latch pmos pairs are drawn A A B B B B A A and the latch nmos pair A B, B A around the
+       input pair, with end dummies. Every matched net has one met2 track a side and one met3
+       jumper, and each rail a met2 strap on one side and a met3 strap on the other.
+     - sense_pair_centroid_input, _latch_n and _latch_p (``scripts/centroid.py`` on the GDS), DRC
+       and LVS of ``signoff/column.toml``, and every bench on the extraction (signoff run).
+       Design notes 3.15.
+   * - V6
+     - moderate
+     - V6_FAILING
+     - V6_FIX
+     - sa_offset_sigma over offset_mv, the larger of the two histories (signoff run). Design
+       notes 3.16.
+   * - V9
+     - minor
+     - The input pair draws its channel charge from the floating bitlines while the read row is
+       open, and the accessed cell had been checked only with nominal devices.
+     - None needed: with mismatch the accessed cell keeps a stored 1 and a stored 0 at sf and fs,
+       1.95 V, 125 C, so the row stays open until E1.
+     - read_kept row, 20 samples at each corner (signoff run). Design notes 7.2.
+   * - V10
+     - minor
+     - The NBL node inside the write driver lies below the bitline (-0.222 against -0.190 V at
+       ss_cold) and carries n+ junctions of its own, and no row judged it.
+     - The assist bench prints the node's lowest voltage, and a project row holds it.
+     - assist_nbl_min row at every corner and supply point (signoff run). Design notes 3.14.
