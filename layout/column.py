@@ -19,7 +19,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "npc": (95, 20), "boundary": (235, 4),
+    "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "lvtn": (125, 44), "npc": (95, 20), "boundary": (235, 4),
     "met2_label": (69, 5), "met3_label": (70, 5),
 }
 
@@ -87,8 +87,8 @@ class Island:
     node and gets no contacts. A dummy finger (gate ~) is tied to the stripe outside it, on the
     rail side at the island's first finger and on the channel side elsewhere, clear of both bars."""
 
-    def __init__(self, name, stripes, gates, w, l, hvt=False, twin=None):
-        self.name, self.twin, self.axis = name, twin, None
+    def __init__(self, name, stripes, gates, w, l, hvt=False, twin=None, lvt=False):
+        self.name, self.twin, self.axis, self.lvt = name, twin, None, lvt
         self.stripes = stripes.split()
         gates = gates.split()
         self.gates = gates * (len(self.stripes) - 1) if len(gates) == 1 else gates
@@ -318,6 +318,10 @@ def draw_row(row, width):
             groups.append([start, end])
     for start, end in groups:
         row.box("hvtp", start, -row.wmax - (800 if row.outer else 300), end, 300)
+    for island in row.islands:
+        if island.lvt:
+            start, end = island.x0 - 180, island.x0 + island.width + 180
+            row.box("lvtn", start, -row.wmax - (800 if row.outer else 300), end, 300)
 
     # tap strip and supply rail
     cuts = range(tap_low + 200, tap_high - 200, 680)
@@ -393,7 +397,7 @@ def sense_amp_rows(input_pair=(2.50, 4), latch_n=(4.00, 4), latch_p=(2.50, 4)):
         Island("xrs1.3",    "out_n VDD int1",              "SAE",             1.68, 0.15, twin="xrs2.4"),  # full reset at ss_cold
     ], [
         Island("xlp",       abba("VDD", "out_n", "out_p", lp_fingers), abba_gates("out_p", "out_n", lp_fingers),
-               lp_w, 0.30),
+               lp_w, 0.35, lvt=True),
     ])
     return n_row, p_row
 

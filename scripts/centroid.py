@@ -21,7 +21,7 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met
 PAIRS = [
     ("input_pair_um",   "n", ("BL", "BLB"),     None),
     ("latch_n_pair_um", "n", ("out_p", "out_n"), 0.30),
-    ("latch_p_pair_um", "p", ("out_p", "out_n"), 0.30),
+    ("latch_p_pair_um", "p", ("out_p", "out_n"), 0.35),
 ]
 
 

@@ -50,7 +50,7 @@ def write_layout(path, input_pattern, latch_n_pattern, latch_p_pattern, omit=(),
     layers = {name: layout.layer(*number) for name, number in numbers.items()}
     draw_group(cell, layers, input_pattern, input_nets, 0.40, 0.0, omit=omit)
     draw_group(cell, layers, latch_n_pattern, ("out_p", "out_n"), 0.30, 10.0, omit=omit)
-    draw_group(cell, layers, latch_p_pattern, ("out_p", "out_n"), 0.30, 20.0, pmos=True, omit=omit)
+    draw_group(cell, layers, latch_p_pattern, ("out_p", "out_n"), 0.35, 20.0, pmos=True, omit=omit)
 
     # an inverter gate on out_p far away, which a latch figure must leave out
     draw_group(cell, layers, "AB", ("out_p", "spare"), 0.15, -30.0)
