@@ -1,13 +1,23 @@
 * ------------------------------------------------------------------------------------------------
-* saoff.sp  sense amplifier input offset, untrimmed
+* saoff.sp  sense amplifier input offset after either decision, untrimmed
 * ------------------------------------------------------------------------------------------------
 
 .include netlists/column.sp
 .include netlists/array.sp
 
-.param tedge  = 100e-12
-.param vcm    = {vdd - 0.1}
-.param preset = -0.1
+.param tedge = 100e-12
+
+* access slots of the controller, 20 ns apart: PRE_N high from E0 to E3, SAE from E0.5 to E1.5
+.param tfirst = 0.5e-9
+.param tslot  = 20e-9
+.param tphase = 5e-9
+.param tread  = {tfirst + tslot}
+
+* charge placed on one bitline, 1.0 to 1.6 ns after E0
+.param tplace = 1.0e-9
+.param tcharge = 0.5e-9
+.param cbl_est = 44f
+.param history = 0.3
 
 * ------------------------------------------------------------------------------------------------
 * Supplies
@@ -23,35 +33,42 @@ xcol bl blb pre_n wde boost sae d dout vdd 0 column
 xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
 
 * ------------------------------------------------------------------------------------------------
-* Bitline sources
+* Bitline charge
 * ------------------------------------------------------------------------------------------------
-* Each bitline is set through 2 kohm around VDD - 0.1 V. The first SAE cycle reads a -100 mV
-* preset, so DOUT starts at 0, and the second reads the trial difference. Each SAE pulse lasts
-* 3 ns or more, as in a read, because near the threshold the latch resolves slowly and a short
-* pulse would measure its speed and keep the preset. The gap between the pulses is kept at 4 ns:
-* with 2.5 ns the latch had not reset at ss_cold and the nominal offset read 50 mV.
-* The trial difference is the DC value of vdiff, so that the search sets it in place, and it
-* enters each bitline through a gate that ramps with the preset's edge.
-vbl_base  bl_base  0 pwl(0 {vcm+preset/2} 7e-9 {vcm+preset/2} {7e-9+tedge} {vcm})
-vblb_base blb_base 0 pwl(0 {vcm-preset/2} 7e-9 {vcm-preset/2} {7e-9+tedge} {vcm})
-vdiff     diff     0 dc 0
-vgate     gate     0 pwl(0 0 7e-9 0 {7e-9+tedge} 1)
-bbl  bl_src  bl_base  v = 0.5 * v(diff) * v(gate)
-bblb blb_src blb_base v = -0.5 * v(diff) * v(gate)
-rbl  bl_src  bl  2k
-rblb blb_src blb 2k
+* Two reads follow one another in each trial. The first places a difference of 300 mV of the sign
+* of vhist, which sets the previous decision, and the second places the trial difference vdiff.
+* The bitlines are left floating by the column's precharge, and a current pulse draws charge from
+* the one that must end lower, as a cell does. A difference of v volts draws v * cbl_est, so with
+* cbl_est near the bitline's capacitance the bitline difference comes out close to v. The search
+* reports the difference measured on the bitlines at the rising edge of the SAE source, not v, so
+* cbl_est needs no accuracy and the placed charge includes no precharge imbalance.
+vhist  hist  0 dc {-history}
+vdiff  diff  0 dc 0
+vfirst first 0 pwl(0 0 {tfirst+tplace} 0 {tfirst+tplace+tedge} 1 {tfirst+tplace+tcharge} 1 {tfirst+tplace+tcharge+tedge} 0)
+vtrial trial 0 pwl(0 0 {tread+tplace} 0 {tread+tplace+tedge} 1 {tread+tplace+tcharge} 1 {tread+tplace+tcharge+tedge} 0)
+bdraw_bl  bl  0 i = {cbl_est/tcharge} * (max(-v(hist), 0) * v(first) + max(-v(diff), 0) * v(trial))
+bdraw_blb blb 0 i = {cbl_est/tcharge} * (max(v(hist), 0) * v(first) + max(v(diff), 0) * v(trial))
+
+bbl_diff bl_diff 0 v = v(bl) - v(blb)
 
 * ------------------------------------------------------------------------------------------------
 * Controller outputs: bench edge, buf_2, then the controller's buf_8
 * ------------------------------------------------------------------------------------------------
 * Each line carries the other 15 columns and 7 fF of wire (extracted column pins by charge on a
 * 0 to 1.8 V step at tt: PRE_N 6.0 fF, SAE 24.9 fF, WDE 3.1 fF, BOOST 6.0 fF).
-vpre_src pre_src 0 pwl(0 0 1e-9 0 {1e-9+tedge} {vdd})
+vpre_src pre_src 0 pwl(0 0
++ {tfirst}                 0      {tfirst+tedge}                 {vdd}
++ {tfirst+3*tphase}        {vdd}  {tfirst+3*tphase+tedge}        0
++ {tread}                  0      {tread+tedge}                  {vdd})
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
 cpre pre_n 0 97f
 
-vsae_src sae_src 0 pwl(0 0 3e-9 0 {3e-9+tedge} {vdd} 6e-9 {vdd} {6e-9+tedge} 0 10e-9 0 {10e-9+tedge} {vdd} 14e-9 {vdd} {14e-9+tedge} 0)
+vsae_src sae_src 0 pwl(0 0
++ {tfirst+0.5*tphase}      0      {tfirst+0.5*tphase+tedge}      {vdd}
++ {tfirst+1.5*tphase}      {vdd}  {tfirst+1.5*tphase+tedge}      0
++ {tread+0.5*tphase}       0      {tread+0.5*tphase+tedge}       {vdd}
++ {tread+1.5*tphase}       {vdd}  {tread+1.5*tphase+tedge}       0)
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
 csae sae 0 381f
@@ -67,34 +84,51 @@ vd     d     0 0
 * a flop's D pin (1.7 fF in the tt Liberty) and 10 fF of wire
 cdout dout 0 11.7f
 
-.save v(dout) v(vdd)
+.save v(dout) v(vdd) v(bl_diff)
 
 * time step, scaled by step_scale for the convergence check
 .param step_scale = 1
 .csparam step_factor = {step_scale}
+.csparam tsense = {tread + 0.5*tphase}
+.csparam tjudge = {tread + 1.5*tphase + 1e-9}
+.csparam tkept = {tfirst + 3*tphase - 1e-9}
+.csparam history_level = {history}
 
 * ------------------------------------------------------------------------------------------------
-* Offset search
+* Offset search, after a 0 and after a 1
 * ------------------------------------------------------------------------------------------------
-* DOUT is judged after the second SAE edge has fallen, so the output latch must hold it. Five
-* halvings of the 120 mV range leave a 3.75 mV interval, and the figure is its middle. Its rounding
-* adds 1.2 mV2 to the variance of the offset, which changes a sigma of 5 mV by 0.12 mV. The step is
-* 20 ps: at 40 ps the samples with large offsets read up to 4 mV larger, and the sigma of 30 samples
-* at ff_hot was 9.23 mV against 8.38 mV at 20 ps and 8.44 mV at 10 ps.
+* DOUT is judged 1 ns after the second SAE pulse has ended, so the output latch must hold it, and
+* the first read's decision is checked on DOUT just before its precharge. Five halvings of the
+* 120 mV range leave a 3.75 mV interval, whose ends are both simulated, and the figure is the mean
+* of the bitline differences measured at those two ends. The step is 20 ps: at 40 ps the samples
+* with large offsets read up to 4 mV larger.
 .control
 set bisect_source = vdiff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
 set bisect_steps = 5
 let bisect_step_v = 20e-12 * step_factor
-set bisect_tran = "$&bisect_step_v 15e-9"
-set bisect_tstop = 15e-9
+set bisect_tran = "$&bisect_step_v $&tjudge"
+set bisect_tstop = "$&tjudge"
 set bisect_node = dout
 set bisect_supply = vdd
 set bisect_fraction = 0.5
-set bisect_figure = offset_mv
 set bisect_gain = 1000
 set bisect_ref = 0
+set bisect_probe = bl_diff
+set bisect_probe_at = "$&tsense"
+set bisect_guard_node = dout
+set bisect_guard_at = "$&tkept"
+
+set bisect_guard_high = 0
+set bisect_figure = offset_after_0_mv
+.endc
+.include benches/inc/bisect.sp
+
+.control
+alter vhist dc = $&history_level
+set bisect_guard_high = 1
+set bisect_figure = offset_after_1_mv
 .endc
 .include benches/inc/bisect.sp
 

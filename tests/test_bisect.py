@@ -91,6 +91,50 @@ class OffsetSearch(unittest.TestCase):
         self.assertNotIn("offset_mv", figures)
 
 
+class ProbedSearch(unittest.TestCase):
+
+    def test_figure_is_probe(self):
+        # the probe sees 0.4 of the source, so the source's own threshold would read 30.75 mV
+        for threshold, expected in (("0.0123", 12.3), ("-0.0237", -23.7)):
+            code, figures = run_case("column_bisect_probe.sp",
+                                     [(".param threshold = 0.0123", f".param threshold = {threshold}")])
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["offset_mv"], expected, delta=0.1)
+
+    def test_probe_taken_at_its_time(self):
+        # a drift of 4 mV/ns on the probe alone adds 6 mV at 1.5 ns
+        code, figures = run_case("column_bisect_probe.sp", [(".param drift = 0", ".param drift = 4e6")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["offset_mv"], 18.3, delta=0.1)
+
+    def test_guard_low_passes(self):
+        code, figures = run_case("column_bisect_probe.sp",
+                                 [(".param guard_level = 1.2", ".param guard_level = 0"),
+                                  ("set bisect_guard_high = 1", "set bisect_guard_high = 0")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["offset_mv"], 12.3, delta=0.1)
+
+    def test_guard_wrong_side_fails(self):
+        for level, high in (("0", "1"), ("1.2", "0")):
+            code, figures = run_case("column_bisect_probe.sp",
+                                     [(".param guard_level = 1.2", f".param guard_level = {level}"),
+                                      ("set bisect_guard_high = 1", f"set bisect_guard_high = {high}")])
+            self.assertNotEqual(code, 0)
+            self.assertNotIn("offset_mv", figures)
+
+    def test_bad_settings_fail(self):
+        for old, new in (("set bisect_probe = seen", "set bisect_probe = nothere"),
+                         ("set bisect_probe_at = 1.5e-9", "set bisect_probe_at = 5e-9"),
+                         ("set bisect_probe_at = 1.5e-9", "set bisect_probe_at = late"),
+                         ("set bisect_guard_node = guard", "set bisect_guard_node = nothere"),
+                         ("set bisect_guard_at = 1e-9", "set bisect_guard_at = 3e-9"),
+                         ("set bisect_guard_high = 1", "set bisect_guard_high = 2"),
+                         ("set bisect_guard_high = 1\n", "")):
+            code, figures = run_case("column_bisect_probe.sp", [(old, new)])
+            self.assertNotEqual(code, 0, new)
+            self.assertNotIn("offset_mv", figures)
+
+
 class MarginSearch(unittest.TestCase):
 
     def test_margin(self):

@@ -18,6 +18,13 @@
 * fails, has its threshold outside the range (or within one last interval of its end). With
 * bisect_bound set, no pass prints the figure at bisect_hi as a bound. Any other failure prints no
 * figure and quits with 1 (code 1 settings, 2 simulation, 3 no pass, 4 no failure).
+*
+* Two settings are optional. With bisect_probe and bisect_probe_at, each trial also measures that
+* node at that time, and the figure takes the node's mean over the last passing and the last failing
+* trial in place of x, so a search over a source in arbitrary units reports a measured level. With
+* bisect_guard_node, bisect_guard_at and bisect_guard_high (1 or 0), a trial whose guard node is not
+* on that side of bisect_fraction of the supply at that time is a failed simulation (code 2), which
+* catches a set-up cycle that went the wrong way.
 set bisect_status = 0
 let bisect_sentinel = -1e30
 
@@ -64,6 +71,51 @@ if $?bisect_figure = 0
   set bisect_status = 1
 end
 
+* optional probe and guard
+set bisect_use_probe = 0
+if $?bisect_probe
+  set bisect_use_probe = 1
+  let bisect_pt = bisect_sentinel
+  let bisect_pt = $bisect_probe_at + 0
+  if bisect_pt = bisect_sentinel
+    set bisect_status = 1
+  else
+    let bisect_bad = (bisect_pt le 0) + (bisect_pt ge bisect_t)
+    if bisect_bad gt 0
+      set bisect_status = 1
+    end
+  end
+  if $?bisect_bound
+    set bisect_status = 1
+  end
+end
+set bisect_use_guard = 0
+if $?bisect_guard_node
+  set bisect_use_guard = 1
+  let bisect_gt = bisect_sentinel
+  let bisect_gt = $bisect_guard_at + 0
+  let bisect_gh = bisect_sentinel
+  let bisect_gh = $bisect_guard_high + 0
+  if bisect_gt = bisect_sentinel
+    set bisect_status = 1
+  else
+    let bisect_bad = (bisect_gt le 0) + (bisect_gt ge bisect_t)
+    if bisect_bad gt 0
+      set bisect_status = 1
+    end
+  end
+  if bisect_gh = bisect_sentinel
+    set bisect_status = 1
+  else
+    let bisect_bad = (bisect_gh ne 0) * (bisect_gh ne 1)
+    if bisect_bad gt 0
+      set bisect_status = 1
+    end
+  end
+end
+set bisect_probe_low = 0
+set bisect_probe_high = 0
+
 set bisect_low = "$&bisect_a"
 set bisect_high = "$&bisect_b"
 set bisect_count = "$&bisect_n"
@@ -101,6 +153,21 @@ if $bisect_status = 0
       let bisect_stop = bisect_sentinel
       let bisect_stop = time[length(time) - 1]
       let bisect_bad = (bisect_last = bisect_sentinel) + (bisect_sup = bisect_sentinel) + (bisect_stop lt 0.999 * $bisect_end)
+
+      * probe and guard, interpolated between the time points either side (meas would print them)
+      let bisect_probed = bisect_sentinel
+      if $bisect_use_probe = 1
+        let bisect_i = vecmax((time le $bisect_probe_at) * vector(length(time)))
+        let bisect_probed = v($bisect_probe)[bisect_i] + (v($bisect_probe)[bisect_i + 1] - v($bisect_probe)[bisect_i]) * ($bisect_probe_at - time[bisect_i]) / (time[bisect_i + 1] - time[bisect_i])
+        let bisect_bad = bisect_bad + (bisect_probed = bisect_sentinel)
+      end
+      if $bisect_use_guard = 1
+        let bisect_guarded = bisect_sentinel
+        let bisect_i = vecmax((time le $bisect_guard_at) * vector(length(time)))
+        let bisect_guarded = v($bisect_guard_node)[bisect_i] + (v($bisect_guard_node)[bisect_i + 1] - v($bisect_guard_node)[bisect_i]) * ($bisect_guard_at - time[bisect_i]) / (time[bisect_i + 1] - time[bisect_i])
+        let bisect_guard_side = bisect_guarded gt $bisect_share * bisect_sup
+        let bisect_bad = bisect_bad + (bisect_guarded = bisect_sentinel) + (bisect_guard_side ne $bisect_guard_high)
+      end
       if bisect_bad gt 0
         set bisect_status = 2
       else
@@ -108,10 +175,12 @@ if $bisect_status = 0
         let bisect_pass = bisect_last gt $bisect_share * bisect_sup
         if bisect_pass = 1
           set bisect_high = $bisect_x
+          set bisect_probe_high = "$&bisect_probed"
           let bisect_count_v = $bisect_passes + 1
           set bisect_passes = "$&bisect_count_v"
         else
           set bisect_low = $bisect_x
+          set bisect_probe_low = "$&bisect_probed"
           let bisect_count_v = $bisect_fails + 1
           set bisect_fails = "$&bisect_count_v"
         end
@@ -134,7 +203,12 @@ end
 * Figure
 * ------------------------------------------------------------------------------------------------
 if $bisect_status = 0
-  let bisect_fig = $bisect_gain_v * (($bisect_low + $bisect_high) / 2 - $bisect_ref_v * $bisect_vsup)
+  if $bisect_use_probe = 1
+    let bisect_fig = $bisect_gain_v * (($bisect_probe_low + $bisect_probe_high) / 2 - $bisect_ref_v * $bisect_vsup)
+    echo "bisect: $bisect_probe at $bisect_probe_low for $bisect_low (failed), $bisect_probe_high for $bisect_high (passed)"
+  else
+    let bisect_fig = $bisect_gain_v * (($bisect_low + $bisect_high) / 2 - $bisect_ref_v * $bisect_vsup)
+  end
   echo "$bisect_figure = $&bisect_fig"
 else
   if $bisect_status = 3
