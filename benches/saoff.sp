@@ -38,10 +38,15 @@ xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
 * Two reads follow one another in each trial. The first places a difference of 300 mV of the sign
 * of vhist, which sets the previous decision, and the second places the trial difference vdiff.
 * The bitlines are left floating by the column's precharge, and a current pulse draws charge from
-* the one that must end lower, as a cell does. A difference of v volts draws v * cbl_est, so with
-* cbl_est near the bitline's capacitance the bitline difference comes out close to v. The search
-* reports the difference measured on the bitlines at the rising edge of the SAE source, not v, so
-* cbl_est needs no accuracy and the placed charge includes no precharge imbalance.
+* the one that must end lower, as a cell does. A difference of v volts draws v * cbl_est.
+*
+* The search reports the difference v(bl) - v(blb) measured at the rising edge of the SAE source,
+* not v, so the calibration is exact whatever the bitline's capacitance. cbl_est is set near it,
+* so that v and the measured step agree: in the nominal ss_cold run, two trials 3.75 mV apart in v
+* gave bitline differences 3.69 mV apart (44.8 fF on each bitline). The measured difference also
+* holds the precharge's release imbalance (BL 5.8 mV above BLB at ss_cold and about 6.9 mV at tt,
+* nominal), so the figure is the amplifier's own input offset.
+
 vhist  hist  0 dc {-history}
 vdiff  diff  0 dc 0
 vfirst first 0 pwl(0 0 {tfirst+tplace} 0 {tfirst+tplace+tedge} 1 {tfirst+tplace+tcharge} 1 {tfirst+tplace+tcharge+tedge} 0)
