@@ -34,12 +34,18 @@ xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.87 as=1.74 pd=7
 * the offset by 1.0 to 1.1 times the step in the extraction at ff_hot, as much as one on the
 * inputs, so the nmos are 16/0.3 um in four 4 um fingers (the kit's mismatch grows on narrow
 * fingers). At 6/0.3 they gave three quarters of the offset variance. L 0.4 raised that
-* sensitivity by 15% in the schematic. The pmos pair adds under 0.1 mV per mV. It is 10/0.3 um
-* so that the larger latch still regenerates within the SAE pulse near the threshold at sf_cold.
-xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.30 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.30 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.30 ad=1.45 as=2.175 pd=11.16 ps=16.74
-xlp2 out_p out_n VDD  VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.30 ad=1.45 as=2.175 pd=11.16 ps=16.74
+* sensitivity by 15% in the schematic.
+*
+* The pmos pair is low-threshold, 10/0.35 um (the kit's shortest lvt pmos). At ss and sf, 1.4 V,
+* -40 C, both outputs of a standard-threshold pair settled near 0.6 V, where Vtn + abs(Vtp) is
+* close to VDD and neither pair conducts much, so near the threshold the latch had not resolved
+* when SAE fell. The output latch then kept its previous state, and the offset followed the
+* previous decision by about 11 mV. The low-threshold pair conducts at that level and resolves
+* within the pulse.
+xln1 out_n out_p int1 VSS sky130_fd_pr__nfet_01v8     w=16.0 l=0.30 ad=2.32 as=3.48  pd=17.16 ps=25.74
+xln2 out_p out_n int2 VSS sky130_fd_pr__nfet_01v8     w=16.0 l=0.30 ad=2.32 as=3.48  pd=17.16 ps=25.74
+xlp1 out_n out_p VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.35 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xlp2 out_p out_n VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.35 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * Reset to VDD while SAE is low. At 0.84 um they left out_p 45 mV low after the 4 ns gap at
 * ss_cold with the 16 um latch, which moved the offset by +-21 mV with the previous decision.
