@@ -16,7 +16,7 @@
 * charge placed on one bitline, 1.0 to 1.6 ns after E0
 .param tplace = 1.0e-9
 .param tcharge = 0.5e-9
-.param cbl_est = 44f
+.param cbl_est = 42f
 .param history = 0.3
 
 * ------------------------------------------------------------------------------------------------
@@ -41,11 +41,12 @@ xarr bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 bitcol
 * the one that must end lower, as a cell does. A difference of v volts draws v * cbl_est.
 *
 * The search reports the difference v(bl) - v(blb) measured at the rising edge of the SAE source,
-* not v, so the calibration is exact whatever the bitline's capacitance. cbl_est is set near it,
-* so that v and the measured step agree: in the nominal ss_cold run, two trials 3.75 mV apart in v
-* gave bitline differences 3.69 mV apart (44.8 fF on each bitline). The measured difference also
-* holds the precharge's release imbalance (BL 5.8 mV above BLB at ss_cold and about 6.9 mV at tt,
-* nominal), so the figure is the amplifier's own input offset.
+* not v, so the calibration is exact whatever the bitline's capacitance. cbl_est is set just
+* below that capacitance, so that the 3.75 mV interval in v is at most 3.75 mV on the bitlines:
+* in the nominal ss_cold and tt runs, trials 3.75 mV apart in v gave bitline differences 3.51 and
+* 3.65 mV apart (44.7 and 43.1 fF on each bitline). The measured difference also holds the
+* precharge's release imbalance (BL 5.8 mV above BLB at ss_cold and 6.8 mV at tt, nominal), so
+* the figure is the amplifier's own input offset.
 
 vhist  hist  0 dc {-history}
 vdiff  diff  0 dc 0
@@ -105,14 +106,17 @@ cdout dout 0 11.7f
 * DOUT is judged 1 ns after the second SAE pulse has ended, so the output latch must hold it, and
 * the first read's decision is checked on DOUT just before its precharge. Five halvings of the
 * 120 mV range leave a 3.75 mV interval, whose ends are both simulated, and the figure is the mean
-* of the bitline differences measured at those two ends. The step is 20 ps: at 40 ps the samples
-* with large offsets read up to 4 mV larger.
+* of the bitline differences measured at those two ends.
+*
+* The step is 40 ps. On the extraction with the low-threshold latch pair edited in, 40 ps and
+* 10 ps put each of the 60 searches of the row's 30 samples in the same interval at ff_hot and at
+* ss_cold (sigma 3.54 and 3.53 mV at ff_hot, 3.28 mV at both steps at ss_cold).
 .control
 set bisect_source = vdiff
 set bisect_lo = -0.06
 set bisect_hi = 0.06
 set bisect_steps = 5
-let bisect_step_v = 20e-12 * step_factor
+let bisect_step_v = 40e-12 * step_factor
 set bisect_tran = "$&bisect_step_v $&tjudge"
 set bisect_tstop = "$&tjudge"
 set bisect_node = dout
