@@ -108,9 +108,10 @@ cdout dout 0 11.7f
 * 120 mV range leave a 3.75 mV interval, whose ends are both simulated, and the figure is the mean
 * of the bitline differences measured at those two ends.
 *
-* The step is 40 ps. On the extraction with the low-threshold latch pair edited in, 40 ps and
-* 10 ps put each of the 60 searches of the row's 30 samples in the same interval at ff_hot and at
-* ss_cold (sigma 3.54 and 3.53 mV at ff_hot, 3.28 mV at both steps at ss_cold).
+* The step is 40 ps. On the extraction with the low-threshold latch pair edited in, the row's 30
+* samples at ff_hot, its worst corner, gave a sigma of 3.56 mV at 40 ps and 3.55 mV at 10 ps, with
+* offset_mv within 0.1 mV in every sample and one of the 60 searches an interval apart. At ss_cold
+* (charge scale 44 fF) 40, 20 and 10 ps put all 60 searches in the same interval.
 .control
 set bisect_source = vdiff
 set bisect_lo = -0.06
