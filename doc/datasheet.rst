@@ -186,7 +186,8 @@ one that contains it.
 
 .. figure:: column_layout.png
 
-   Column periphery as drawn by ``layout/column.py``, 26.96 x 30.13 um.
+   Column periphery as drawn by ``layout/column.py``, 32.32 x 32.31 um, with the sense amplifier's
+   pairs in common centroid.
 
 7 Model
 =======

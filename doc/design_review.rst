@@ -391,8 +391,15 @@ stay open.
        Design notes 3.15.
    * - V6
      - moderate
-     - V6_FAILING
-     - V6_FIX
+     - The offset was searched after one history only, a -100 mV preset, with the bitlines driven
+       through 2 kohm at VDD - 0.1 V, which restores the kickback that a floating bitline keeps.
+       After a 1 the mean moved from +6.25 to -5.12 mV at ss_cold, and the sigma of the larger of
+       the two histories was 8.10 mV against the 8 mV limit.
+     - The bench searches each sample after a decision of 0 and after one of 1, with the bitlines
+       precharged by the column and floating, the difference drawn as charge from one bitline,
+       and the controller's read slots. The memory came from a latch that had not resolved when
+       SAE fell at ss and sf, 1.4 V, -40 C, so the pmos latch pair is now low-threshold
+       (pfet_01v8_lvt, 10/0.35 um) and resolves within the pulse.
      - sa_offset_sigma over offset_mv, the larger of the two histories (signoff run). Design
        notes 3.16.
    * - V9

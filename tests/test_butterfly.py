@@ -3,10 +3,8 @@
 # ------------------------------------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 
 import numpy as np
@@ -17,24 +15,20 @@ SCRIPT = os.path.join(ROOT, "scripts", "butterfly.py")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import butterfly  # noqa: E402
+from post_run import figure as post_figure, run_post  # noqa: E402
 
 
 def run_case(case):
     """Run the script on a case file placed as the bench writes it; return (exit code, stdout)."""
-    with tempfile.TemporaryDirectory() as folder:
-        if case is not None:
-            shutil.copy(os.path.join(CASES, f"butterfly_{case}.dat"),
-                        os.path.join(folder, "butterfly.dat"))
-        environment = dict(os.environ, SIGNOFF_DIR=folder)
-        result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=environment,
-                                capture_output=True, text=True)
-    return result.returncode, result.stdout
+    files = {}
+    if case is not None:
+        with open(os.path.join(CASES, f"butterfly_{case}.dat")) as handle:
+            files["butterfly.dat"] = handle.read()
+    return run_post(SCRIPT, files)
 
 
 def figure(stdout):
-    name, value = stdout.strip().split(" = ")
-    assert name == "read_snm_mv"
-    return float(value)
+    return post_figure(stdout, "read_snm_mv")
 
 
 # ------------------------------------------------------------------------------------------------

@@ -3,10 +3,9 @@
 # --------------------------------------------------------------------------------------------------
 
 import os
-import subprocess
-import sys
-import tempfile
 import unittest
+
+from post_run import figure as post_figure, run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -21,20 +20,11 @@ def run_case(replace=(), log=True):
         if old not in text:
             raise AssertionError(f"{old!r} not in the log")
         text = text.replace(old, new)
-    with tempfile.TemporaryDirectory() as folder:
-        if log:
-            with open(os.path.join(folder, "run.log"), "w") as handle:
-                handle.write(text)
-        environment = dict(os.environ, SIGNOFF_DIR=folder)
-        result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=environment,
-                                capture_output=True, text=True)
-    return result.returncode, result.stdout
+    return run_post(SCRIPT, {"run.log": text} if log else {})
 
 
 def figure(stdout):
-    name, value = stdout.strip().split(" = ")
-    assert name == "offset_mv"
-    return float(value)
+    return post_figure(stdout, "offset_mv")
 
 
 def with_offsets(after_0, after_1):

@@ -54,11 +54,13 @@ Each block is one file under `netlists/`. The table gives the files and their po
 
 The column periphery (precharge, write driver with its cap_mim_m3_1 boost capacitor, and sense
 amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
-amplifier is mirror symmetric about the column's centre line, so every matched pair of nets has
-equal junction area and wiring. The cell is 26.96 by 30.13 um (813 um2 by signoff's LVS), about 9
+amplifier is a cell of its own with each matched pair (input, latch nmos, latch pmos) in common
+centroid with end dummies, its matched nets on the same layers with equal via counts, and both
+rails strapped on both sides. `scripts/centroid.py` reads the gate centroids back from the GDS for
+the sense_pair_centroid rows. The cell is 32.32 by 32.31 um (1044 um2 by signoff's LVS), about 11
 bitcell pitches of the 3.0 um estimate wide, so the array is spread or the periphery folded at
 assembly. `signoff/column.toml` judges it alone: DRC in the kit's KLayout deck and in Magic, LVS,
-capacitance extraction (151 fF of wiring) and one row on the column. The picture is
+capacitance extraction (188 fF of wiring) and one row on the column. The picture is
 `doc/column_layout.png` (`make layout-png`).
 
 ![column layout](doc/column_layout.png)
