@@ -6,7 +6,7 @@
 .include benches/inc/write_column.sp
 .include benches/inc/word_lines_decoder.sp
 
-.save v(wl0) v(bl) v(blb) v(xcol.xwd.nbl)
+.save v(wl0) v(bl) v(blb) v(xcol.xwd_nbl)
 .save v(xarr.xrow1.q)  v(xarr.xrow1.qb)  v(xarr.xrow2.q)  v(xarr.xrow2.qb)  v(xarr.xrow3.q)  v(xarr.xrow3.qb)
 .save v(xarr.xrow4.q)  v(xarr.xrow4.qb)  v(xarr.xrow5.q)  v(xarr.xrow5.qb)  v(xarr.xrow6.q)  v(xarr.xrow6.qb)
 .save v(xarr.xrow7.q)  v(xarr.xrow7.qb)  v(xarr.xrow8.q)  v(xarr.xrow8.qb)  v(xarr.xrow9.q)  v(xarr.xrow9.qb)

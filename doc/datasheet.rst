@@ -165,7 +165,7 @@ one that contains it.
 .. figure:: read.png
 
    Read of row 10 through the whole macro and controller at tt, 1.8 V, 27 C (``plot_read``). SAE
-   fires at E0.5, DOUT0 crosses half the supply 3.66 ns after E0, and SAE falls at E1.5. The high
+   fires at E0.5, DOUT0 crosses half the supply 3.76 ns after E0, and SAE falls at E1.5. The high
    bitline drops by the sense amplifier's kickback while the word line is open until E1 (design
    notes 7.2).
 

@@ -234,8 +234,8 @@ expected 5.4 mV, so the row read 8.38 mV where 6.8 mV was expected.
 The nmos latch pair is now 16/0.3 um in four 4 um fingers. With it alone the cold corners failed
 in another way: the 0.84 um reset devices left out_p 45 mV low after the 4 ns gap at ss_cold, and
 the offset followed the previous decision by +-21 mV. The reset devices are now 1.68/0.15 um and
-the pmos latch pair 10/0.3 um. On the final extraction the nominal offset at ss_cold is +4.5 mV
-after a preset of -100 mV and -5.1 mV after +100 mV, against +3.7 and -5.3 mV on the extraction
+the pmos latch pair 10/0.3 um. On that extraction the nominal offset at ss_cold was +4.5 mV
+after a preset of -100 mV and -5.1 mV after +100 mV (note 3.16 removes that memory), against +3.7 and -5.3 mV on the extraction
 before (copies of the row's ss_cold deck with mismatch off, the preset changed, and an 11-step
 search). The pairs before and after are given below, with the device sigma from the kit's formula
 and the sensitivity on the extraction at ff_hot.
@@ -273,7 +273,7 @@ um (note 3.15 gives the present one).
 -------------------------------
 
 The assist rows judged the bitline alone, but the kick reaches the bitline through the write
-driver's pull-down, so the NBL node inside the driver (``xwd.nbl``, the MIM top plate, the clamp's
+driver's pull-down, so the NBL node inside the driver (``xwd_nbl`` on the extraction, the MIM top plate, the clamp's
 drain and both pull-downs' sources) goes lower than the bitline by the pull-down's drop and
 carries n+ junctions of its own. The assist bench now prints the node's lowest voltage as
 ``nbl_min_v``, and the project row assist_nbl_min holds it at or above -0.40 V at every corner and
@@ -320,6 +320,74 @@ the new device order deal each seed's draws out to different devices, so the off
 is not comparable between the two drawings. Over 60 samples at fs_hot (two seeds, the
 one-history bench of note 3.13) the sigma was 4.83 mV on the new drawing and 4.80 mV on the old one.
 
+3.16 Offset after either decision
+---------------------------------
+
+The offset was searched after one history only. Every trial followed a -100 mV preset, with the
+bitlines driven through 2 kohm at VDD - 0.1 V, which restored the input pair's kickback that a
+floating bitline keeps. A read sees either previous decision, and after a 1 the mean offset at
+ss_cold moved from +6.25 to -5.12 mV, so the sigma of the larger of the two was 8.10 mV against the
+8 mV limit.
+
+The saoff bench now searches each sample twice in one deck, after a decision of 0 and after one of
+1, with the controller's read slots (PRE_N high from E0 to E3, SAE from E0.5 to E1.5, 15 ns of SAE
+low between reads, through the buf_2 and buf_8 of the other column benches). Each trial is a read
+with a 300 mV difference of the chosen sign, a full precharge by the column, and the trial read.
+The bitlines float on their 16 cells, and a current pulse draws the difference as charge from the
+bitline that must end lower, as a cell does. The figure is the difference v(bl) - v(blb) measured
+at the SAE edge, averaged over the two simulated ends of the last interval, so it needs no
+calibration of the bitline's capacitance (44.7 fF at ss_cold on the extraction) and it holds the
+precharge's release imbalance (BL 5.8 mV above BLB at ss_cold, nominal). The bench prints
+offset_after_0_mv and offset_after_1_mv, and ``scripts/sa_offset.py`` prints offset_mv as the one
+of larger magnitude, which the sa_offset_sigma row takes.
+
+On the drawing with the standard-threshold pmos latch the new bench gave a sigma of 8.60 mV at
+ss_cold and 7.81 mV at sf_cold, with the offset after 0 and after 1 up to 11.6 mV apart. The reset
+was not the cause: with 15 ns between SAE pulses, out_n, out_p, int1, int2 and the tail agree within
+0.1 mV after either history when SAE rises. At ss and sf, 1.4 V, -40 C both latch outputs fell
+together to about 0.6 V, where Vtn + abs(Vtp) is close to VDD and neither pair conducts much. The
+latch then regenerates with a time constant of about 1 ns, and with +1.9 mV at the input out_n was
+at 0.38 V and out_p at 0.68 V when SAE fell. The output latch flips only once the amplifier has
+resolved, so DOUT kept its previous value. Four changes were tried on the nominal ss_cold offset
+(after 0 and after 1, from +4.00 and -7.04 mV, in copies of the extracted deck):
+
+====================================================  ===================  ============
+Change                                                After 0 / after 1    Taken
+====================================================  ===================  ============
+Inverters between out_n, out_p and the DOUT pull-ups  +2.50 / -11.02 mV    no
+pmos latch L 0.30 to 0.15 um                          +0.33 / -3.36 mV     no
+nmos latch as nfet_01v8_lvt                           +0.33 / -3.36 mV     no
+pmos latch as pfet_01v8_lvt, 10/0.35 um               -3.35 / -3.35 mV     yes
+====================================================  ===================  ============
+
+The pmos latch pair is now pfet_01v8_lvt, 10/0.35 um (the kit's shortest low-threshold pmos), in
+four 2.5 um fingers under its own lvtn, and conducts at that level, so the latch resolves within
+the pulse. On the drawing of note 3.15, 30 samples at each corner (``signoff sim
+signoff/antler_buffer.toml saoff --corner CORNER --samples 30``, extracted) give the figures below.
+The largest difference is the largest over the 30 samples between the two histories of one sample,
+and one search interval is 3.5 to 3.75 mV on the bitlines.
+
+==========  ===================  ===================  ==============  ===================
+Corner      After 0, mean/sigma  After 1, mean/sigma  Sigma, larger   Largest difference
+==========  ===================  ===================  ==============  ===================
+tt          -3.99 / 4.08 mV      -3.64 / 3.70 mV      4.09 mV         3.65 mV
+ss_cold     -1.19 / 3.67 mV      -2.24 / 3.87 mV      4.13 mV         3.53 mV
+ff_hot      -5.74 / 4.57 mV      -6.00 / 4.36 mV      4.58 mV         3.61 mV
+sf_cold     -0.85 / 3.83 mV      -3.42 / 3.60 mV      4.64 mV         3.75 mV
+fs_hot      -5.21 / 4.06 mV      -5.33 / 4.06 mV      4.06 mV         3.44 mV
+==========  ===================  ===================  ==============  ===================
+
+The two histories now differ by one search interval at most, against 15.0 mV at ss_cold before. The
+mean of -4 to -6 mV at tt and the hot corners is systematic, and the sigma row does not count it.
+The bitlines have swung fully when SAE fires in every read (section 7.1), so it costs no access
+time. The bench's 40 ps step was checked against 10 ps on 30 samples at ff_hot, on the extraction
+before note 3.15 with the low-threshold pair edited in: 3.56 against 3.55 mV, every offset_mv
+within 0.1 mV, and at ss_cold 40, 20 and 10 ps put all 60 searches in the same interval.
+On the present drawing at sf_cold, its worst corner, a quarter of the step
+(``--corner sf_cold --samples 30 --at step_scale=0.25``) gave a sigma of 4.636 mV against 4.636 mV,
+with every sample's two offsets within 0.01 mV. The bench takes about 12.5 CPU-seconds a sample
+against 5.7 before, because each sample now runs two searches of 40 ns trials.
+
 4 Benches
 =========
 
@@ -337,7 +405,8 @@ its level within 0.5 ns. This is a bench fixture, not part of the macro.
 
 The offset showed a hysteresis of about 10 mV at ss_cold, because 1.5 ns SAE pulses were shorter
 than the slow resolution near threshold, where Vtn + abs(Vtp) comes close to 1.4 V. The offset bench
-now holds SAE for at least 3 ns.
+now holds SAE for the controller's 5 ns, and the low-threshold pmos latch of note 3.16 resolves
+within it.
 
 4.3 Local SAE buffer raised the offset
 --------------------------------------
@@ -389,7 +458,9 @@ pin. They are now 1.7 fF capacitors (the D pin of the tt Liberty) beside the 10 
 Once the column was drawn, every bench simulated its extraction, where inner nets are flat names
 (``xwd_nbl``, ``xsa_dout_n``). The macro benches probed ``xwd.nbl`` and set ``.ic`` on
 ``xsa.dout_n``, which ngspice ignored with a warning. The benches and ``initial_state.inc`` now use
-the extracted names.
+the extracted names. The assist bench's NBL probe was first written as ``xcol.xwd.nbl``, which
+``signoff run`` renamed in its own runs, but the model bench runs the same deck itself and stopped
+on the missing vector. It is ``xcol.xwd_nbl`` now, as in the macro benches.
 
 4.9 A coarse step failed one mismatch sample
 --------------------------------------------
@@ -498,7 +569,8 @@ stays open in ``signoff/pending`` at 206.2 to 235.8 CPU-minutes.
 
 An offset trial with its second SAE pulse 2.5 ns after the first (12.5 ns in all, against 15 ns)
 read a nominal offset of 53.4 mV at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with the
-4 ns gap: at the cold slow corners the latch had not reset between the pulses. The 4 ns gap stays.
+4 ns gap: at the cold slow corners the latch had not reset between the pulses. The bench now keeps
+the controller's own 15 ns between SAE pulses (note 3.16).
 
 The CI run of commit 00c7f95, with the controller of note 9.2, the sense amplifier of note 3.13 and
 the decoder bench, took 2572 s and 207.3 CPU-minutes: the macro corners 89, the offset samples 35,

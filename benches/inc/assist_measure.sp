@@ -17,7 +17,7 @@ let assist_wl_bl = vecmax(v(wl0) - assist_low)
 let assist_bl_min = assist_sentinel
 let assist_bl_min = vecmin(v(bl))
 let assist_nbl_min = assist_sentinel
-let assist_nbl_min = vecmin(v(xcol.xwd.nbl))
+let assist_nbl_min = vecmin(v(xcol.xwd_nbl))
 
 * unselected cells still holding Q high
 let assist_kept = 0

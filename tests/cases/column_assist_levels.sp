@@ -29,11 +29,8 @@ xrow14 gnd state
 xrow15 gnd state
 .ends
 xarr 0 cells
-.subckt driver gnd
-vnbl nbl gnd pwl(0 0 4e-9 0 5e-9 {nbl_first} 6e-9 0 11e-9 0 12e-9 {nbl_second} 13e-9 0)
-.ends
 .subckt periphery gnd
-xwd gnd driver
+vnbl xwd_nbl gnd pwl(0 0 4e-9 0 5e-9 {nbl_first} 6e-9 0 11e-9 0 12e-9 {nbl_second} 13e-9 0)
 .ends
 xcol 0 periphery
 vwl  wl0 0 pwl(0 0 2e-9 0 2.1e-9 {wl_peak} 10e-9 {wl_peak} 10.1e-9 0)
