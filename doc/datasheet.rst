@@ -113,47 +113,53 @@ so the access is aborted and the accessed word is lost (design notes 9.1).
 =========
 
 Every row of the specification is listed below with its limit and its worst figure over the corners,
-samples and points that ``signoff run signoff/antler_buffer.toml`` judges. All figures are from the
-CI run of commit 14becc6 (``.ci/run`` in a fresh clone with an empty HOME), whose verdict is SIGNOFF
-PASS. The source column says
-where each figure comes from: "extracted" is the hand-written array and row decoder with the column
-periphery extracted from its drawing (capacitance), "schematic" the hand-written netlists alone,
-"model" the real-number model, "logic" the RTL in Icarus, and "routed" the controller after the
-OpenROAD flow.
+samples and points that ``signoff run signoff/antler_buffer.toml`` judges, followed by the project's
+own rows. All figures are from the CI run of commit 0dd9493 (``.ci/run`` in a fresh clone with an
+empty HOME), whose verdict is SIGNOFF PASS. The source column says where each figure comes from:
+"extracted" is the hand-written array and row decoder with the column periphery extracted from its
+drawing (capacitance), "schematic" the hand-written netlists alone, "model" the real-number model,
+"logic" the RTL in Icarus, "routed" the controller after the OpenROAD flow, and "drawn" the GDS.
 
 =================================  ===========  =========  ================================  =========
 Row                                Limit        tt         Worst (where)                     Source
 =================================  ===========  =========  ================================  =========
 function_tt                        >= 512 bits  512        512 at tt                         extracted
 function                           >= 512 bits  512        512 at every corner               extracted
-read_access                        <= 8 ns      3.83 ns    6.55 ns (ss_cold)                 extracted
+read_access                        <= 8 ns      3.91 ns    6.87 ns (ss_cold)                 extracted
 write_margin                       >= 250 mV    588 mV     512 mV (ss_cold, 1.4 V, -40 C)    extracted
 read_snm                           >= 120 mV    336 mV     286 mV (sf_cold, 1.95 V, 125 C)   schematic
 assist_wl_minus_bl                 <= 1.98 V    1.963 V    1.966 V (ss_cold, 1.95 V, -40 C)  extracted
-assist_bl_min                      >= -0.40 V   -0.257 V   -0.292 V (ff_hot, 1.5 V, 125 C)   extracted
+assist_bl_min                      >= -0.40 V   -0.257 V   -0.291 V (ff_hot, 1.5 V, 125 C)   extracted
 unselected_kept                    >= 15 cells  15         15 at all 30 points               extracted
-sa_offset_sigma                    <= 8 mV      4.70 mV    5.67 mV (fs_hot)                  extracted
-standby_leakage                    <= 10 uA                1.54 uA (ff_hot only)             extracted
-supply_power                       <= 0.6 mW    0.457 mW   (tt only)                         extracted
-model_read_access                  <= 15%       2.4%       3.4% (ff_hot)                     model
+sa_offset_sigma                    <= 8 mV      4.09 mV    4.64 mV (sf_cold)                 extracted
+standby_leakage                    <= 10 uA                1.57 uA (ff_hot only)             extracted
+supply_power                       <= 0.6 mW    0.496 mW   (tt only)                         extracted
+model_read_access                  <= 15%       2.9%       4.5% (ff_hot)                     model
 ctrl_bench                         0 failures   0          (no corner)                       logic
 ctrl_reset                         0 outputs    0          (no corner)                       logic
 flow_setup_slack                   >= 0 ns      0.133 ns   slow Liberty corner               routed
 flow_hold_slack                    >= 0 ns      0.219 ns   fast Liberty corner               routed
 flow_route_violations              0            0                                            routed
 write_margin_no_assist (stretch)   >= 150 mV    438 mV     288 mV (fs_hot, 1.4 V, -40 C)     extracted
-standby_leakage_stretch (stretch)  <= 3 uA                 1.54 uA (ff_hot only)             extracted
+standby_leakage_stretch (stretch)  <= 3 uA                 1.57 uA (ff_hot only)             extracted
 function_words (project)           >= 256 bits  256        (tt only)                         extracted
 rowdec_rows (project)              >= 16 rows   16         16 at every corner                schematic
 write_margin_1v51 (project)        >= 100 mV               362 mV (fs_hot, 1.51 V, -40 C)    extracted
+assist_nbl_min (project)           >= -0.40 V   -0.323 V   -0.361 V (ff_hot, 1.5 V, 125 C)   extracted
+read_kept (project)                >= 1         (not run)  1 in all 40 samples (sf, fs)      extracted
+sense_pair_centroid (project)      <= 0.005 um  0 um       0 um for each of the three pairs  drawn
 =================================  ===========  =========  ================================  =========
 
 The write margins, read SNM and offset are the worst of 20 (30 for the offset's sigma) mismatch
-samples at each corner. The bitcell is always the schematic, so "extracted" here means the
-schematic array and decoder with the extracted column. The write margins are the middles of 75 mV
-intervals and the offsets of 3.75 mV intervals (design notes 5.1). The offset sigma at each corner
-over 30 samples is 4.70 mV at tt, 3.82 mV at ss_cold, 5.51 mV at ff_hot, 4.37 mV at sf_cold and
-5.67 mV at fs_hot.
+samples at each corner, and read_kept holds for each of 20 samples at sf and at fs, 1.95 V, 125 C.
+The bitcell is always the schematic, so "extracted" here means the schematic array and decoder with
+the extracted column. The write margins are the middles of 75 mV intervals and the offsets of
+3.75 mV intervals (design notes 5.1). The offset of each sample is searched after a decision of 0
+and after one of 1, and the row takes the one of larger magnitude. Its sigma over 30 samples is
+4.09 mV at tt, 4.13 mV at ss_cold, 4.58 mV at ff_hot, 4.64 mV at sf_cold and 4.06 mV at fs_hot. The
+two histories of one sample differ by at most 3.75 mV, one search interval (sf_cold), and the mean
+offset lies between -0.9 and -6.0 mV (design notes 3.16). The NBL node inside the write driver
+lies up to 70 mV below the written bitline (design notes 3.14).
 
 6 Curves
 ========
@@ -204,20 +210,20 @@ from SAE to DOUT at 0.9 and 0.25 of VDD. A write stores its word where the block
 is positive, and a read below 48 mV of differential returns X. The model also carries the NBL depth
 of the assist block run and flags the assist bounds and the controller's protocol slips. Its read
 access against a whole-path transistor read at each corner is given below (``model`` bench, CI run
-of commit 14becc6).
+of commit 0dd9493).
 
 ==========  ==========  ===========  ======
 Corner      Model       Transistors  Error
 ==========  ==========  ===========  ======
-tt          3.718 ns    3.809 ns     2.4%
-ss_cold     6.625 ns    6.488 ns     2.1%
-ff_hot      3.502 ns    3.624 ns     3.4%
-sf_cold     6.311 ns    6.156 ns     2.5%
-fs_hot      3.527 ns    3.623 ns     2.6%
+tt          3.778 ns    3.891 ns     2.9%
+ss_cold     6.671 ns    6.833 ns     2.4%
+ff_hot      3.568 ns    3.736 ns     4.5%
+sf_cold     6.388 ns    6.470 ns     1.3%
+fs_hot      3.601 ns    3.692 ns     2.5%
 ==========  ==========  ===========  ======
 
-The model reads late at the slow corners and early at the fast ones. It leaves out the kickback on
-the high bitline and the worst of 16 DOUT bits, and its block runs now load SAE with the extracted
+The model reads early at every corner, by 1.3 to 4.5%. It leaves out the kickback on the high
+bitline and the worst of 16 DOUT bits, and its block runs now load SAE with the extracted
 column's pin charge (design notes 4.11 and 8.2).
 
 The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` moves the model's assist depth at
@@ -229,7 +235,7 @@ ss_cold from -0.190 V to -0.306 V (design notes 8.3).
 The controller is ``rtl/antler_ctrl.sv``. Its self-checking testbench against the model and its
 reset test in Icarus form the ``ctrl`` bench, and ``flow/run_flow.sh`` takes it through the kit's
 stock OpenROAD flow (sky130hd) with a slow (ss_n40C_1v40) and a fast (ff_100C_1v95) Liberty corner
-and a 5% derate. The figures are given below (CI run of commit 14becc6).
+and a 5% derate. The figures are given below (CI run of commit 0dd9493).
 
 ==================================  ===========  ==========
 Figure                              Limit        Result
@@ -263,11 +269,11 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
   such pitches wide, so the array is spread or the periphery folded at assembly.
 - Junction limit when hot. The written bitline's n+ junctions (write driver and access devices)
   forward-bias below about -0.40 V at 125 C, which bounds the kick at the hot corners. The deepest
-  written bitline over every corner and supply with ASSIST as pinned is -0.292 V, at ff_hot, 1.5 V,
-  125 C.
+  written bitline over every corner and supply with ASSIST as pinned is -0.291 V, and of the NBL
+  node inside the write driver -0.361 V, both at ff_hot, 1.5 V, 125 C.
 
 10 Open items
 =============
 
-``signoff/pending``, which CI prints, holds no row. The CI run of commit 14becc6 took 162.7
+``signoff/pending``, which CI prints, holds no row. The CI run of commit 0dd9493 took 163.6
 CPU-minutes against a budget of 200 (design notes 5.1).

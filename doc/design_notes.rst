@@ -273,9 +273,9 @@ um (note 3.15 gives the present one).
 -------------------------------
 
 The assist rows judged the bitline alone, but the kick reaches the bitline through the write
-driver's pull-down, so the NBL node inside the driver (``xwd_nbl`` on the extraction, the MIM top plate, the clamp's
-drain and both pull-downs' sources) goes lower than the bitline by the pull-down's drop and
-carries n+ junctions of its own. The assist bench now prints the node's lowest voltage as
+driver's pull-down, so the NBL node inside the driver (``xwd_nbl`` on the extraction, the MIM top
+plate, the clamp's drain and both pull-downs' sources) goes lower than the bitline by the
+pull-down's drop and carries n+ junctions of its own. The assist bench now prints the node's lowest voltage as
 ``nbl_min_v``, and the project row assist_nbl_min holds it at or above -0.40 V at every corner and
 supply point of the assist rows. From ``signoff sim signoff/antler_buffer.toml assist --corner
 ss_cold``, ``ff_hot`` and ``fs_hot`` on the extracted column, the node lies 32 mV below the bitline at
@@ -602,6 +602,25 @@ The CI run of commit 14becc6, with those levers, took 2087 s and 162.7 CPU-minut
 budget of 200: the macro corners 85, the offset samples 17, the write-margin samples 24, words 8,
 the model bench 7 and the rest under 4 each.
 
+The CI run of commit 0dd9493 took 2057 s and 163.6 CPU-minutes. Against 152.5 CPU-minutes for the
+release 60f5693 it carries the rows below, each costed from ``signoff sim`` runs of its bench
+(user and system time of the command, extraction included).
+
+==========================================  ======================================================
+Row                                         CPU cost
+==========================================  ======================================================
+sa_offset_sigma over both histories         about 31 CPU-minutes for 150 samples (12.5 s a sample),
+                                            against about 14 before (note 3.16)
+read_kept                                   4.2 CPU-minutes for 40 samples (5.9 s a sample)
+assist_nbl_min                              none, it reads the assist runs (30 runs, as before)
+sense_pair_centroid_input, _latch_n, _p     1.2 CPU-seconds, one run of ``scripts/centroid.py``
+==========================================  ======================================================
+
+The whole-macro runs carry the six dummy fingers of note 3.15 (87 MOSFETs a column against 81).
+The total rose by 11 CPU-minutes, less than the 21 that the rows above add, because the CI figure
+moves by several CPU-minutes from run to run on this machine (section 5.1). It stays under the 170
+CPU-minutes that keep a 2-core run within its 120 minutes.
+
 5.2 Convergence of the stepped benches
 --------------------------------------
 
@@ -765,7 +784,7 @@ Step            From         To                Step (ns)  From E0 (ns)
 Word line       E0 at CLK    WL10              2.47       2.47
 Bitline         WL10         BLB0 at 50%       0.42       2.89
 Sense enable    E0.5 at CLK  SAE               2.32       4.82
-Output          SAE          slowest DOUT bit  1.67       6.49
+Output          SAE          slowest DOUT bit  1.70       6.52
 ==============  ===========  ================  =========  ============
 
 SAE is launched from the falling edge E0.5, 2.5 ns after E0, so the low bitline has crossed half
@@ -773,7 +792,8 @@ the supply 1.93 ns before the sense amplifier fires. With the controller and sen
 before notes 9.2 and 3.13, SAE came at 4.70 ns and the slowest bit at 6.04 ns. The controller
 alone brought them to 4.41 and 5.77 ns, because SAE no longer passes a gate, the larger latch of
 note 3.13 added 0.20 and 0.45 ns, and the common-centroid drawing of note 3.15, whose internal
-nodes carry twice the wiring, another 0.21 and 0.27 ns.
+nodes carry twice the wiring, with the low-threshold latch of note 3.16, another 0.21 and 0.30 ns.
+The macro's read access at ss_cold is 6.87 ns in the CI run of commit 0dd9493.
 
 7.2 Kickback and the accessed cell
 ----------------------------------
@@ -789,9 +809,9 @@ with ``--corner ss_cold,sf_hot``.
 =======================================  =========  ==========
 Figure                                   ss_cold    sf_hot
 =======================================  =========  ==========
-Word line open after SAE (ns)            4.26       3.05
-Drop of BL0 below VDD, word line open    443 mV     788 mV
-Q, lowest                                1.393 V    1.913 V
+Word line open after SAE (ns)            4.25       3.05
+Drop of BL0 below VDD, word line open    442 mV     789 mV
+Q, lowest                                1.393 V    1.912 V
 QB, highest                              0.107 V    0.245 V
 =======================================  =========  ==========
 
@@ -809,16 +829,15 @@ stays open 3.05 ns after SAE at sf, 1.95 V, 125 C, as in the macro). Row 0 holds
 0 in the other, so the kickback lands on BL in one and on BLB in the other, and every other row
 holds the opposite value, whose leakage pulls the same bitline down. A cell counts as kept when its
 stored difference is above VDD/2 after the next precharge. The project row read_kept runs it over 20
-samples at sf and fs, 1.95 V, 125 C. In ``signoff sim signoff/antler_buffer.toml read_kept --corner
-sf_cold --at vdd=1.95 --at temp=125 --samples 20`` and ``--corner fs_hot --samples 20`` (extracted
-column), every cell was kept. The high bitline dropped 0.773 to 0.812 V at sf and 0.766 to
-0.775 V at fs, and the lowest high node was 1.883 V and 1.939 V. The access device's source sits on
+samples at sf and fs, 1.95 V, 125 C. In the CI run of commit 0dd9493 (extracted column) every cell
+was kept. The high bitline dropped 0.781 to 0.812 V at sf and 0.762 to 0.772 V at fs, and the
+lowest high node was 1.880 V and 1.939 V. The access device's source sits on
 the dropped bitline (about 1.15 V) with its body at ground, so its raised threshold lets the
 pull-up hold Q. In a copy of the extracted deck with the input pair 2.5 times wider the drop
-reached 0.978 V and Q 1.713 V, and both cells were still kept. The row therefore stays open until
-E1. The bench's 20 ps step gave a drop of 0.80271 V and Q of 1.9049 V at sf, 1.95 V, 125 C against
-0.802685 and 1.90494 V at 5 ps, on the drawing before note 3.15. A sample takes 5.9 CPU-seconds, and
-the row's 40 samples about 4 CPU-minutes.
+reached 0.978 V and Q 1.713 V (on the drawing before note 3.15), and both cells were still kept.
+The row therefore stays open until E1. The bench's 20 ps step gave a drop of 0.80271 V and Q of
+1.9049 V at sf, 1.95 V, 125 C against 0.802685 and 1.90494 V at 5 ps, on the drawing before note
+3.15. A sample takes 5.9 CPU-seconds, and the row's 40 samples about 4 CPU-minutes.
 
 8 Real-number model
 ===================
@@ -867,20 +886,20 @@ exceeds by a wide margin (the bitlines have swung fully by the time SAE arrives)
 8.2 Agreement
 -------------
 
-The model bench in the CI run of commit 14becc6 gave the figures below. The model reads late at the
-slow corners and early at the fast ones, within 3.4% everywhere. It leaves out the kickback that
-takes the high bitline down by 465 mV at ss_cold (section 7.2) and the worst of 16 DOUT bits. In the
+The model bench in the CI run of commit 0dd9493 gave the figures below. The model reads early at
+every corner, by 1.3 to 4.5%. It leaves out the kickback that takes the high bitline down by
+442 mV at ss_cold (section 7.2) and the worst of 16 DOUT bits. In the
 CI run of commit 1ac16ee, before its block runs loaded SAE with the extracted pin charge (note
 4.11), it read early at every corner, by 4.4 to 8.7%.
 
 =========  ==============  ===================  ======
 Corner     Model (ns)      Transistors (ns)     Error
 =========  ==============  ===================  ======
-tt         3.718           3.809                2.4%
-ss_cold    6.625           6.488                2.1%
-ff_hot     3.502           3.624                3.4%
-sf_cold    6.311           6.156                2.5%
-fs_hot     3.527           3.623                2.6%
+tt         3.778           3.891                2.9%
+ss_cold    6.671           6.833                2.4%
+ff_hot     3.568           3.736                4.5%
+sf_cold    6.388           6.470                1.3%
+fs_hot     3.601           3.692                2.5%
 =========  ==============  ===================  ======
 
 8.3 Boost-capacitor slip seen by the model
@@ -892,8 +911,8 @@ model bench run at ss_cold. The model's assist depth went from -0.190 V to -0.30
 margin from 606 mV to 831 mV, while its read access stayed at 5.923 ns. The depth is still above
 -0.40 V at 1.4 V, so the model raises no assist violation there; the signoff row assist_bl_min
 catches the fault at the cap-high corners, at 1.5 V. These runs were made on the controller and
-sense amplifier before notes 9.2 and 3.13 and were not repeated. In the CI run of commit 14becc6
-the fault still failed assist_bl_min, at -0.419 V (ff_hot, 1.5 V, -40 C).
+sense amplifier before notes 9.2 and 3.13 and were not repeated. In the CI run of commit 0dd9493
+the fault still failed assist_bl_min, at -0.418 V (ff_hot, 1.5 V, -40 C).
 
 8.4 Address check racing the read word line
 -------------------------------------------
@@ -1001,5 +1020,5 @@ no longer passes a gate), 256 bits of the words bench, power 0.392 mW at tt (0.4
 a model error of 5.4% at tt and 7.6% at ss_cold. The routed controller had +0.171 ns of setup
 slack at the slow corner and +0.245 ns of hold, with no routing violation (``bash
 flow/run_flow.sh``). With the port loads of note 4.11 and the SAE budget of the sense amplifier of
-note 3.13, the CI run of commit 14becc6 gave +0.133 ns of setup (WLE, slow corner), +0.219 ns of
-hold (RST_N removal, fast corner) and no routing violation.
+note 3.13, the CI runs of commits 14becc6 and 0dd9493 gave +0.133 ns of setup (WLE, slow corner),
++0.219 ns of hold (RST_N removal, fast corner) and no routing violation.

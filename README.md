@@ -99,10 +99,10 @@ stock OpenROAD flow by `flow/run_flow.sh`.
 Every row of the specification, with its limit, its figure at tt and its worst figure over the
 corners, samples and points that `signoff run` judges, is tabulated in the datasheet
 (`doc/datasheet.rst`, section 5), with the source of each figure. All are from the CI run of commit
-14becc6 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
+0dd9493 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
 netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
 drawing, in ngspice. The verdict of that run is SIGNOFF PASS for `signoff/antler_buffer.toml`
-(20 of 20 rows, 3 of 3 faults) and for `signoff/column.toml`, and `signoff/pending` holds no row.
+(25 of 25 spec items, 3 of 3 faults) and for `signoff/column.toml`, and `signoff/pending` holds no row.
 
 The planted faults failed their rows in the same run: the decoder slip
 (`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
@@ -110,23 +110,25 @@ The planted faults failed their rows in the same run: the decoder slip
 (`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench, and the layout fault
 (`tests/faults/column_layout_blb_open.patch`) in the column's LVS.
 
-The table below sets the extracted figures of this release beside those of the schematic column
-in the CI run of commit 1b55dcf, where the column was not drawn, its inputs were 4/0.4 um and its
-latch pair 6/0.3 um, and the offset search ran at a 40 ps step, which reads the sigma about 9% high
-(design notes 4.10).
+The table below sets the figures of this release beside those of the CI run of commit 14becc6,
+whose column drew the sense amplifier mirror symmetric with a standard-threshold pmos latch, and
+whose offset bench searched each sample after one history only.
 
-| row | schematic column (1b55dcf) | extracted column (14becc6) |
+| row | mirrored column (14becc6) | common-centroid column (0dd9493) |
 |---|---|---|
-| read_access, worst | 5.45 ns (ss_cold) | 6.55 ns (ss_cold) |
-| assist_wl_minus_bl, worst | 1.966 V | 1.966 V |
-| assist_bl_min, worst | -0.362 V (ff_hot, 1.5 V, -40 C) | -0.292 V (ff_hot, 1.5 V, 125 C) |
-| write_margin, worst | 585 mV (ss_cold) | 512 mV (ss_cold, 75 mV interval) |
-| supply_power | 0.244 mW | 0.457 mW |
-| sa_offset_sigma, worst | 7.04 mV (ff_hot, 40 ps) | 5.67 mV (fs_hot, 20 ps) |
+| read_access, worst | 6.55 ns (ss_cold) | 6.87 ns (ss_cold) |
+| assist_bl_min, worst | -0.292 V (ff_hot, 1.5 V, 125 C) | -0.291 V (ff_hot, 1.5 V, 125 C) |
+| assist_nbl_min, worst | not judged | -0.361 V (ff_hot, 1.5 V, 125 C) |
+| write_margin, worst | 512 mV (ss_cold, 75 mV interval) | 512 mV (ss_cold, 75 mV interval) |
+| supply_power | 0.457 mW | 0.496 mW |
+| sa_offset_sigma, worst | 5.67 mV (fs_hot, one history) | 4.64 mV (sf_cold, larger of two histories) |
+| read_kept | not judged | 1 in all 40 samples (sf and fs, 1.95 V, 125 C) |
 
-The kick is shallower and the read slower on the extraction, because the drawn column adds 151 fF
-of wiring, the wider sense inputs load the bitlines and the larger latch of design note 3.13 loads
-SAE. The power rose with the same capacitance and is averaged over 8 accesses instead of 20.
+The read is slower and the power higher because the common-centroid amplifier carries 188 fF of
+wiring against 151 fF, twice as much on its internal nodes. The offset after a decision of 0 and
+after one of 1 differed by up to 15 mV at ss_cold on the old amplifier, because its latch had not
+resolved when SAE fell at the cold slow corners. The low-threshold pmos latch pair resolves within
+the pulse, and the two histories now differ by one search interval at most (design notes 3.16).
 
 Corner crossings, the macro at 1.51 V with the assist off, the read-path budget, the convergence of
 every stepped bench, the model and the controller's flow are in `doc/design_notes.rst`, sections 5
@@ -164,10 +166,10 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 ## 7 Run time
 
-The CI run of commit 14becc6 took 2087 s of wall time on 8 cores (`signoff run -j 6`, set by
-`.ci/run` from the 23 GB available at 3.6 GB a job) and 162.7 CPU-minutes of its children, within
-the budget of 200 CPU-minutes. The five whole-macro corners took about 85 CPU-minutes, the 150
-offset samples 17, the 240 write-margin samples 24, the words bench 8, the model bench 7 and the
-rest under 4 each. The CI run of commit 00c7f95, before the last three levers of design notes 5.1,
-took 2572 s and 207.3 CPU-minutes, and earlier runs moved by about 15% between runs with the same
-benches. `.ci/run` prints its wall time and CPU time as its last lines.
+The CI run of commit 0dd9493 took 2057 s of wall time on 8 cores (`signoff run -j 6`, set by
+`.ci/run` from the 23 GB available at 3.6 GB a job) and 163.6 CPU-minutes of its children, within
+the budget of 200 CPU-minutes and under the 170 that keep a 2-core run within its 120 minutes. The
+offset samples over both histories take about 31 CPU-minutes and the read_kept samples about 4
+(design notes 5.1 gives the cost of each row). The CI run of commit 14becc6 took 2087 s and 162.7
+CPU-minutes, and runs with the same benches move by several CPU-minutes from run to run.
+`.ci/run` prints its wall time and CPU time as its last lines.
