@@ -111,7 +111,9 @@ cdout dout 0 11.7f
 * The step is 40 ps. On the extraction with the low-threshold latch pair edited in, the row's 30
 * samples at ff_hot, its worst corner, gave a sigma of 3.56 mV at 40 ps and 3.55 mV at 10 ps, with
 * offset_mv within 0.1 mV in every sample and one of the 60 searches an interval apart. At ss_cold
-* (charge scale 44 fF) 40, 20 and 10 ps put all 60 searches in the same interval.
+* (charge scale 44 fF) 40, 20 and 10 ps put all 60 searches in the same interval. On the drawn
+* low-threshold pair, 30 samples at sf_cold, its worst corner, gave 4.636 mV at 40 ps and at 10 ps,
+* with every sample's two offsets within 0.01 mV.
 .control
 set bisect_source = vdiff
 set bisect_lo = -0.06
