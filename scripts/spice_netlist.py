@@ -92,10 +92,20 @@ class NetNames:
         return self.by_bit[bit]
 
 
-def port_bits(module):
-    """Return [(spice port, bit, direction)] in declaration order, buses LSB first."""
+def port_bits(module, order=None):
+    """Return [(spice port, bit, direction)] in declaration or given order, buses LSB first."""
+    declared = module["ports"]
+    if order is None:
+        order = list(declared)
+    else:
+        missing = [name for name in declared if name not in order]
+        unknown = [name for name in order if name not in declared]
+        if missing or unknown or len(set(order)) != len(order):
+            raise NetlistError(f"port order {' '.join(order)} does not list the ports "
+                               f"{' '.join(declared)} once each")
     result = []
-    for name, port in module["ports"].items():
+    for name in order:
+        port = declared[name]
         bits = port["bits"]
         for index, bit in enumerate(bits):
             label = f"{name}{index}" if len(bits) > 1 else name
@@ -119,7 +129,15 @@ def wrap(words, indent="+ ", width=96):
     return lines
 
 
-def convert(design, top, kit_ports, source="netlist"):
+def pin_direction(design, cell, pin):
+    """Direction of a cell pin, from the instance or else from the cell's own module."""
+    if pin in cell.get("port_directions", {}):
+        return cell["port_directions"][pin]
+    module = design["modules"].get(cell.get("type"), {})
+    return module.get("ports", {}).get(pin, {}).get("direction")
+
+
+def convert(design, top, kit_ports, source="netlist", order=None):
     modules = design.get("modules") if isinstance(design, dict) else None
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"module {top} not found in {source}")
@@ -127,7 +145,7 @@ def convert(design, top, kit_ports, source="netlist"):
     names = NetNames()
 
     # Ports
-    ports = port_bits(module)
+    ports = port_bits(module, order)
     for label, bit, direction in ports:
         if direction not in ("input", "output"):
             raise NetlistError(f"port {label} is {direction}; only inputs and outputs are placed")
@@ -156,7 +174,6 @@ def convert(design, top, kit_ports, source="netlist"):
         if kind not in kit_ports:
             raise NetlistError(f"cell {cell_name} is of type {kind}, which is not in the kit")
         connections = cell.get("connections", {})
-        directions = cell.get("port_directions", {})
         for pin in connections:
             if pin not in kit_ports[kind]:
                 raise NetlistError(f"cell {cell_name} ({kind}) has pin {pin}, which the kit cell lacks")
@@ -171,7 +188,8 @@ def convert(design, top, kit_ports, source="netlist"):
                 continue
             bits = connections.get(pin)
             if bits is None or len(bits) == 0:
-                if directions.get(pin) == "output":
+                # A routed netlist leaves clock-tree load cells without an output net
+                if pin_direction(design, cell, pin) == "output":
                     nodes.append(names.fresh(f"{instance}_{pin}_open"))
                     continue
                 raise NetlistError(f"cell {cell_name} ({kind}) leaves pin {pin} unconnected")
@@ -192,6 +210,7 @@ def main(argv=None):
     parser.add_argument("netlist", help="Yosys write_json output")
     parser.add_argument("--top", required=True)
     parser.add_argument("--cells", help="kit SPICE cell library (default: from $PDK_ROOT)")
+    parser.add_argument("--port-order", help="subcircuit ports by Verilog name (default: as declared)")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
@@ -207,7 +226,8 @@ def main(argv=None):
                 design = json.load(handle)
         except (OSError, ValueError) as error:
             raise NetlistError(f"cannot read {args.netlist}: {error}")
-        body = convert(design, args.top, kit_ports, args.netlist)
+        order = args.port_order.split() if args.port_order is not None else None
+        body = convert(design, args.top, kit_ports, args.netlist, order)
     except NetlistError as error:
         print(f"spice_netlist: error: {error}", file=sys.stderr)
         if os.path.exists(args.output):

@@ -29,15 +29,17 @@ class SpiceNetlistTest(unittest.TestCase):
     def tearDown(self):
         self.work.cleanup()
 
-    def run_writer(self, netlist, top="small"):
+    def run_writer(self, netlist, top="small", order=None):
         if isinstance(netlist, dict):
             path = os.path.join(self.work.name, "netlist.json")
             with open(path, "w") as handle:
                 json.dump(netlist, handle)
         else:
             path = netlist
-        return subprocess.run([sys.executable, SCRIPT, path, "--top", top, "-o", self.output],
-                              cwd=ROOT, capture_output=True, text=True)
+        command = [sys.executable, SCRIPT, path, "--top", top, "-o", self.output]
+        if order is not None:
+            command += ["--port-order", order]
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     def written(self):
         with open(self.output) as handle:
@@ -87,6 +89,47 @@ class SpiceNetlistTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("x3 CLK RST_N nand_out_0 VGND VGND VPWR VPWR Q sky130_fd_sc_hd__dfrtp_1",
                       self.written())
+
+    def test_port_order_given(self):
+        result = self.run_writer("tests/cases/ctrl_small.json", order="Q Y A RST_N CLK")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(self.written()[1], ".subckt small Q Y A0 A1 RST_N CLK VPWR VGND")
+
+    def test_port_order_incomplete_fails(self):
+        self.assert_fails(self.run_writer("tests/cases/ctrl_small.json", order="CLK RST_N A Y"),
+                          "does not list the ports")
+
+    def test_port_order_unknown_fails(self):
+        self.assert_fails(self.run_writer("tests/cases/ctrl_small.json", order="CLK RST_N A Y Q B"),
+                          "does not list the ports")
+
+    def test_port_order_repeated_fails(self):
+        self.assert_fails(self.run_writer("tests/cases/ctrl_small.json", order="CLK RST_N A Y Q Q"),
+                          "does not list the ports")
+
+    def test_open_output_from_cell_module(self):
+        # A routed netlist gives no direction for a pin it leaves open, so the direction comes
+        # from the cell's own module in the JSON
+        design = load_case("ctrl_small.json")
+        cell = design["modules"]["small"]["cells"]["$abc$1$auto$11"]
+        del cell["connections"]["Y"]
+        cell["port_directions"].pop("Y", None)
+        design["modules"]["sky130_fd_sc_hd__inv_1"] = {
+            "attributes": {"blackbox": "1"},
+            "ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}},
+            "cells": {}, "netnames": {}}
+        result = self.run_writer(design)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("x2 nand_out_0 VGND VGND VPWR VPWR x2_Y_open sky130_fd_sc_hd__inv_1", self.written())
+
+    def test_open_input_from_cell_module_fails(self):
+        design = load_case("ctrl_small.json")
+        cell = design["modules"]["small"]["cells"]["$abc$1$auto$11"]
+        del cell["connections"]["A"]
+        cell["port_directions"].pop("A", None)
+        design["modules"]["sky130_fd_sc_hd__inv_1"] = {
+            "ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}}}
+        self.assert_fails(self.run_writer(design), "leaves pin A unconnected")
 
     # --------------------------------------------------------------------------------------------
     # Inputs that must fail
