@@ -13,6 +13,12 @@ export SDC_FILE           = $(FLOW_DIR)/antler_ctrl.sdc
 export ANTLER_SDC         = $(FLOW_DIR)/antler_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The transistor benches simulate this flow's final netlist (6_final.v, turned into the kit's
+# cell SPICE by synth/routed_netlist.tcl and scripts/spice_netlist.py), so the cells, sizes,
+# buffers and clock tree that are timed here are the ones simulated. Routing a netlist
+# synthesised apart, with repair and port buffering off, would have left the benches without the
+# clock tree and the output drive without the repair's sizing for the macro's loads.
+
 # Corners
 # Slow is the macro's slowest corner (ss, 1.4 V, -40 C). The kit has no ff Liberty at 125 C, and
 # ff_100C_1v95 is the nearest to the macro's fast corner (ff, 1.95 V, 125 C): the same process and

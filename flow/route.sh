@@ -1,15 +1,15 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------------------------
-# run_flow.sh  antler_ctrl through ORFS to routed slack
+# route.sh  antler_ctrl through ORFS to the routed netlist
 # ------------------------------------------------------------------------------------------------
 
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=${SIGNOFF_DIR:-$root/build/flow}
+work=$root/build/flow
 
 fail() {
-  echo "run_flow: $*" >&2
+  echo "route: $*" >&2
   exit 1
 }
 
@@ -17,7 +17,7 @@ fail() {
 # Tools and kit
 # ------------------------------------------------------------------------------------------------
 
-for tool in make openroad yosys klayout python3; do
+for tool in make openroad yosys klayout; do
   command -v "$tool" > /dev/null || fail "$tool not found"
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS Makefile under FLOW_HOME"
@@ -27,8 +27,9 @@ done
 # Flow
 # ------------------------------------------------------------------------------------------------
 
-# Earlier results are removed so that no stale report is read. HOME points into the work folder
-# because KLayout and OpenROAD keep settings there.
+# Earlier results are removed, so that a failed run leaves no routed netlist behind for make or
+# the benches to take. HOME points into the work folder because KLayout and OpenROAD keep
+# settings there.
 orfs=$work/orfs
 rm -rf "$orfs" "$work/home"
 mkdir -p "$orfs" "$work/home"
@@ -37,18 +38,6 @@ cd "$orfs"
 # A parallel make above this script would hand its job server to the flow
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
-flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=2)
 export HOME=$work/home
-
-"${flow[@]}" finish > "$work/flow.log" 2>&1 || fail "flow failed, see $work/flow.log"
-
-# ------------------------------------------------------------------------------------------------
-# Routed timing and figures
-# ------------------------------------------------------------------------------------------------
-
-logs=$orfs/logs/sky130hd/antler_ctrl/base
-"${flow[@]}" run RUN_SCRIPT="$root/flow/report_timing.tcl" RUN_LOG_NAME_STEM=7_timing \
-  > "$work/timing.log" 2>&1 || fail "timing report failed, see $work/timing.log"
-
-python3 "$root/flow/flow_figures.py" --timing "$logs/7_timing.log" --route "$logs/5_2_route.log" \
-  --corners slow fast
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=2 finish \
+  > "$work/flow.log" 2>&1 || { rm -rf "$orfs/results"; fail "flow failed, see $work/flow.log"; }

@@ -1,25 +1,30 @@
 # ------------------------------------------------------------------------------------------------
-# ctrl.mk  controller synthesis, SPICE netlist and Icarus check
+# ctrl.mk  routed controller, its SPICE netlist and Icarus check
 # ------------------------------------------------------------------------------------------------
 
 CTRL_BUILD   := build/ctrl
-# mapped and sized against the slowest corner of the macro, ss at 1.4 V and -40 C
+CTRL_ROUTED  := build/flow/orfs/results/sky130hd/antler_ctrl/base
 CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v40.lib
+
+# Subcircuit ports in the order of the RTL and of the benches' instance lines. The routed
+# Verilog lists its ports in another order.
+CTRL_PORTS := CLK RST_N CEN WEN A D ASSIST A_Q D_Q PRE_N WLE WDE BOOST SAE
 
 .PHONY: ctrl ctrl-check
 
-ctrl: $(CTRL_BUILD)/antler_ctrl.v $(CTRL_BUILD)/antler_ctrl.spice
+ctrl: $(CTRL_BUILD)/antler_ctrl.spice
 
-# Synthesis writes the mapped Verilog and the JSON netlist in one run
-$(CTRL_BUILD)/antler_ctrl.json: rtl/antler_ctrl.sv synth/antler_ctrl.tcl
+# Routing runs once here, and the benches, the unit tests and the flow bench all read its result
+$(CTRL_ROUTED)/6_final.v: rtl/antler_ctrl.sv flow/config.mk flow/antler_ctrl.sdc flow/post_cts.tcl flow/route.sh
+	env -u SIGNOFF_DIR bash flow/route.sh
+
+$(CTRL_BUILD)/antler_ctrl.json: $(CTRL_ROUTED)/6_final.v synth/routed_netlist.tcl
 	@mkdir -p $(CTRL_BUILD)
-	CTRL_LIBERTY=$(CTRL_LIBERTY) CTRL_BUILD=$(CTRL_BUILD) TMPDIR=/tmp \
-		yosys -q -l $(CTRL_BUILD)/yosys.log -c synth/antler_ctrl.tcl
-
-$(CTRL_BUILD)/antler_ctrl.v: $(CTRL_BUILD)/antler_ctrl.json
+	CTRL_LIBERTY=$(CTRL_LIBERTY) CTRL_ROUTED=$< CTRL_BUILD=$(CTRL_BUILD) TMPDIR=/tmp \
+		yosys -q -l $(CTRL_BUILD)/yosys.log -c synth/routed_netlist.tcl
 
 $(CTRL_BUILD)/antler_ctrl.spice: $(CTRL_BUILD)/antler_ctrl.json scripts/spice_netlist.py
-	python3 scripts/spice_netlist.py $< --top antler_ctrl -o $@
+	python3 scripts/spice_netlist.py $< --top antler_ctrl --port-order "$(CTRL_PORTS)" -o $@
 
 ctrl-check: rtl/antler_ctrl.sv tests/ctrl_tb.sv
 	@mkdir -p $(CTRL_BUILD)

@@ -91,8 +91,9 @@ The real-number model composes its read access from block runs at the corner (co
 including the half phase, word line, bitline swing, sense and output), carries the assist depth and
 write margin of the column's own runs, and counts the controller's protocol slips. Its bench
 (`model/run_model.py`) compares it at every corner with a 30 ns whole-path transistor read. The
-controller is checked against the model by `benches/ctrl/` in Icarus and taken through the kit's
-stock OpenROAD flow by `flow/run_flow.sh`.
+controller is checked against the model by `benches/ctrl/` in Icarus and routed by the kit's stock
+OpenROAD flow (`flow/route.sh`), whose final netlist is the controller that the transistor benches
+simulate.
 
 ## 4 Results
 
@@ -151,11 +152,12 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 | command | what it does |
 |---|---|
-| `make run` | synthesises the controller, draws the column and runs the macro bench at tt |
+| `make ctrl` | routes the controller through the stock OpenROAD flow (`build/flow`) and writes its final netlist as kit-cell SPICE for the benches (`build/ctrl`) |
+| `make run` | routes the controller, draws the column and runs the macro bench at tt |
 | `make test` | what CI runs: build, unit tests, the controller check, `signoff run` on every configuration, and the pending list |
 | `make crossings` | the block benches at the corner crossings and the macro at 1.51 V, outside CI (`build/crossings/table.rst`) |
 | `make ctrl-bench` | the controller's bench against the model and its reset test (`build/ctrl_bench`) |
-| `make flow` | the controller through the stock OpenROAD flow with its routed slack (`build/flow`) |
+| `make flow` | the routed slack and violations of the built controller (`build/flow/report`) |
 | `make plots` | the datasheet's plots from bench runs at tt, outside CI (installs matplotlib into `build/venv` from PyPI) |
 
 `make stimulus` writes the PWL sources and the array's initial state under `benches/inc/` from
