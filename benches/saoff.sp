@@ -58,7 +58,7 @@ bdraw_blb blb 0 i = {cbl_est/tcharge} * (max(v(hist), 0) * v(first) + max(v(diff
 bbl_diff bl_diff 0 v = v(bl) - v(blb)
 
 * ------------------------------------------------------------------------------------------------
-* Controller outputs: bench edge, buf_2, then the controller's buf_8
+* Controller outputs: bench edge, buf_2, then an output cell
 * ------------------------------------------------------------------------------------------------
 * Each line carries the other 15 columns and 7 fF of wire (extracted column pins by charge on a
 * 0 to 1.8 V step at tt: PRE_N 6.0 fF, SAE 24.9 fF, WDE 3.1 fF, BOOST 6.0 fF).
@@ -75,8 +75,9 @@ vsae_src sae_src 0 pwl(0 0
 + {tfirst+1.5*tphase}      {vdd}  {tfirst+1.5*tphase+tedge}      0
 + {tread+0.5*tphase}       0      {tread+0.5*tphase+tedge}       {vdd}
 + {tread+1.5*tphase}       {vdd}  {tread+1.5*tphase+tedge}       0)
+* SAE leaves the routed controller through a buf_16
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
-xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
+xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_16
 csae sae 0 381f
 
 * WDE, BOOST and D stay low through the search, so ideal sources hold them
