@@ -52,14 +52,17 @@ decoder tolerates 200 ps of address lag at ss_cold (private rowdec deck, schemat
 --------------------------------------
 
 ABC left one nor4bb_1 driving 20 multiplexer selects. It rose in about 1.5 ns and missed setup in
-the synthesised netlist at tt. The synthesis script now runs ABC with buffering and resizing.
+the synthesised netlist at tt. The synthesis script then ran ABC with buffering and resizing. Since
+note 9.3 the benches simulate the routed netlist, whose sizes come from the flow's repair.
 
 2.3 Read WLE late at ss_cold
 ----------------------------
 
 ABC sized the gates ahead of the output buf_8 cells at their weakest drive, so read WLE arrived
-2.09 ns after E0 at ss_cold. The synthesis script raises each of those gates to drive 2, which
-brings read WLE to 1.57 ns and falling clock to SAE to 1.68 ns (synthesised netlist in ngspice).
+2.09 ns after E0 at ss_cold. The synthesis script then raised each of those gates to drive 2, which
+brought read WLE to 1.57 ns and falling clock to SAE to 1.68 ns (synthesised netlist in ngspice).
+The routed netlist of note 9.3 has no buf_8 cells, and its read WLE comes 1.47 ns after the clock
+edge at the rig's pin at ss_cold (a private copy of the read_path deck that also measures WLE).
 
 2.4 Data register missed setup at ss_cold
 -----------------------------------------
@@ -776,19 +779,22 @@ drawing of this landing.
 ---------------------
 
 The budget at ss, 1.4 V, -40 C is given below, from ``signoff sim studies/antler_buffer_studies.toml
-read_path --corner ss_cold --samples 0`` with the controller of section 9.2 (extracted column).
+read_path --corner ss_cold --samples 0`` with the routed controller of note 9.3 (extracted column).
 
 ==============  ===========  ================  =========  ============
 Step            From         To                Step (ns)  From E0 (ns)
 ==============  ===========  ================  =========  ============
-Word line       E0 at CLK    WL10              2.47       2.47
-Bitline         WL10         BLB0 at 50%       0.42       2.89
-Sense enable    E0.5 at CLK  SAE               2.32       4.82
-Output          SAE          slowest DOUT bit  1.70       6.52
+Word line       E0 at CLK    WL10              4.10       4.10
+Bitline         WL10         BLB0 at 50%       0.42       4.52
+Sense enable    E0.5 at CLK  SAE               2.68       5.18
+Output          SAE          slowest DOUT bit  1.35       6.54
 ==============  ===========  ================  =========  ============
 
 SAE is launched from the falling edge E0.5, 2.5 ns after E0, so the low bitline has crossed half
-the supply 1.93 ns before the sense amplifier fires. With the controller and sense amplifier
+the supply 0.67 ns before the sense amplifier fires (1.04 ns at sf_cold, the same study with
+``--corner sf_cold``). With the synthesised controller of section 9.2 the word line rose at
+2.47 ns, SAE came at 4.82 ns and the slowest bit at 6.52 ns, and the margin was 1.93 ns. Note 9.3
+gives the cause. With the controller and sense amplifier
 before notes 9.2 and 3.13, SAE came at 4.70 ns and the slowest bit at 6.04 ns. The controller
 alone brought them to 4.41 and 5.77 ns, because SAE no longer passes a gate, the larger latch of
 note 3.13 added 0.20 and 0.45 ns, and the common-centroid drawing of note 3.15, whose internal
@@ -953,9 +959,9 @@ unknown until written again.
 9.2 Setup slack at the slow corner
 ----------------------------------
 
-``bash flow/run_flow.sh`` takes the controller through the stock OpenROAD flow (sky130hd, slow
-ss_n40C_1v40 and fast ff_100C_1v95 Liberty, 5% derate, 200 MHz) and reports the routed slack of
-both corners with the extracted parasitics. The first controller met hold (+0.0017 ns) and routing
+``make ctrl`` takes the controller through the stock OpenROAD flow (``flow/route.sh``, sky130hd,
+slow ss_n40C_1v40 and fast ff_100C_1v95 Liberty, 5% derate, 200 MHz), and ``bash
+flow/run_flow.sh`` reports the routed slack of both corners with the extracted parasitics. The first controller met hold (+0.0017 ns) and routing
 (0 violations) and missed setup by 1.88 ns at the slow corner. Its worst path ran from the phase[3]
 flop through the write request to the 20 D_Q load multiplexers. phase[3] reset to 1, so it was the
 one set-type flop (dfstp_1, 2.73 ns clock to output against 1.6 ns for dfrtp_1), and each mux2_4
@@ -972,8 +978,7 @@ Port budgets from the tree's mean clock arrival (kept)         -1.88 ns
 phase[3] as dfstp_2, as dfstp_4                                -1.96, -2.11 ns
 =============================================================  ============
 
-The controller was then changed, one step at a time, each step run through ``bash
-flow/run_flow.sh``. At ss_n40C_1v40 a reset flop takes 1.30 ns from clock to output (dfrtp_1 into
+The controller was then changed, one step at a time, each step taken through the flow. At ss_n40C_1v40 a reset flop takes 1.30 ns from clock to output (dfrtp_1 into
 5 fF) and a falling-edge reset flop needs 1.04 ns of setup (dfrtn_1, from OpenSTA on the Liberty
 alone), so a flop-to-flop transfer across half a phase fits only barely, and any gate on it does
 not.
@@ -1018,7 +1023,76 @@ change held every figure that was run again (``signoff sim signoff/antler_buffer
 right at ss_cold and sf_cold, read access 6.12 and 5.82 ns (6.45 ns at ss_cold before, because SAE
 no longer passes a gate), 256 bits of the words bench, power 0.392 mW at tt (0.421 mW before) and
 a model error of 5.4% at tt and 7.6% at ss_cold. The routed controller had +0.171 ns of setup
-slack at the slow corner and +0.245 ns of hold, with no routing violation (``bash
-flow/run_flow.sh``). With the port loads of note 4.11 and the SAE budget of the sense amplifier of
+slack at the slow corner and +0.245 ns of hold, with no routing violation (routed flow). With the port loads of note 4.11 and the SAE budget of the sense amplifier of
 note 3.13, the CI runs of commits 14becc6 and 0dd9493 gave +0.133 ns of setup (WLE, slow corner),
 +0.219 ns of hold (RST_N removal, fast corner) and no routing violation.
+
+9.3 Benches on a netlist other than the routed one
+-------------------------------------------------
+
+The transistor benches simulated the project's own Yosys netlist, mapped on the ss_n40C_1v40
+Liberty with a buf_8 on each of PRE_N, WLE, WDE, BOOST and SAE. The flow synthesised the RTL again,
+buffered only the inputs, resized the output gates, set the WLE gate to drive 4 and added its
+clock tree, so the setup slack and the read access, offset and power described two netlists.
+
+The benches now simulate the flow's final netlist. ``make ctrl`` routes the controller once
+(``flow/route.sh``), reads ``6_final.v`` into Yosys with the Liberty supplying only the pin
+directions (``synth/routed_netlist.tcl``), and writes the kit-cell SPICE in the RTL's port order
+(``scripts/spice_netlist.py --port-order``). The separate synthesis script was removed. Placing
+that script's netlist without repair or port buffers was not chosen, because the benches would
+still have lacked the clock tree, and the output gates would have kept sizes that no routed
+timing had judged. The flow bench no longer routes. ``flow/run_flow.sh`` times the build's
+``6_final.odb`` with its SPEF at both Liberty corners, reads the violations from the build's
+routing log, and fails when a result is missing or when the simulated netlist differs from the
+routed one in the name or cell of any instance (``scripts/instance_check.py``). The unit test
+``tests/test_instance_check.py`` runs that check on the build's files and fails when they are
+missing.
+
+The routed netlist holds 110 cells against 75 (1835 transistors against 1458). The hold repair
+left 24 clkdlybuf4s18_1 and one dlygate4sd3_1 on the inputs, the clock tree adds five clkbuf_4 and
+three load cells, A_Q and D_Q leave from dfrtp_1, PRE_N leaves straight from a dfrtp_2, WDE and
+BOOST through buf_4, WLE from an a21o_4, and SAE through a buf_16. The offset bench's SAE fixture
+is now a buf_16 as well. The figures that moved are listed below. The synthesised column holds
+the CI run of commit 0dd9493 where it names no other run. Every routed figure is from ``signoff sim
+signoff/antler_buffer.toml BENCH --corner CORNER`` on the routed netlist (schematic bitcell, array
+and row decoder, extracted column), and the read path from ``signoff sim
+studies/antler_buffer_studies.toml read_path --corner ss_cold``.
+
+=====================================  ==================  ==============  ==========================
+Figure                                 Synthesised         Routed          Run of the routed figure
+=====================================  ==================  ==============  ==========================
+Setup slack, slow corner               +0.133 ns           +0.133 ns       ``flow``
+Hold slack, fast corner                +0.219 ns           +0.219 ns       ``flow``
+Read access, tt                        3.91 ns             4.04 ns         ``macro --corner tt``
+Read access, ss_cold                   6.87 ns             6.95 ns         ``macro --corner ss_cold``
+WL10 from E0, ss_cold                  2.47 ns             4.10 ns         ``read_path``
+SAE from E0, ss_cold                   4.82 ns             5.18 ns         ``read_path``
+Slowest DOUT from E0, ss_cold          6.52 ns             6.54 ns         ``read_path``
+Supply power, tt                       0.496 mW            0.486 mW        ``power --corner tt``
+Model error, ss_cold                   2.4%                0.9%            ``model --corner ss_cold``
+Offset sigma, ss_cold, 30 samples      4.13 mV             4.30 mV         ``saoff --samples 30``
+=====================================  ==================  ==============  ==========================
+
+The slack is unchanged because the routing is the same. Only the netlist that the benches read
+changed. The routed netlist read 512 bits right at tt and at ss_cold. The model reads 6.856 ns against
+6.917 ns on the transistors at ss_cold. The offset means after a 0 and after a 1 are -2.23 and
+-3.29 mV (sigmas 3.86 and 3.98 mV), against -1.19 and -2.24 mV with the buf_8. The sharper SAE edge
+of the buf_16 raises the offset slightly, as in note 4.3.
+
+The read path times count from the clock edge at the rig's pin, which now drives one clkbuf_4 of
+the tree instead of 33 flops and arrives 0.21 ns earlier. The word line rises 1.42 ns later than
+before in absolute time, because the row decoder gates its predecoders with PRE_N (note 2.1) and
+PRE_N now leaves from its flop without a buffer. It reaches half the supply 2.54 ns after the edge
+against 1.35 ns before (private copy of the read_path deck that also measures PRE_N, WLE and A_Q).
+The routed timing accepts this, because the port budget of PRE_N ends 1.0 ns before the next
+rising edge, while on a read the word line waits for PRE_N. The read access still meets 8 ns with
+1.05 ns to spare, but the low bitline now crosses half the supply only 0.67 ns before SAE at
+ss_cold (1.04 ns at sf_cold), against 1.93 ns before. A PRE_N budget taken from the read word line
+is the remedy not yet applied.
+
+The flow runs once in ``make ctrl``, which took 64 CPU-seconds (50 s of wall time, ``NUM_CORES=2``)
+including the Yosys read and the SPICE writer. The flow bench takes 2.7 CPU-seconds for its timing
+report and the instance check, against 75 CPU-seconds when it routed the design itself. The larger
+netlist costs simulation time. ``power --corner tt`` took 288 CPU-seconds on the routed netlist
+against 214 on the synthesised one, run side by side (35% more, with 12% more time points), and
+``macro`` took 1364 CPU-seconds at tt and 1279 at ss_cold.
