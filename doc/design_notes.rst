@@ -1085,7 +1085,9 @@ before in absolute time, because the row decoder gates its predecoders with PRE_
 PRE_N now leaves from its flop without a buffer. It reaches half the supply 2.54 ns after the edge
 against 1.35 ns before (private copy of the read_path deck that also measures PRE_N, WLE and A_Q).
 The routed timing accepts this, because the port budget of PRE_N ends 1.0 ns before the next
-rising edge, while on a read the word line waits for PRE_N. The read access still meets 8 ns with
+rising edge, while on a read the word line waits for PRE_N. At the slow Liberty corner the dfrtp_2
+drives PRE_N with a 1.85 ns slew and meets that budget with 1.21 ns to spare (an OpenSTA report
+on the build's routed database and SPEF). The read access still meets 8 ns with
 1.05 ns to spare, but the low bitline now crosses half the supply only 0.67 ns before SAE at
 ss_cold (1.04 ns at sf_cold), against 1.93 ns before. A PRE_N budget taken from the read word line
 is the remedy not yet applied.
