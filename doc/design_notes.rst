@@ -1052,8 +1052,9 @@ The routed netlist holds 110 cells against 75 (1835 transistors against 1458). T
 left 24 clkdlybuf4s18_1 and one dlygate4sd3_1 on the inputs, the clock tree adds five clkbuf_4 and
 three load cells, A_Q and D_Q leave from dfrtp_1, PRE_N leaves straight from a dfrtp_2, WDE and
 BOOST through buf_4, WLE from an a21o_4, and SAE through a buf_16. The offset bench's SAE fixture
-is now a buf_16 as well. The figures that moved are listed below. The synthesised column holds
-the CI run of commit 0dd9493 where it names no other run. Every routed figure is from ``signoff sim
+is now a buf_16 as well. The figures that moved are listed below. The synthesised column is from
+the CI run of commit 0dd9493, except the read path (section 7.1, which a rerun on the synthesised
+netlist repeated) and the offset (note 3.16). Every routed figure is from ``signoff sim
 signoff/antler_buffer.toml BENCH --corner CORNER`` on the routed netlist (schematic bitcell, array
 and row decoder, extracted column), and the read path from ``signoff sim
 studies/antler_buffer_studies.toml read_path --corner ss_cold``.
@@ -1074,10 +1075,11 @@ Offset sigma, ss_cold, 30 samples      4.13 mV             4.30 mV         ``sao
 =====================================  ==================  ==============  ==========================
 
 The slack is unchanged because the routing is the same. Only the netlist that the benches read
-changed. The routed netlist read 512 bits right at tt and at ss_cold. The model reads 6.856 ns against
-6.917 ns on the transistors at ss_cold. The offset means after a 0 and after a 1 are -2.23 and
--3.29 mV (sigmas 3.86 and 3.98 mV), against -1.19 and -2.24 mV with the buf_8. The sharper SAE edge
-of the buf_16 raises the offset slightly, as in note 4.3.
+changed. The routed netlist read 512 bits right at tt and at ss_cold. The model reads 6.856 ns
+against 6.917 ns on the transistors at ss_cold. The offset means after a 0 and after a 1 are -2.23
+and -3.29 mV (sigmas 3.86 and 3.98 mV), against -1.19 and -2.24 mV with the buf_8. The offset bench
+holds no controller and changed only in its SAE cell, so the buf_16 accounts for the rise, in the
+direction of note 4.3.
 
 The read path times count from the clock edge at the rig's pin, which now drives one clkbuf_4 of
 the tree instead of 33 flops and arrives 0.21 ns earlier. The word line rises 1.42 ns later than
@@ -1087,14 +1089,15 @@ against 1.35 ns before (private copy of the read_path deck that also measures PR
 The routed timing accepts this, because the port budget of PRE_N ends 1.0 ns before the next
 rising edge, while on a read the word line waits for PRE_N. At the slow Liberty corner the dfrtp_2
 drives PRE_N with a 1.85 ns slew and meets that budget with 1.21 ns to spare (an OpenSTA report
-on the build's routed database and SPEF). The read access still meets 8 ns with
-1.05 ns to spare, but the low bitline now crosses half the supply only 0.67 ns before SAE at
-ss_cold (1.04 ns at sf_cold), against 1.93 ns before. A PRE_N budget taken from the read word line
-is the remedy not yet applied.
+on the build's routed database and SPEF). The read access still meets 8 ns with 1.05 ns to
+spare, but the low bitline now crosses half the supply only 0.67 ns before SAE at ss_cold (1.04 ns
+at sf_cold), against 1.93 ns before. A PRE_N budget taken from the read word line is the remedy
+not yet applied.
 
 The flow runs once in ``make ctrl``, which took 64 CPU-seconds (50 s of wall time, ``NUM_CORES=2``)
 including the Yosys read and the SPICE writer. The flow bench takes 2.7 CPU-seconds for its timing
 report and the instance check, against 75 CPU-seconds when it routed the design itself. The larger
-netlist costs simulation time. ``power --corner tt`` took 288 CPU-seconds on the routed netlist
-against 214 on the synthesised one, run side by side (35% more, with 12% more time points), and
-``macro`` took 1364 CPU-seconds at tt and 1279 at ss_cold.
+netlist costs simulation time in every bench that holds the controller. Run side by side on the
+two netlists, ``macro --corner tt`` took 1241 CPU-seconds against 958 (30% more, with 13% more time
+points) and ``power --corner tt`` 288 against 214 (35% more, with 12% more time points). Which
+of the added cells cost the most was not measured.
