@@ -2,7 +2,11 @@
 * assist.sp  NBL depth, WL - BL and unselected cells
 * ------------------------------------------------------------------------------------------------
 
-.param assist = {vdd <= 1.5 ? 1 : 0}
+* a 0 into row 0 and then a 1, so that the kick reaches BL and then BLB, with the unselected rows
+* holding both values
+.param assist           = {vdd <= 1.5 ? 1 : 0}
+.param data             = 0
+.param unselected_mixed = 1
 .include benches/inc/write_column.sp
 .include benches/inc/word_lines_decoder.sp
 
@@ -17,10 +21,10 @@
 .param step_scale = 1
 .csparam step_factor = {step_scale}
 
-* the write and the precharge after it
+* both writes and the precharge after each
 .control
 let tran_step = 10e-12 * step_factor
-tran $&tran_step 19n
+tran $&tran_step 39n
 .endc
 .include benches/inc/assist_measure.sp
 

@@ -15,6 +15,13 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 def run_case(name, replace=()):
     """Run a case deck from the project root, edited by (old, new) pairs."""
+    code, output = run_case_output(name, replace)
+    figures = {key: float(value) for key, value in FIGURE.findall(output)}
+    return code, figures
+
+
+def run_case_output(name, replace=()):
+    """The exit code and standard output of a case deck."""
     with open(os.path.join(CASES, name)) as handle:
         text = handle.read()
     for old, new in replace:
@@ -27,8 +34,7 @@ def run_case(name, replace=()):
             handle.write(text)
         result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True,
                                 text=True, timeout=300)
-    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
-    return result.returncode, figures
+    return result.returncode, result.stdout
 
 
 # --------------------------------------------------------------------------------------------------
@@ -156,6 +162,48 @@ class MarginSearch(unittest.TestCase):
         self.assertNotIn("write_margin_mv", figures)
 
 
+class TwoWriteSearch(unittest.TestCase):
+
+    def test_worse_write_sets_margin(self):
+        # the first write needs 1.07 V and the second 0.9 V, or the reverse; both read 330 mV
+        for first, second in (("1.07", "0.9"), ("0.9", "1.07")):
+            code, figures = run_case("column_bisect_two_writes.sp",
+                                     [(".param need_first = 1.07", f".param need_first = {first}"),
+                                      (".param need_second = 0.9", f".param need_second = {second}")])
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["write_margin_mv"], 330.0, delta=5.0)
+
+    def test_first_write_lost_fails_every_trial(self):
+        # the first write is undone at 0.5 ns, before it is judged, so no trial passes
+        code, figures = run_case("column_bisect_two_writes.sp",
+                                 [(".param first_lost = 5e-9", ".param first_lost = 0.5e-9")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["write_margin_mv"], -200.0, delta=0.5)
+
+    def test_first_write_judged_on_its_side(self):
+        # a first write that takes low (above 0.7 V) is judged low; judged high it never passes
+        low_first = [(".param first_high = 1", ".param first_high = 0"),
+                     (".param need_first = 1.07", ".param need_first = 0.7")]
+        code, figures = run_case("column_bisect_two_writes.sp",
+                                 low_first + [("set bisect_also_high = 1", "set bisect_also_high = 0")])
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["write_margin_mv"], 500.0, delta=5.0)
+        code, figures = run_case("column_bisect_two_writes.sp", low_first)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["write_margin_mv"], -200.0, delta=0.5)
+
+    def test_bad_settings_fail(self):
+        for old, new in (("set bisect_also_node = first", "set bisect_also_node = nothere"),
+                         ("set bisect_also_at = 1e-9", "set bisect_also_at = 3e-9"),
+                         ("set bisect_also_at = 1e-9", "set bisect_also_at = late"),
+                         ("set bisect_also_at = 1e-9\n", ""),
+                         ("set bisect_also_high = 1", "set bisect_also_high = 2"),
+                         ("set bisect_also_high = 1\n", "")):
+            code, figures = run_case("column_bisect_two_writes.sp", [(old, new)])
+            self.assertNotEqual(code, 0, new)
+            self.assertNotIn("write_margin_mv", figures)
+
+
 # --------------------------------------------------------------------------------------------------
 # Assist measures
 # --------------------------------------------------------------------------------------------------
@@ -183,13 +231,22 @@ class AssistMeasure(unittest.TestCase):
         self.assertEqual(figures, {})
 
     def test_deeper_blb(self):
-        # BLB is now the lower line, later in the pulse; bl_min_v still follows BL alone
-        code, figures = run_case("column_assist_levels.sp",
-                                 [(".param bl_low = -0.31", ".param bl_low = -0.12"),
-                                  (".param blb_low = -0.12", ".param blb_low = -0.31")])
+        # BLB is now the lower line, later in the pulse, and bl_min_v follows it
+        swap = [(".param bl_low = -0.31", ".param bl_low = -0.12"),
+                (".param blb_low = -0.12", ".param blb_low = -0.31")]
+        code, figures = run_case("column_assist_levels.sp", swap)
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["wl_minus_bl_v"], 1.81, delta=0.005)
-        self.assertAlmostEqual(figures["bl_min_v"], -0.12, delta=0.005)
+        self.assertAlmostEqual(figures["bl_min_v"], -0.31, delta=0.005)
+        code, output = run_case_output("column_assist_levels.sp", swap)
+        self.assertIn("assist: lowest bitline BLB", output)
+        self.assertIn("assist: highest word line over bitline on BLB", output)
+
+    def test_lower_bitline_named(self):
+        code, output = run_case_output("column_assist_levels.sp")
+        self.assertEqual(code, 0)
+        self.assertIn("assist: lowest bitline BL\n", output)
+        self.assertIn("assist: highest word line over bitline on BL\n", output)
 
     def test_dip_after_word_line(self):
         # a dip after the word line falls does not count against WL - BL
@@ -200,10 +257,11 @@ class AssistMeasure(unittest.TestCase):
         self.assertAlmostEqual(figures["wl_minus_bl_v"], 1.81, delta=0.005)
 
     def test_flipped_cells(self):
+        # rows 7 and 13 fall from high and row 8 rises from low during the run
         code, figures = run_case("column_assist_levels.sp",
                                  [(".param flipped = 0", ".param flipped = 1")])
         self.assertEqual(code, 0)
-        self.assertEqual(figures["unselected_kept"], 13)
+        self.assertEqual(figures["unselected_kept"], 12)
 
     def test_missing_cells(self):
         code, figures = run_case("column_assist_levels.sp", [("xarr 0 cells", "xother 0 cells")])

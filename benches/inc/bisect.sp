@@ -19,12 +19,14 @@
 * bisect_bound set, no pass prints the figure at bisect_hi as a bound. Any other failure prints no
 * figure and quits with 1 (code 1 settings, 2 simulation, 3 no pass, 4 no failure).
 *
-* Two settings are optional. With bisect_probe and bisect_probe_at, each trial also measures that
+* Three settings are optional. With bisect_probe and bisect_probe_at, each trial also measures that
 * node at that time, and the figure takes the node's mean over the last passing and the last failing
 * trial in place of x, so a search over a source in arbitrary units reports a measured level. With
 * bisect_guard_node, bisect_guard_at and bisect_guard_high (1 or 0), a trial whose guard node is not
 * on that side of bisect_fraction of the supply at that time is a failed simulation (code 2), which
-* catches a set-up cycle that went the wrong way.
+* catches a set-up cycle that went the wrong way. With bisect_also_node, bisect_also_at and
+* bisect_also_high, a trial passes only if that node is also on that side at that time, so a
+* trial of two writes passes only when the first write took as well.
 set bisect_status = 0
 let bisect_sentinel = -1e30
 
@@ -113,6 +115,30 @@ if $?bisect_guard_node
     end
   end
 end
+set bisect_use_also = 0
+if $?bisect_also_node
+  set bisect_use_also = 1
+  let bisect_at = bisect_sentinel
+  let bisect_at = $bisect_also_at + 0
+  let bisect_ah = bisect_sentinel
+  let bisect_ah = $bisect_also_high + 0
+  if bisect_at = bisect_sentinel
+    set bisect_status = 1
+  else
+    let bisect_bad = (bisect_at le 0) + (bisect_at ge bisect_t)
+    if bisect_bad gt 0
+      set bisect_status = 1
+    end
+  end
+  if bisect_ah = bisect_sentinel
+    set bisect_status = 1
+  else
+    let bisect_bad = (bisect_ah ne 0) * (bisect_ah ne 1)
+    if bisect_bad gt 0
+      set bisect_status = 1
+    end
+  end
+end
 set bisect_probe_low = 0
 set bisect_probe_high = 0
 
@@ -168,11 +194,19 @@ if $bisect_status = 0
         let bisect_guard_side = bisect_guarded gt $bisect_share * bisect_sup
         let bisect_bad = bisect_bad + (bisect_guarded = bisect_sentinel) + (bisect_guard_side ne $bisect_guard_high)
       end
+      let bisect_also_side = 1
+      if $bisect_use_also = 1
+        let bisect_also = bisect_sentinel
+        let bisect_i = vecmax((time le $bisect_also_at) * vector(length(time)))
+        let bisect_also = v($bisect_also_node)[bisect_i] + (v($bisect_also_node)[bisect_i + 1] - v($bisect_also_node)[bisect_i]) * ($bisect_also_at - time[bisect_i]) / (time[bisect_i + 1] - time[bisect_i])
+        let bisect_bad = bisect_bad + (bisect_also = bisect_sentinel)
+        let bisect_also_side = (bisect_also gt $bisect_share * bisect_sup) = $bisect_also_high
+      end
       if bisect_bad gt 0
         set bisect_status = 2
       else
         set bisect_vsup = "$&bisect_sup"
-        let bisect_pass = bisect_last gt $bisect_share * bisect_sup
+        let bisect_pass = (bisect_last gt $bisect_share * bisect_sup) * bisect_also_side
         if bisect_pass = 1
           set bisect_high = $bisect_x
           set bisect_probe_high = "$&bisect_probed"

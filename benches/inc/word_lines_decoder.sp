@@ -2,7 +2,7 @@
 * word_lines_decoder.sp  row decoder driving the column's word lines
 * ------------------------------------------------------------------------------------------------
 
-* Row 0 rises at E0.5 and falls at E2. Every word line carries the other 15 cells of its row
+* Row 0 rises at E0.5 and falls at E2 in each slot. Every word line carries the other 15 cells of its row
 * (1.2 fF each, by the same charge method) and 7.2 fF of wire.
 va_src a_src 0 0
 xa0_buf a_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
@@ -10,7 +10,8 @@ xa1_buf a_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
 xa2_buf a_src 0 0 vbench vbench a2 sky130_fd_sc_hd__buf_2
 xa3_buf a_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
 
-vwle_src wle_src 0 pwl(0 0 {tstart+2.5e-9} 0 {tstart+2.5e-9+tedge} {vdd} {tstart+10e-9} {vdd} {tstart+10e-9+tedge} 0)
+vwle_src wle_src 0 pwl(0 0 {tstart+2.5e-9} 0 {tstart+2.5e-9+tedge} {vdd} {tstart+10e-9} {vdd} {tstart+10e-9+tedge} 0
++ {tslot+tstart+2.5e-9} 0 {tslot+tstart+2.5e-9+tedge} {vdd} {tslot+tstart+10e-9} {vdd} {tslot+tstart+10e-9+tedge} 0)
 xwle_buf wle_src 0 0 vbench vbench wle_a sky130_fd_sc_hd__buf_2
 xwle_drv wle_a   0 0 vbench vbench wle sky130_fd_sc_hd__buf_8
 

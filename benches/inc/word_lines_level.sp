@@ -11,9 +11,10 @@ vunder vunder 0 {-0.5 * vdd}
 * Row 0 is driven by an inverter on its own supply at VDD + wl_rise. Its PMOS has almost no
 * overdrive near 1 V at ss, -40 C, so its input buffer swings down to -VDD/2. The word line then
 * reaches its level within about 0.5 ns of E0.5 at any level, and the search judges the level
-* rather than the edge. Every word line carries the other 15 cells of its row (1.2 fF each, by
+* rather than the edge, in both slots. Every word line carries the other 15 cells of its row (1.2 fF each, by
 * the same charge method as the control lines) and 7.2 fF of wire.
-vwl_src wl_src 0 pwl(0 {vdd} {tstart+2.5e-9} {vdd} {tstart+2.5e-9+tedge} 0 {tstart+10e-9} 0 {tstart+10e-9+tedge} {vdd})
+vwl_src wl_src 0 pwl(0 {vdd} {tstart+2.5e-9} {vdd} {tstart+2.5e-9+tedge} 0 {tstart+10e-9} 0 {tstart+10e-9+tedge} {vdd}
++ {tslot+tstart+2.5e-9} {vdd} {tslot+tstart+2.5e-9+tedge} 0 {tslot+tstart+10e-9} 0 {tslot+tstart+10e-9+tedge} {vdd})
 xwl_buf wl_src vunder vunder vbench vbench wl0_n sky130_fd_sc_hd__buf_2
 xwl_drv wl0_n  0 0 vwl vwl wl0 sky130_fd_sc_hd__inv_16
 cwl0 wl0 0 25f

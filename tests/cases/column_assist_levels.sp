@@ -7,26 +7,26 @@
 .param flipped = 0
 .param nbl_first = -0.335
 .param nbl_second = -0.2
-.subckt state gnd level=1
-vq  q  gnd {level}
-vqb qb gnd {1 - level}
+.subckt state gnd level=1 flip=0
+vq  q  gnd pwl(0 {level} 8e-9 {level} 8.1e-9 {abs(level - flip)})
+vqb qb gnd pwl(0 {1 - level} 8e-9 {1 - level} 8.1e-9 {1 - abs(level - flip)})
 .ends
 .subckt cells gnd
-xrow1 gnd state
-xrow2 gnd state
-xrow3 gnd state
-xrow4 gnd state
-xrow5 gnd state
-xrow6 gnd state
-xrow7 gnd state level={1 - flipped}
-xrow8 gnd state
-xrow9 gnd state
-xrow10 gnd state
-xrow11 gnd state
-xrow12 gnd state
-xrow13 gnd state level={1 - flipped}
-xrow14 gnd state
-xrow15 gnd state
+xrow1 gnd state level=1
+xrow2 gnd state level=0
+xrow3 gnd state level=1
+xrow4 gnd state level=0
+xrow5 gnd state level=1
+xrow6 gnd state level=0
+xrow7 gnd state level=1 flip={flipped}
+xrow8 gnd state level=0 flip={flipped}
+xrow9 gnd state level=1
+xrow10 gnd state level=0
+xrow11 gnd state level=1
+xrow12 gnd state level=0
+xrow13 gnd state level=1 flip={flipped}
+xrow14 gnd state level=0
+xrow15 gnd state level=1
 .ends
 xarr 0 cells
 .subckt periphery gnd
