@@ -48,9 +48,11 @@ xdly2  dly1    dly2  VDD VSS wd_inv wn=0.84 wp=1.68
 xdly3  dly2    dly3  VDD VSS wd_inv wn=1.0  wp=3.0
 xplate dly3    plate VDD VSS wd_inv wn=4.0  wp=4.0
 
-* boost capacitor, 10.8 to 15.7 fF over the kit's cap corners. It is sized so that the written-0
-* bitline stays above -0.40 V at ff and fs, 1.5 V, -40 C, cap high, with the drawn column and its
-* sense-amp gates on the bitline.
-xcb nbl plate sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* boost capacitor and divider capacitor, both MIM, so that the kick is set by their ratio and
+* follows their ratio rather than the MIM corner. The kick is VDD * Cb / (Cb + Cd + Cpar), sized for the NBL node at
+* -0.37 V at ff, 1.5 V, 125 C, cap high. The divider also holds about twice the charge on the node,
+* which the selected cell's pull-up bleeds away more slowly.
+xcb nbl plate sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xcd nbl VSS   sky130_fd_pr__cap_mim_m3_1 w=4.3  l=4.3
 
 .ends write_driver
