@@ -7,9 +7,11 @@ import sys
 
 import klayout.db as db
 
-# boost capacitor (um), top plate nbl, bottom plate plate
-MIM_W = 2.4
-MIM_L = 2.4
+# MIM capacitors on the NBL node (um), top plates nbl
+BOOST_W   = 3.55    # bottom plate plate
+BOOST_L   = 3.55
+DIVIDER_W = 4.3     # bottom plate VSS
+DIVIDER_L = 4.3
 
 # ------------------------------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -438,7 +440,7 @@ driver_p = DriverRow("p", [
 
 # Tracks are numbered from each row into the channel, nets sharing a track lie apart along it.
 # Jumpers (x in um) join a net's nmos and pmos tracks in met3. The plate track holds nothing else,
-# so the capacitor can grow without meeting another net. Every matched sense net keeps one track
+# so it can run out to the capacitors beside the driver without meeting another net. Every matched sense net keeps one track
 # on each side, and the pairs are nested about int1 and int2, so each net has its twin's
 # neighbours and the extracted loads of a pair differ by under 1 fF.
 SENSE_TRACKS = {
@@ -594,14 +596,28 @@ sense_p.place(axis)
 bl_x = snap(find(driver_p, "xpeq").x0 + SD / 2)
 blb_x = bl_x + 800
 nbl_x = snap(find(driver_n, "xclamp").x0 + 800)
-capm_x0 = find(driver_n, "xdly2.xn").x0
-capm_x1 = capm_x0 + snap(MIM_W * 1000)
-plate_x = capm_x1 + 500
 
 sense = {"n_row": sense_n, "p_row": sense_p, "tracks": SENSE_TRACKS}
 driver = {"n_row": driver_n, "p_row": driver_p, "tracks": DRIVER_TRACKS,
           "jumpers": {"BL": bl_x, "BLB": blb_x, "nbl": nbl_x, **in_nm(DRIVER_JUMPERS)}}
 height = stack(driver, stack(sense, 0) + 400) + 300
+
+# Both capacitors stand right of the BLB leg, where the driver rows hold no devices. Each capm keeps
+# 1.48 um from met3 of another net, 0.14 um more than Magic's capm.11, so the two bottom plates lie
+# 1.34 um apart.
+MIM_CLEAR     = 1480
+MIM_ENCLOSURE = 140
+plate_y = track_y(driver, "n", track_of(driver, "n", "plate"))
+nbl_y = track_y(driver, "n", track_of(driver, "n", "nbl"))
+boost_x0 = blb_x + 200 + MIM_CLEAR
+boost_x1 = boost_x0 + snap(BOOST_W * 1000)
+boost_y0 = plate_y + 500
+boost_y1 = boost_y0 + snap(BOOST_L * 1000)
+divider_x0 = boost_x1 + MIM_ENCLOSURE + MIM_CLEAR
+divider_x1 = divider_x0 + snap(DIVIDER_W * 1000)
+divider_y1 = boost_y1
+divider_y0 = divider_y1 - snap(DIVIDER_L * 1000)
+plate_vias = [(boost_x0 + boost_x1) / 2 + dx for dx in spread(BOOST_W * 1000, 200, 300, 200)]
 
 # ------------------------------------------------------------------------------------------------
 # Sense amplifier cell
@@ -622,16 +638,14 @@ top.insert(db.CellInstArray(sense_cell.cell_index(), db.Trans()))
 # ------------------------------------------------------------------------------------------------
 
 driver["pins"] = {"n": draw_row(driver_n, width), "p": draw_row(driver_p, width)}
-draw_channel(driver, {("n", "plate"): [plate_x]})
+draw_channel(driver, {("n", "plate"): plate_vias})
 
 # ------------------------------------------------------------------------------------------------
 # Bitlines
 # ------------------------------------------------------------------------------------------------
 
 # The bitlines rise beside the input pair's gate contacts and step over to the driver columns in
-# met4 across the pmos tap. The steps stay low because the lower legs pass within 1.2 um of the
-# capacitor's bottom plate otherwise (capm.2b_a). BL steps higher, so its upper leg never meets
-# the lower leg of BLB.
+# met4 across the pmos tap. BL steps higher, so its upper leg never meets the lower leg of BLB.
 sense_bl = track_y(sense, "n", track_of(sense, "n", "BL"))
 step_y = sense_p.y(sense_p.rail) - 250
 for net in ("BL", "BLB"):
@@ -644,32 +658,6 @@ for net, high_x, y in (("BL", bl_x, step_y), ("BLB", blb_x, step_y - 640)):
     cut("via3", high_x, y, 200)
     box("met3", high_x - 200, y - 200, high_x + 200, height)
     label("met3_label", net, high_x, height - 200)
-
-# ------------------------------------------------------------------------------------------------
-# Boost capacitor over the driver pull-downs
-# ------------------------------------------------------------------------------------------------
-
-# The plate top stays 1.2 um from every met3 of the channel above, as capm.2b asks.
-capm_y1 = driver_n.y_edge - 690
-capm_y0 = capm_y1 - snap(MIM_L * 1000)
-box("capm", capm_x0, capm_y0, capm_x1, capm_y1)
-box("met3", capm_x0 - 140, capm_y0 - 140, capm_x1 + 800, capm_y1 + 140)
-box("met4", capm_x0, capm_y0, capm_x1, capm_y1)
-for dx in spread(MIM_W * 1000, 200, 350, 200):
-    for dy in spread(MIM_L * 1000, 200, 350, 200):
-        cut("via3", (capm_x0 + capm_x1) / 2 + dx, (capm_y0 + capm_y1) / 2 + dy, 200)
-
-# bottom plate up to its track
-for dy in spread(MIM_L * 1000, 200, 300, 200):
-    via2(plate_x, (capm_y0 + capm_y1) / 2 + dy)
-box("met2", plate_x - 150, capm_y0, plate_x + 150, track_y(driver, "n", track_of(driver, "n", "plate")))
-
-# top plate across to the nbl track
-nbl_y = track_y(driver, "n", track_of(driver, "n", "nbl"))
-box("met3", nbl_x - 250, nbl_y - 250, nbl_x + 250, nbl_y + 650)
-cut("via3", nbl_x, nbl_y + 400, 200)
-box("met4", capm_x0, capm_y1 - 600, nbl_x + 300, capm_y1)
-box("met4", nbl_x - 300, capm_y1 - 600, nbl_x + 300, nbl_y + 650)
 
 # ------------------------------------------------------------------------------------------------
 # Supplies and pins
@@ -713,6 +701,38 @@ for tier, nets in ((sense, ("SAE", "DOUT")), (driver, ("PRE_N", "WDE", "BOOST", 
         side = "n" if any(net in group for group in tier["tracks"]["n"]) else "p"
         x = min(x for name, x, _ in tier["pins"][side] if name == net)
         label("met2_label", net, x, track_y(tier, side, track_of(tier, side, net)))
+
+# ------------------------------------------------------------------------------------------------
+# Boost and divider capacitors beside the driver
+# ------------------------------------------------------------------------------------------------
+
+def draw_mim(x0, y0, x1, y1):
+    """Capm with its met4 top plate and via3 array, and the met3 bottom plate that encloses it."""
+    box("capm", x0, y0, x1, y1)
+    box("met4", x0, y0, x1, y1)
+    for dx in spread(x1 - x0, 200, 350, 200):
+        for dy in spread(y1 - y0, 200, 350, 200):
+            cut("via3", (x0 + x1) / 2 + dx, (y0 + y1) / 2 + dy, 200)
+    box("met3", x0 - MIM_ENCLOSURE, y0 - MIM_ENCLOSURE, x1 + MIM_ENCLOSURE, y1 + MIM_ENCLOSURE)
+
+
+# boost, bottom plate down onto the plate track
+draw_mim(boost_x0, boost_y0, boost_x1, boost_y1)
+box("met3", boost_x0 - MIM_ENCLOSURE, plate_y - 250, boost_x1 + MIM_ENCLOSURE, boost_y0)
+for x in plate_vias:
+    via2(x, plate_y)
+
+# divider, bottom plate down onto the VSS rail of the driver
+draw_mim(divider_x0, divider_y0, divider_x1, divider_y1)
+driver_vss = driver_n.y(driver_n.rail)
+box("met3", divider_x0 - MIM_ENCLOSURE, driver_vss - 385, divider_x1 + MIM_ENCLOSURE, divider_y0)
+for dx in spread(DIVIDER_W * 1000, 600, 400, 0):
+    rail_stack((divider_x0 + divider_x1) / 2 + dx, driver_vss)
+
+# top plates across the bitline legs to the nbl jumper
+box("met3", nbl_x - 250, nbl_y - 250, nbl_x + 250, nbl_y + 650)
+cut("via3", nbl_x, nbl_y + 400, 200)
+box("met4", nbl_x - 300, nbl_y + 100, divider_x0 + 300, nbl_y + 700)
 
 box("boundary", 0, 0, width, height)
 layout.write(sys.argv[1])
