@@ -440,9 +440,9 @@ driver_p = DriverRow("p", [
 
 # Tracks are numbered from each row into the channel, nets sharing a track lie apart along it.
 # Jumpers (x in um) join a net's nmos and pmos tracks in met3. The plate track holds nothing else,
-# so it can run out to the capacitors beside the driver without meeting another net. Every matched sense net keeps one track
-# on each side, and the pairs are nested about int1 and int2, so each net has its twin's
-# neighbours and the extracted loads of a pair differ by under 1 fF.
+# so it runs out to the capacitors beside the driver without meeting another net. Every matched
+# sense net keeps one track on each side, and the pairs are nested about int1 and int2, so each net
+# has its twin's neighbours and the extracted loads of a pair differ by under 1 fF.
 SENSE_TRACKS = {
     "n": [["tail"], ["set", "reset"], ["DOUT"], ["out_n"], ["int1"], ["int2"], ["out_p"], ["dout_n"], ["SAE"],
           ["BL", "BLB"]],
