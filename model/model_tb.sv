@@ -61,6 +61,23 @@ module model_tb;
 
   always @(dout) t_dout = $realtime;
 
+  // Word line at 50% to a bitline split, by bisection of the model's own swing
+  function automatic real bitline_split_ns(input real split);
+    real low, high, middle;
+    low  = 0.0;
+    high = 0.001;
+    while (macro.bitline_dv(high) < split) begin
+      if (high > 1.0e3) return -1.0;
+      high = 2.0 * high;
+    end
+    repeat (60) begin
+      middle = (low + high) / 2.0;
+      if (macro.bitline_dv(middle) < split) low = middle;
+      else                                   high = middle;
+    end
+    return high;
+  endfunction
+
   initial begin
     // the first rising edge after reset is E0 of a slot
     repeat (2) @(posedge clk);
@@ -73,6 +90,10 @@ module model_tb;
     check(16'h5555);
     $display("model_read_access_ns = %0.4f", t_dout - t_edge);
     $display("model_nbl_v = %0.4f", macro.v_bitline_min);
+    if (bitline_split_ns(`MODEL_BITLINE_LOW * vdd) > 0.0)
+      $display("model_bitline_low_ns = %0.6f", bitline_split_ns(`MODEL_BITLINE_LOW * vdd));
+    if (bitline_split_ns(`MODEL_BITLINE_HIGH * vdd) > 0.0)
+      $display("model_bitline_high_ns = %0.6f", bitline_split_ns(`MODEL_BITLINE_HIGH * vdd));
     $display("model_violations = %0d", macro.violations);
     $display("model_errors = %0d", errors + macro.violations);
     $finish;

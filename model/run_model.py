@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------------------------
 # run_model.py  block runs, the real-number model and a transistor read
 # ------------------------------------------------------------------------------------------------
-"""The model bench: simulates the blocks at one corner, runs the model with their figures, and
-compares its read access with a whole-path transistor read at the same corner.
+"""The model bench: simulates the blocks at one corner, runs the model and the controller's bench
+with their figures, and compares the model's read access and bitline development with a whole-path
+transistor read at the same corner.
 
 Run by signoff as a command bench, in the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP set. Exits 1 when any simulation fails.
@@ -32,6 +33,13 @@ END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 # least differential that the model senses: six sigmas of the offset limit
 SENSE_SIGMAS = 6
 OFFSET_SIGMA_V = 0.008
+
+# Bitline development is timed from the word line at half swing to splits of 10% and 50% of the
+# supply, the two points of the bitline block's fit. Only the 50% interval is judged. The 10% split
+# comes 50 to 150 ps after the word line, inside its edge, where the read's time points lie 50 to
+# 90 ps apart, so that interval is printed and not judged.
+BITLINE_SHARES = (0.1, 0.5)
+WORD_LINE = "xm.wl10"
 
 
 class BenchError(Exception):
@@ -179,12 +187,19 @@ def model_parameters(blocks, vdd):
 # Model run
 # ------------------------------------------------------------------------------------------------
 
-def run_model(parameters, vdd, work):
+def write_parameters(parameters, vdd, work):
     lines = ["// corner_parameters.svh: written by model/run_model.py for one corner"]
     overrides = ", ".join(f".{name}({value:.6g})" for name, value in parameters.items())
     lines.append(f"`define MODEL_PARAMETERS {overrides}")
     lines.append(f"`define MODEL_VDD {vdd:.6g}")
+    lines.append(f"`define MODEL_BITLINE_LOW {BITLINE_SHARES[0]:.6g}")
+    lines.append(f"`define MODEL_BITLINE_HIGH {BITLINE_SHARES[1]:.6g}")
     (work / "corner_parameters.svh").write_text("\n".join(lines) + "\n")
+
+
+def run_model(parameters, vdd, work):
+    """Read access, assist depth and bitline development time of the model at one corner."""
+    write_parameters(parameters, vdd, work)
 
     binary = work / "model_tb.vvp"
     compile_command = ["iverilog", "-g2012", "-I", str(work), "-o", str(binary),
@@ -201,7 +216,38 @@ def run_model(parameters, vdd, work):
     figures = printed_figures(result.stdout)
     if figures.get("model_errors", 1) != 0:
         raise BenchError(f"model read back wrong data, see {work / 'model_run.log'}")
-    return need(figures, ["model_read_access_ns", "model_nbl_v"], "model")
+    names = ["model_read_access_ns", "model_nbl_v", "model_bitline_low_ns", "model_bitline_high_ns"]
+    access, nbl, low, high = need(figures, names, "model")
+    return access, nbl, (low, high)
+
+
+def run_ctrl_bench(parameters, vdd, work):
+    """Failures of the controller's bench against the model on this corner's parameters."""
+    write_parameters(parameters, vdd, work)
+    binary = work / "ctrl_model_tb.vvp"
+    log = work / "ctrl_model_tb.log"
+    compile_command = ["iverilog", "-g2012", "-DMODEL_CORNER", "-I", str(work), "-o", str(binary),
+                       str(ROOT / "benches/ctrl/ctrl_model_tb.sv"),
+                       str(ROOT / "model/antler_buffer_model.sv"), str(ROOT / "rtl/antler_ctrl.sv")]
+    result = subprocess.run(compile_command, cwd=work, capture_output=True, text=True)
+    (work / "ctrl_model_tb.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"controller bench did not compile, see {work / 'ctrl_model_tb.compile.log'}")
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=work, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"controller bench stopped with an error, see {log}")
+    return bench_failures(result.stdout, log)
+
+
+def bench_failures(text, log):
+    counts = [line for line in text.splitlines() if line.startswith("failures")]
+    if len(counts) != 1:
+        raise BenchError(f"controller bench printed {len(counts)} failure counts, not one, see {log}")
+    match = re.fullmatch(r"failures = (\d+)", counts[0].strip())
+    if not match:
+        raise BenchError(f"controller bench printed '{counts[0].strip()}', see {log}")
+    return int(match.group(1))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -219,9 +265,62 @@ def transistor_read(env, work):
     return access_ns
 
 
+def bitline_split_ns(columns, start_s, word, split_v):
+    """Word line at half swing to the slowest column's bitlines split by split_v, in ns.
+
+    columns holds time, vdd, the word line and bl0 to blb15; start_s is the access clock edge. Each
+    column must split in the direction of its bit of word (a 1 pulls BLB down).
+    """
+    needed = ["time", "vdd", WORD_LINE]
+    needed += [f"xm.{line}{bit}" for bit in range(ap.BITS) for line in ("bl", "blb")]
+    missing = [name for name in needed if name not in columns]
+    if missing:
+        raise BenchError(f"bitline record lacks {' '.join(missing)}")
+    time = columns["time"]
+    if len(time) < 2 or any(b <= a for a, b in zip(time, time[1:])):
+        raise BenchError("bitline record: time does not increase")
+    supply = sorted(columns["vdd"])[len(columns["vdd"]) // 2]
+    if not 0 < split_v < supply:
+        raise BenchError(f"split {split_v} V is not inside the supply of {supply} V")
+
+    rises = [t for t in wrdata.crossings(time, columns[WORD_LINE], supply / 2) if t >= start_s]
+    if not rises:
+        raise BenchError("the word line never rose through half the supply")
+    opened = rises[0]
+
+    slowest = 0.0
+    for bit in range(ap.BITS):
+        sign = 1.0 if (word >> bit) & 1 else -1.0
+        split = [sign * (high - low)
+                 for high, low in zip(columns[f"xm.bl{bit}"], columns[f"xm.blb{bit}"])]
+        if abs(wrdata.value_at(time, split, opened)) >= split_v:
+            raise BenchError(f"column {bit} was already split when the word line opened")
+        reached = [t for t in wrdata.crossings(time, split, split_v) if t > opened]
+        if not reached:
+            raise BenchError(f"column {bit} never split by {split_v} V towards its data")
+        slowest = max(slowest, reached[0] - opened)
+    return slowest * 1e9
+
+
+def transistor_bitline(work):
+    columns = wrdata.read_columns(work / "model_bitlines.dat", min_rows=2)
+    for name in ("time", "clk", "vdd"):
+        if name not in columns:
+            raise BenchError(f"bitline record lacks {name}")
+    supply = sorted(columns["vdd"])[len(columns["vdd"]) // 2]
+    ((slot, _row, word),) = ap.expected_reads(ap.model_read(), ap.PRELOAD["model_read"])
+    nominal = ap.slot_start_ns(slot) * 1e-9
+    edges = [t for t in wrdata.crossings(columns["time"], columns["clk"], supply / 2)
+             if nominal <= t <= nominal + macro_reads.EDGE_WINDOW_NS * 1e-9]
+    if not edges:
+        raise BenchError("bitline record has no access clock edge")
+    return tuple(bitline_split_ns(columns, edges[0], word, share * supply)
+                 for share in BITLINE_SHARES)
+
+
 def error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0:
-        raise BenchError("transistor read access is not positive")
+        raise BenchError("transistor figure is not positive")
     return abs(model_ns - transistor_ns) / transistor_ns * 100.0
 
 
@@ -246,9 +345,13 @@ def main():
             "wm": run_deck("wm", "benches/wm.sp", env, work),
         }
         parameters, _half_ns = model_parameters(blocks, vdd)
-        model_ns, model_nbl = run_model(parameters, vdd, work)
+        model_ns, model_nbl, model_bitline_ns = run_model(parameters, vdd, work)
+        ctrl_failures = run_ctrl_bench(parameters, vdd, work)
         transistor_ns = transistor_read(env, work)
         error = error_pct(model_ns, transistor_ns)
+        transistor_bitline_ns = transistor_bitline(work)
+        bitline_low_error = error_pct(model_bitline_ns[0], transistor_bitline_ns[0])
+        bitline_error = error_pct(model_bitline_ns[1], transistor_bitline_ns[1])
     except (BenchError, macro_reads.BadInput, wrdata.WrdataError, OSError, ValueError) as problem:
         print(f"run_model: {problem}", file=sys.stderr)
         return 1
@@ -258,6 +361,13 @@ def main():
     print(f"read_access_error_pct = {error:.3f}")
     print(f"assist_depth_v = {model_nbl:.4f}")
     print(f"write_margin_mv = {parameters['WM_MV']:.2f}")
+    print(f"model_bitline_low_ns = {model_bitline_ns[0]:.4f}")
+    print(f"transistor_bitline_low_ns = {transistor_bitline_ns[0]:.4f}")
+    print(f"model_bitline_high_ns = {model_bitline_ns[1]:.4f}")
+    print(f"transistor_bitline_high_ns = {transistor_bitline_ns[1]:.4f}")
+    print(f"bitline_low_error_pct = {bitline_low_error:.3f}")
+    print(f"bitline_error_pct = {bitline_error:.3f}")
+    print(f"ctrl_failures = {ctrl_failures}")
     return 0
 
 
