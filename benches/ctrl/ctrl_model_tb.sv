@@ -4,6 +4,15 @@
 
 `timescale 1ns / 1ps
 
+// Without MODEL_CORNER the model keeps its typed defaults (antler_buffer_model.sv). They are round
+// figures, not any corner's block runs, and their read settles 3.8 ns after E0 at 1.4 V and 1.8 V
+// alike, about the typical corner's access. The model bench compiles this bench with MODEL_CORNER
+// and its corner_parameters.svh on the include path, so that the model runs on that corner's
+// fitted block figures at the corner's supply.
+`ifdef MODEL_CORNER
+`include "corner_parameters.svh"
+`endif
+
 // ------------------------------------------------------------------------------------------------
 // Controller and model at one supply
 // ------------------------------------------------------------------------------------------------
@@ -20,6 +29,7 @@ module ctrl_model_run #(
   localparam realtime HALF         = PERIOD / 2;
   localparam realtime SLOT         = 4 * PERIOD;
   localparam realtime ACCESS_LIMIT = 8.0;
+  localparam realtime SETTLE_SLACK = 0.1;
 
   typedef enum int {IDLE, READ, WRITE} kind_t;
 
@@ -40,9 +50,15 @@ module ctrl_model_run #(
 
   real vdd = SUPPLY;
 
+`ifdef MODEL_CORNER
+  antler_buffer_model #(`MODEL_PARAMETERS) macro (
+    .VDD(vdd), .PRE_N, .WLE, .WDE, .BOOST, .SAE, .A_Q, .D_Q, .DOUT
+  );
+`else
   antler_buffer_model macro (
     .VDD(vdd), .PRE_N, .WLE, .WDE, .BOOST, .SAE, .A_Q, .D_Q, .DOUT
   );
+`endif
 
   int     failures = 0;
   bit     done     = 1'b0;
@@ -197,10 +213,33 @@ module ctrl_model_run #(
 
   bit holding = 1'b0;
 
+  // DOUT is checked when the model settles a read with SAE at its planned E0.5, plus a little
+  // slack, and never later than the access limit. A fixed E0 + 8 ns let an SAE half a phase late
+  // pass wherever the model reads in under 5.5 ns.
+  realtime settle_deadline = ACCESS_LIMIT;
+
+  function automatic realtime planned_settle();
+    realtime sense_at, close_at;
+    real     dv;
+    sense_at = HALF + macro.T_SAE;
+    close_at = 2 * HALF + macro.T_WL;
+    dv = macro.bitline_dv(((sense_at < close_at) ? sense_at : close_at) - macro.T_WL);
+    return sense_at + macro.sense_delay((dv > 1e-6) ? dv : 1e-6);
+  endfunction
+
+  // the model's VDD port settles in the first time step
+  initial begin
+    #0.5;
+    settle_deadline = planned_settle() + SETTLE_SLACK;
+    if (settle_deadline > ACCESS_LIMIT) settle_deadline = ACCESS_LIMIT;
+    $display("%0.2f V: DOUT checked at E0 + %0.3f ns", SUPPLY, settle_deadline);
+  end
+
   task automatic check_dout(input logic [3:0] address);
     if (!known[address]) fail($sformatf("read of word %0d, which holds no known data", address));
     else if (DOUT !== memory[address])
-      fail($sformatf("DOUT %h at E0 + 8 ns, word %0d holds %h", DOUT, address, memory[address]));
+      fail($sformatf("DOUT %h at E0 + %0.3f ns, word %0d holds %h", DOUT, settle_deadline, address,
+                     memory[address]));
     holding = 1'b1;
   endtask
 
@@ -244,6 +283,20 @@ module ctrl_model_run #(
     data_expected    = data;
   endtask
 
+  // The DOUT check of a read falls between the half-phase samples, wherever the corner puts it
+  bit         dout_due = 1'b0;
+  realtime    dout_due_at;
+  logic [3:0] dout_address;
+
+  task automatic advance_to(input realtime at);
+    if (dout_due && dout_due_at <= at) begin
+      if (dout_due_at > $realtime) #(dout_due_at - $realtime);
+      check_dout(dout_address);
+      dout_due = 1'b0;
+    end
+    #(at - $realtime);
+  endtask
+
   task automatic access(input kind_t kind, input bit assist, input logic [3:0] address,
                         input logic [15:0] data);
     realtime e0;
@@ -251,16 +304,15 @@ module ctrl_model_run #(
 
     #(e0 - 1.0 - $realtime);
     present(kind, assist, address, data);
+    dout_due     = (kind == READ);
+    dout_due_at  = e0 + settle_deadline;
+    dout_address = address;
 
     for (int half = 0; half < 8; half++) begin
-      #(e0 + half * HALF + 1.0 - $realtime);
+      advance_to(e0 + half * HALF + 1.0);
       if (half < 7) scramble_inputs();
-      #0.25;
+      advance_to(e0 + half * HALF + 1.25);
       sample(kind, assist, half);
-      if (kind == READ && half == 2) begin
-        #(e0 + ACCESS_LIMIT - $realtime);
-        check_dout(address);
-      end
     end
 
     if (kind == WRITE) begin
@@ -407,6 +459,18 @@ module ctrl_model_tb;
 
   always #2.5 CLK = ~CLK;
 
+`ifdef MODEL_CORNER
+  localparam bit CORNER_ASSIST = (`MODEL_VDD <= 1.5);
+
+  ctrl_model_run #(.SUPPLY(`MODEL_VDD), .ASSIST_USED(CORNER_ASSIST),
+                   .SEED(CORNER_ASSIST ? 101 : 202)) corner_supply (.CLK);
+
+  initial begin
+    wait (corner_supply.done);
+    $display("failures = %0d", corner_supply.failures);
+    $finish;
+  end
+`else
   ctrl_model_run #(.SUPPLY(1.4), .ASSIST_USED(1'b1), .SEED(101)) low_supply     (.CLK);
   ctrl_model_run #(.SUPPLY(1.8), .ASSIST_USED(1'b0), .SEED(202)) typical_supply (.CLK);
 
@@ -415,6 +479,7 @@ module ctrl_model_tb;
     $display("failures = %0d", low_supply.failures + typical_supply.failures);
     $finish;
   end
+`endif
 
   // Watchdog in simulated time, about ten times the sequence
   initial begin
