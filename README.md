@@ -90,9 +90,10 @@ contents are to be kept, because a reset aborts an access with its word line sti
 The real-number model composes its read access from block runs at the corner (controller to SAE
 including the half phase, word line, bitline swing, sense and output), carries the assist depth and
 write margin of the column's own runs, and counts the controller's protocol slips. Its bench
-(`model/run_model.py`) compares it at every corner with a 30 ns whole-path transistor read. The
-controller is checked against the model by `benches/ctrl/` in Icarus and taken through the kit's
-stock OpenROAD flow by `flow/run_flow.sh`.
+(`model/run_model.py`) compares its read access and its bitline development with a 30 ns
+whole-path transistor read at every corner, and runs the controller's bench against the model on
+that corner's fitted figures. The controller is also checked against the model's typed defaults by
+`benches/ctrl/` in Icarus and taken through the kit's stock OpenROAD flow by `flow/run_flow.sh`.
 
 ## 4 Results
 
