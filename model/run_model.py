@@ -35,9 +35,8 @@ SENSE_SIGMAS = 6
 OFFSET_SIGMA_V = 0.008
 
 # Bitline development is timed from the word line at half swing to splits of 10% and 50% of the
-# supply, the two points of the bitline block's fit. Only the 50% interval is judged. The 10% split
-# comes 50 to 150 ps after the word line, inside its edge, where the read's time points lie 50 to
-# 90 ps apart, so that interval is printed and not judged.
+# supply, the two points of the bitline block's fit. The 50% interval is judged, and the 10% one is
+# printed beside it.
 BITLINE_SHARES = (0.1, 0.5)
 WORD_LINE = "xm.wl10"
 
