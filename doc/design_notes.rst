@@ -873,7 +873,9 @@ The model is compared with a whole-path transistor read at the same corner
 (``model/blocks/read.sp``): the controller and macro as in the macro bench, reading row 10
 (0x5555) from a preloaded array with the DOUT latches at 0xAAAA
 (``benches/inc/initial_model_read.inc``), so that every bit moves, 30 ns in all. Its read access is scored by ``scripts/macro_reads.py`` exactly as the macro bench scores its
-reads, and the model is given none of it.
+reads, and the model is given none of it. The same read saves row 10's word line and the 16 bitline
+pairs, against which the model's bitline development is compared (note 8.5). The model bench also
+runs the controller's bench against the model on the corner's fitted figures (note 8.6).
 
 8.1 Sense point lost on floating bitlines
 -----------------------------------------
@@ -886,7 +888,8 @@ exceeds by a wide margin (the bitlines have swung fully by the time SAE arrives)
 8.2 Agreement
 -------------
 
-The model bench in the CI run of commit 0dd9493 gave the figures below. The model reads early at
+The model bench in the CI run of commit 0dd9493 gave the figures below, and the runs of notes 8.5
+and 8.6 gave the same read access figures. The model reads early at
 every corner, by 1.3 to 4.5%. It leaves out the kickback that takes the high bitline down by
 442 mV at ss_cold (section 7.2) and the worst of 16 DOUT bits. In the
 CI run of commit 1ac16ee, before its block runs loaded SAE with the extracted pin charge (note
@@ -924,6 +927,118 @@ already high in that time step; the model also took the open row from A_Q at the
 same race. The row is now taken when the model's word line rises, T_WL later, and the address check
 looks at WLE 1 ps late, so an address change at the edge that raises WLE is not counted. The
 controller's bench still requires the model to flag the reset inside a write.
+
+8.5 Bitline development
+-----------------------
+
+Every corner's bitlines have swung fully when SAE reaches the columns, so a bitline block off by a
+factor of two moved the model's read access by less than 1%, and row model_read_access could not
+see T_BL and TAU_BL. The model bench therefore also times the bitline development. In the model the
+interval runs from its word line at 50% to a bitline split of half the supply, T_BL + TAU_BL ln 2,
+found by bisection of the model's own swing (``model/model_tb.sv``). In the transistor read,
+``model/run_model.py`` takes it from the first rise of row 10's word line through VDD/2 after the
+access edge to the slowest of the 16 columns, each split in the direction of its stored bit. Row
+model_bitline_error_pct holds the absolute error to 15% at every corner.
+
+The interval to a split of 10% of the supply, the fit's lower point, is printed beside it
+(``bitline_low_error_pct``) and is not judged, because the model misses it by more than 15% at tt
+and fs_hot, a shortfall of the bitline block that this release leaves open (below). A split of 100 mV, tried first, ends about 30 ps
+after the word line at ff_hot, on the word line's own edge, where the read's time points lie about
+50 ps apart. It read 27.2 ps at the read's 250 ps step and 31.2 ps at a 62.5 ps step, against
+33.4 ps in the model, so it was dropped.
+
+The figures below come from ``signoff sim signoff/antler_buffer.toml model --corner CORNER`` on
+commit ce3d8b8, the model against the transistor read (schematic cells and row decoder, extracted
+column). The model develops its bitlines early at every corner, and at the 10% point by more than
+15% at tt and fs_hot.
+
+=========  ===============  ===============  ===============  ===============  ==========
+Corner     Model, 10%       Read, 10%        Model, 50%       Read, 50%        Error, 50%
+=========  ===============  ===============  ===============  ===============  ==========
+tt         54.0 ps          69.6 ps          215.2 ps         238.3 ps         9.7%
+ss_cold    144.6 ps         149.5 ps         418.3 ps         439.4 ps         4.8%
+ff_hot     46.7 ps          54.8 ps          194.8 ps         211.1 ps         7.7%
+sf_cold    106.9 ps         110.0 ps         296.1 ps         324.4 ps         8.7%
+fs_hot     60.2 ps          74.9 ps          258.0 ps         279.5 ps         7.7%
+=========  ===============  ===============  ===============  ===============  ==========
+
+The read was run again by hand with a 62.5 ps step at ss_cold and ff_hot (about 65 CPU-seconds
+each against about 40). The 50% interval moved from 439.4 to 437.2 ps and from 211.1 to 208.2 ps,
+the 10% interval from 149.5 to 152.4 ps and from 54.8 to 54.5 ps, and the read access from 6.8326
+to 6.7360 ns and from 3.7359 to 3.6504 ns. Both intervals are therefore known to about 2%, and the
+errors of the 10% point at tt (22.4%) and fs_hot (19.7%) belong to the model. Two causes were
+found in the bitline block and not corrected in this release. Its word line carries 25 fF for the
+other 15 cells of the row but not the 7.2 fF of word-line wire in ``netlists/array.sp``, and with
+that wire the block's 10% interval at tt grew from 54.0 to 57.6 ps. Its column reads a 1, while the
+read's slowest columns read a 0 (69.6 ps against 66.1 ps for the columns that read a 1, at tt).
+
+With the fitted figures of ss_cold and ff_hot, a bitline block scaled by 2 or by 0.5, and TAU_BL
+alone scaled either way, move the judged interval by more than 15% (``tests/test_run_model.py``).
+T_BL alone is 20 to 95 ps. Doubled, it moves the interval by 23 to 25% at ss_cold and sf_cold but
+by 10 to 12% at tt, ff_hot and fs_hot, so the row catches it at the cold corners only. The tests
+keep that case as a listed miss.
+
+8.6 Controller bench at the corners
+-----------------------------------
+
+The controller's bench (section 9) runs the model on its typed defaults. These are round figures,
+not any corner's block runs, and their read settles 3.8 ns after E0 at 1.4 V and 1.8 V alike,
+against 6.67 ns in the model at ss_cold. The bench checked DOUT at E0 + 8 ns, so an SAE half a
+phase late passed that check wherever the model read in under 5.5 ns.
+
+The model bench now compiles the same bench with ``MODEL_CORNER`` and the corner's fitted
+parameters, and runs it at the corner's supply alone (ASSIST at random at 1.4 V, low at 1.8 and
+1.95 V), printing its failures as ``model.ctrl_failures`` (row model_ctrl_failures, none allowed).
+In both builds DOUT is now checked when the model settles a read whose SAE rises at E0.5, plus
+0.1 ns, and never later than E0 + 8 ns. The runs of note 8.5 gave the checks and counts below.
+
+=========  ========  ====================  ========
+Corner     Supply    DOUT checked at       Failures
+=========  ========  ====================  ========
+tt         1.80 V    E0 + 3.878 ns         0
+ss_cold    1.40 V    E0 + 6.771 ns         0
+ff_hot     1.95 V    E0 + 3.667 ns         0
+sf_cold    1.40 V    E0 + 6.488 ns         0
+fs_hot     1.95 V    E0 + 3.701 ns         0
+=========  ========  ====================  ========
+
+On the typed defaults the check falls at E0 + 3.900 ns, and ``bash benches/ctrl/run_ctrl.sh``
+printed ``failures = 0``. With ``tests/faults/ctrl_sae_rising.patch`` applied to a copy it printed
+``failures = 1682``: the 1144 SAE samples that failed with the check at E0 + 8 ns and 538 DOUT
+checks.
+The same patch was applied to a copy of the project, whose built controller netlist it leaves as
+built, as signoff does for the fault entries ``ctrl_sae_rising`` and ``ctrl_sae_rising_corners``.
+``signoff sim signoff/antler_buffer.toml model --corner ss_cold`` and ``--corner sf_cold`` on that
+copy printed ``ctrl_failures = 1168`` at both corners: 598 SAE samples, 285 DOUT checks and 285 DOUT changes
+before the next read's SAE. Row model_read_access failed there too (34.2% and 37.4%),
+because the model read late behind the patched controller and the transistor read did not.
+
+8.7 Cost of the model bench
+---------------------------
+
+The additions run in Icarus and in the existing transistor read, which saves 33 more nodes. The
+CPU time (user and system) of ``signoff sim signoff/antler_buffer.toml model --corner CORNER``,
+extraction included, was measured before (commit e401a43) and after (commit ce3d8b8) on a shared
+machine, whose load moves such figures by several seconds.
+
+=========  ==========  ==========
+Corner     Before      After
+=========  ==========  ==========
+tt         75.9 s      78.6 s
+ss_cold    76.4 s      89.2 s
+ff_hot     66.8 s      70.2 s
+sf_cold    62.5 s      78.9 s
+fs_hot     71.6 s      80.5 s
+Total      353.2 s     397.4 s
+=========  ==========  ==========
+
+The parts were also timed on their own. The controller's bench at a corner takes 0.19 CPU-seconds
+in Icarus. The transistor read at tt, run with and without the 33 saved nodes side by side, took
+35.3 against 32.2 s and, in a second pair, 47.1 against 49.6 s, so its extra cost is lost in the
+machine's spread. The added work is therefore a few CPU-seconds a corner, and most of the 44 s
+between the totals above is load. The fault entry ``ctrl_sae_rising_corners`` reruns the model
+bench at its five corners, about 6.6 CPU-minutes (81.9 s at ss_cold and 85.0 s at sf_cold on the
+patched copy).
 
 9 Controller bench and routed flow
 ==================================
