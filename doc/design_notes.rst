@@ -112,8 +112,9 @@ lift the plate on BOOST.
 3.3 Boost capacitor too large
 -----------------------------
 
-A 2.7 um square capacitor gave -0.419 V at ff, 1.5 V, -40 C, cap high, below the -0.40 V limit.
-A 2.4 um square gives -0.362 V there and -0.245 V at ss, 1.4 V, -40 C, cap low (assist bench).
+A 2.7 um square capacitor gave -0.419 V at ff, 1.5 V, -40 C, cap high, below the -0.40 V limit,
+and a 2.4 um square left the kick too shallow at the low MIM corner (note 3.17). The kick is now
+set by a pair of capacitors.
 
 3.4 Offset from the output latch
 --------------------------------
@@ -388,6 +389,55 @@ On the present drawing at sf_cold, its worst corner, a quarter of the step
 with every sample's two offsets within 0.01 mV. The bench takes about 12.5 CPU-seconds a sample
 against 5.7 before, because each sample now runs two searches of 40 ns trials.
 
+3.17 Kick bled at the low MIM corner
+-----------------------------------
+
+At fs, 1.4 V, -40 C with the MIM low (corner fs_cold_mim_low), the worst cell of 20 wrote at
+287.5 mV with the assist and at 287.5 mV without it, against 512.5 mV with the MIM high
+(``signoff sim signoff/antler_buffer.toml wm wm_noassist --corner fs_cold_mim_low --samples 20``,
+extracted column of the release with the 2.4 um capacitor). On that cell (sample 5) at 325 mV below
+VDD the first write stalled with Q at 1.09 V. The kick took BL to only -0.116 V, because the cell's
+pull-up fed the floating NBL node through the access device, and within 1 ns the node had charged
+above ground (BL +0.091 V at 8 ns against +0.013 V with the clamp on). The assist then weakened the
+write for the rest of the pulse. A 2.7 um capacitor alone passed 400 mV below VDD but still failed
+at 325 mV, so pass and fail were not monotonic in the word-line level there and a bisection could
+miss the failing band. A larger single capacitor also breaks the -0.40 V bound at the cap-high
+corner (note 3.3).
+
+The NBL node now carries a divider capacitor to VSS beside the boost capacitor, both cap_mim_m3_1
+(3.55 um and 4.3 um square, drawn beside the driver in the same column outline). The kick is
+VDD * Cb / (Cb + Cd + Cpar), so it follows the ratio of two MIM devices more than the MIM corner,
+and the node holds about twice the charge of the 2.4 um capacitor alone, which the cell bleeds away
+more slowly. Cb and Cd were sized to keep the deepest point where it was. On the drawn column
+(``signoff sim signoff/antler_buffer.toml assist --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
+extracted) the NBL node reaches -0.368 V and BL -0.312 V at ff, 1.5 V, 125 C, against -0.361 and
+-0.292 V before, and BL reaches -0.247 V at fs_cold_mim_low at 1.4 V. WL minus BL stays at
+1.9655 V at most (ss_cold, 1.95 V, -40 C, no kick) and every unselected cell is kept.
+
+The assist now adds margin at the worst cell of every corner. The figures below are the worst
+cell with the assist (wm) and the same sample without it (wm_noassist), two writes a trial, at
+1.4 V, -40 C (``signoff sim signoff/antler_buffer.toml wm wm_noassist --samples 20``, and at
+fs_cold_mim_low with ``--at halvings=6`` for wm_noassist, extracted column). Over all 120 samples
+the assist added 206 to 375 mV.
+
+=================  ===========  ===========  ===========  ================
+Corner             With assist  Same cell,   Added        Worst without
+                   (mV)         no assist    (mV)         assist (mV)
+=================  ===========  ===========  ===========  ================
+tt                 737.5        437.5        300          437.5
+ss_cold            662.5        437.5        225          437.5
+ff_hot             737.5        437.5        300          437.5
+sf_cold            812.5        587.5        225          587.5
+fs_hot (MIM high)  587.5        287.5        300          287.5
+fs_cold_mim_low    540.6        315.6        225          315.6
+=================  ===========  ===========  ===========  ================
+
+The last line is searched to an 18.75 mV interval (row write_margin_mim_low), the others to 75 mV.
+A sweep of the word-line level in 25 to 50 mV steps on the worst cell at fs_cold_mim_low (sample
+13) and at fs_hot (sample 13) passed every level down to its threshold and failed every level below
+it, so the search sees a monotonic pass region. On sample 13 at fs_cold_mim_low the write of a 1
+(BLB driven) gives way first, 550 mV below VDD, while the write of a 0 holds down to 575 mV.
+
 4 Benches
 =========
 
@@ -502,6 +552,30 @@ stepped and the others held, mismatch off). The fixtures (``benches/saoff.sp``,
 ``flow/antler_ctrl.sdc`` now carry these figures, which slows the SAE, BOOST and WDE edges of the
 column benches and the model's block runs toward those of the whole macro. The whole-macro benches
 were not affected, because they hold all 16 columns.
+
+4.12 Writes of one polarity
+---------------------------
+
+The write benches held D at 0 with Q high, so only BL was driven low and kicked, the other half
+of each cell (its access device against the other pull-up) never had to give way, and the
+unselected cells were attacked through BL alone, although the drawn column is not symmetric there
+(BL shares a met2 track with the plate net). Each trial of the wm and wm_noassist benches now writes
+row 0 twice, 20 ns apart as the controller does: the value of the deck parameter ``data`` and then
+its inverse, from a start on the opposite value. A trial passes only when the first write has taken
+by the end of its slot and the second by the end of the run (``bisect_also_node`` in
+``benches/inc/bisect.sp``), so the one search finds the worse of the two writes. The other rows
+start on the same value as row 0.
+
+The assist bench writes a 0 and then a 1 over the same two slots, so the kick reaches BL and then
+BLB, and the unselected rows hold Q high on the odd rows and Q low on the even ones, so that each
+kick attacks seven or eight of them through its own bitline. bl_min_v and WL minus BL take the lower
+of the two bitlines at each time point, the bench names the bitline that set each figure, and an
+unselected cell is kept when it ends on the side that it started on.
+
+On the release's column the worst cell at fs_cold_mim_low read 287.5 mV with one write or two,
+but after the mend of note 3.17 the worst cell there fails first on its write of a 1. A trial now
+takes 39 ns instead of 19 ns, which makes a write-margin sample about 65% and an assist point about
+90% dearer (section 5.1).
 
 5 Run cost and convergence
 ==========================

@@ -198,7 +198,9 @@ class TwoWriteSearch(unittest.TestCase):
                          ("set bisect_also_at = 1e-9", "set bisect_also_at = late"),
                          ("set bisect_also_at = 1e-9\n", ""),
                          ("set bisect_also_high = 1", "set bisect_also_high = 2"),
-                         ("set bisect_also_high = 1\n", "")):
+                         ("set bisect_also_high = 1\n", ""),
+                         ("set bisect_also_high = 1\n",
+                          "set bisect_also_high = 1\nset bisect_probe = second\nset bisect_probe_at = 1.5e-9\n")):
             code, figures = run_case("column_bisect_two_writes.sp", [(old, new)])
             self.assertNotEqual(code, 0, new)
             self.assertNotIn("write_margin_mv", figures)

@@ -26,7 +26,8 @@
 * on that side of bisect_fraction of the supply at that time is a failed simulation (code 2), which
 * catches a set-up cycle that went the wrong way. With bisect_also_node, bisect_also_at and
 * bisect_also_high, a trial passes only if that node is also on that side at that time, so a
-* trial of two writes passes only when the first write took as well.
+* trial of two writes passes only when the first write took as well. Such a trial stops at that
+* time and resumes only if the node is on its side, and it takes no probe or guard.
 set bisect_status = 0
 let bisect_sentinel = -1e30
 
@@ -118,6 +119,12 @@ end
 set bisect_use_also = 0
 if $?bisect_also_node
   set bisect_use_also = 1
+  if $bisect_use_probe = 1
+    set bisect_status = 1
+  end
+  if $bisect_use_guard = 1
+    set bisect_status = 1
+  end
   let bisect_at = bisect_sentinel
   let bisect_at = $bisect_also_at + 0
   let bisect_ah = bisect_sentinel
@@ -169,7 +176,32 @@ if $bisect_status = 0
         alterparam $bisect_param = $bisect_x
         reset
       end
+      if $bisect_use_also = 1
+        stop when time > $bisect_also_at
+      end
       tran $bisect_tran
+
+      * the first check at its time, where a trial that fails it ends
+      set bisect_cut = 0
+      let bisect_also_side = 1
+      if $bisect_use_also = 1
+        let bisect_also = bisect_sentinel
+        let bisect_i = vecmax((time le $bisect_also_at) * vector(length(time)))
+        let bisect_also = v($bisect_also_node)[bisect_i] + (v($bisect_also_node)[bisect_i + 1] - v($bisect_also_node)[bisect_i]) * ($bisect_also_at - time[bisect_i]) / (time[bisect_i + 1] - time[bisect_i])
+        let bisect_sup = bisect_sentinel
+        let bisect_sup = v($bisect_supply)[length(v($bisect_supply)) - 1]
+        let bisect_also_side = (bisect_also gt $bisect_share * bisect_sup) = $bisect_also_high
+        delete all
+        if (bisect_also = bisect_sentinel) or (bisect_sup = bisect_sentinel)
+          set bisect_status = 2
+        else
+          if bisect_also_side = 1
+            resume
+          else
+            set bisect_cut = 1
+          end
+        end
+      end
 
       * judge the run, or mark it failed if it stopped early or lacks a node
       let bisect_last = bisect_sentinel
@@ -178,7 +210,7 @@ if $bisect_status = 0
       let bisect_sup = v($bisect_supply)[length(v($bisect_supply)) - 1]
       let bisect_stop = bisect_sentinel
       let bisect_stop = time[length(time) - 1]
-      let bisect_bad = (bisect_last = bisect_sentinel) + (bisect_sup = bisect_sentinel) + (bisect_stop lt 0.999 * $bisect_end)
+      let bisect_bad = (bisect_last = bisect_sentinel) + (bisect_sup = bisect_sentinel) + (bisect_stop lt 0.999 * $bisect_end) * ($bisect_cut = 0) + ($bisect_status ne 0)
 
       * probe and guard, interpolated between the time points either side (meas would print them)
       let bisect_probed = bisect_sentinel
@@ -193,14 +225,6 @@ if $bisect_status = 0
         let bisect_guarded = v($bisect_guard_node)[bisect_i] + (v($bisect_guard_node)[bisect_i + 1] - v($bisect_guard_node)[bisect_i]) * ($bisect_guard_at - time[bisect_i]) / (time[bisect_i + 1] - time[bisect_i])
         let bisect_guard_side = bisect_guarded gt $bisect_share * bisect_sup
         let bisect_bad = bisect_bad + (bisect_guarded = bisect_sentinel) + (bisect_guard_side ne $bisect_guard_high)
-      end
-      let bisect_also_side = 1
-      if $bisect_use_also = 1
-        let bisect_also = bisect_sentinel
-        let bisect_i = vecmax((time le $bisect_also_at) * vector(length(time)))
-        let bisect_also = v($bisect_also_node)[bisect_i] + (v($bisect_also_node)[bisect_i + 1] - v($bisect_also_node)[bisect_i]) * ($bisect_also_at - time[bisect_i]) / (time[bisect_i + 1] - time[bisect_i])
-        let bisect_bad = bisect_bad + (bisect_also = bisect_sentinel)
-        let bisect_also_side = (bisect_also gt $bisect_share * bisect_sup) = $bisect_also_high
       end
       if bisect_bad gt 0
         set bisect_status = 2
