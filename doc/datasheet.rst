@@ -12,8 +12,9 @@ antler_buffer datasheet
 antler_buffer is a 16-word by 16-bit single-port 6T SRAM macro on SKY130 for the header and
 descriptor scratchpad of a network-interface chip. It writes cleanly at 1.4 V, slow corner, -40 C,
 with a negative-bitline (NBL) write assist: during a write the driver's low side is kicked below
-ground through a cap_mim_m3_1 capacitor, which strengthens the access device against the cell's
-pull-up. The kick is bounded twice. WL minus BL must never exceed 1.98 V (10% above the nominal
+ground through a cap_mim_m3_1 boost capacitor, which strengthens the access device against the
+cell's pull-up. A second MIM capacitor from the driver's low side to ground divides the kick, so its
+depth follows the ratio of the two rather than the MIM corner. The kick is bounded twice. WL minus BL must never exceed 1.98 V (10% above the nominal
 1.8 V), and the written bitline must stay at or above -0.40 V, below which its n+ junctions begin
 to conduct when hot. A capacitive kick grows with VDD, so the chip raises the ASSIST pin only from
 1.4 to 1.5 V.

@@ -3,7 +3,7 @@
 antler_buffer is a 16-word by 16-bit single-port 6T SRAM macro on SKY130, made for the header and
 descriptor scratchpad of a network-interface chip. Its main figure is a clean write at 1.4 V, slow
 corner, -40 C, made possible by a negative-bitline (NBL) write assist that is kicked through a
-cap_mim_m3_1 capacitor. The assist is bounded by the reliability limit on WL minus BL (1.98 V) and
+cap_mim_m3_1 capacitor and divided against a second one. The assist is bounded by the reliability limit on WL minus BL (1.98 V) and
 by the forward bias of the bitline junction when hot (BL at least -0.40 V). The macro runs from 1.4
 to 1.95 V and from -40 to 125 C, with one access every 20 ns (four phases of a 200 MHz clock).
 
@@ -52,8 +52,8 @@ Each block is one file under `netlists/`. The table gives the files and their po
 | controller | rtl/antler_ctrl.sv | CLK RST_N CEN WEN A[3:0] D[15:0] ASSIST, and the macro's inputs |
 | model | model/antler_buffer_model.sv | the macro's inputs, VDD as a real, DOUT[15:0] |
 
-The column periphery (precharge, write driver with its cap_mim_m3_1 boost capacitor, and sense
-amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
+The column periphery (precharge, write driver with its cap_mim_m3_1 boost and divider capacitors,
+and sense amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
 amplifier is a cell of its own with each matched pair (input, latch nmos, latch pmos) in common
 centroid with end dummies, its matched nets on the same layers with equal via counts, and both
 rails strapped on both sides. `scripts/centroid.py` reads the gate centroids back from the GDS for
