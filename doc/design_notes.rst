@@ -115,8 +115,9 @@ lift the plate on BOOST.
 3.3 Boost capacitor too large
 -----------------------------
 
-A 2.7 um square capacitor gave -0.419 V at ff, 1.5 V, -40 C, cap high, below the -0.40 V limit.
-A 2.4 um square gives -0.362 V there and -0.245 V at ss, 1.4 V, -40 C, cap low (assist bench).
+A 2.7 um square capacitor gave -0.419 V at ff, 1.5 V, -40 C, cap high, below the -0.40 V limit,
+and a 2.4 um square left the kick too shallow at the low MIM corner (note 3.17). The kick is now
+set by a pair of capacitors.
 
 3.4 Offset from the output latch
 --------------------------------
@@ -391,6 +392,55 @@ On the present drawing at sf_cold, its worst corner, a quarter of the step
 with every sample's two offsets within 0.01 mV. The bench takes about 12.5 CPU-seconds a sample
 against 5.7 before, because each sample now runs two searches of 40 ns trials.
 
+3.17 Kick bled at the low MIM corner
+-----------------------------------
+
+At fs, 1.4 V, -40 C with the MIM low (corner fs_cold_mim_low), the worst cell of 20 wrote at
+287.5 mV with the assist and at 287.5 mV without it, against 512.5 mV with the MIM high
+(``signoff sim signoff/antler_buffer.toml wm wm_noassist --corner fs_cold_mim_low --samples 20``,
+extracted column of the release with the 2.4 um capacitor). On that cell (sample 5) at 325 mV below
+VDD the first write stalled with Q at 1.09 V. The kick took BL to only -0.116 V, because the cell's
+pull-up fed the floating NBL node through the access device, and within 1 ns the node had charged
+above ground (BL +0.091 V at 8 ns against +0.013 V with the clamp on). The assist then weakened the
+write for the rest of the pulse. A 2.7 um capacitor alone passed 400 mV below VDD but still failed
+at 325 mV, so pass and fail were not monotonic in the word-line level there and a bisection could
+miss the failing band. A larger single capacitor also breaks the -0.40 V bound at the cap-high
+corner (note 3.3).
+
+The NBL node now carries a divider capacitor to VSS beside the boost capacitor, both cap_mim_m3_1
+(3.55 um and 4.3 um square, drawn beside the driver in the same column outline). The kick is
+VDD * Cb / (Cb + Cd + Cpar), so it follows the ratio of two MIM devices more than the MIM corner,
+and the node holds about twice the charge of the 2.4 um capacitor alone, which the cell bleeds away
+more slowly. Cb and Cd were sized to keep the deepest point where it was. On the drawn column
+(``signoff sim signoff/antler_buffer.toml assist --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
+extracted) the NBL node reaches -0.368 V and BL -0.312 V at ff, 1.5 V, 125 C, against -0.361 and
+-0.292 V before, and BL reaches -0.247 V at fs_cold_mim_low at 1.4 V. WL minus BL stays at
+1.9655 V at most (ss_cold, 1.95 V, -40 C, no kick) and every unselected cell is kept.
+
+The assist now adds margin at the worst cell of every corner. The figures below are the worst
+cell with the assist (wm) and the same sample without it (wm_noassist), two writes a trial, at
+1.4 V, -40 C (``signoff sim signoff/antler_buffer.toml wm wm_noassist --samples 20``, and at
+fs_cold_mim_low with ``--at halvings=6`` for wm_noassist, extracted column). Over all 120 samples
+the assist added 206 to 375 mV.
+
+=================  ===========  ===========  ===========  ================
+Corner             With assist  Same cell,   Added        Worst without
+                   (mV)         no assist    (mV)         assist (mV)
+=================  ===========  ===========  ===========  ================
+tt                 737.5        437.5        300          437.5
+ss_cold            662.5        437.5        225          437.5
+ff_hot             737.5        437.5        300          437.5
+sf_cold            812.5        587.5        225          587.5
+fs_hot (MIM high)  587.5        287.5        300          287.5
+fs_cold_mim_low    540.6        315.6        225          315.6
+=================  ===========  ===========  ===========  ================
+
+The last line is searched to an 18.75 mV interval (row write_margin_mim_low), the others to 75 mV.
+A sweep of the word-line level in 25 to 50 mV steps on the worst cell at fs_cold_mim_low (sample
+13) and at fs_hot (sample 13) passed every level down to its threshold and failed every level below
+it, so the search sees a monotonic pass region. On sample 13 at fs_cold_mim_low the write of a 1
+(BLB driven) gives way first, 550 mV below VDD, while the write of a 0 holds down to 575 mV.
+
 4 Benches
 =========
 
@@ -505,6 +555,30 @@ stepped and the others held, mismatch off). The fixtures (``benches/saoff.sp``,
 ``flow/antler_ctrl.sdc`` now carry these figures, which slows the SAE, BOOST and WDE edges of the
 column benches and the model's block runs toward those of the whole macro. The whole-macro benches
 were not affected, because they hold all 16 columns.
+
+4.12 Writes of one polarity
+---------------------------
+
+The write benches held D at 0 with Q high, so only BL was driven low and kicked, the other half
+of each cell (its access device against the other pull-up) never had to give way, and the
+unselected cells were attacked through BL alone, although the drawn column is not symmetric there
+(BL shares a met2 track with the plate net). Each trial of the wm and wm_noassist benches now writes
+row 0 twice, 20 ns apart as the controller does: the value of the deck parameter ``data`` and then
+its inverse, from a start on the opposite value. A trial passes only when the first write has taken
+by the end of its slot and the second by the end of the run (``bisect_also_node`` in
+``benches/inc/bisect.sp``), so the one search finds the worse of the two writes. The other rows
+start on the same value as row 0.
+
+The assist bench writes a 0 and then a 1 over the same two slots, so the kick reaches BL and then
+BLB, and the unselected rows hold Q high on the odd rows and Q low on the even ones, so that each
+kick attacks seven or eight of them through its own bitline. bl_min_v and WL minus BL take the lower
+of the two bitlines at each time point, the bench names the bitline that set each figure, and an
+unselected cell is kept when it ends on the side that it started on.
+
+On the release's column the worst cell at fs_cold_mim_low read 287.5 mV with one write or two,
+but after the mend of note 3.17 the worst cell there fails first on its write of a 1. A trial now
+takes 39 ns instead of 19 ns, which makes a write-margin sample about 65% and an assist point about
+90% dearer (section 5.1).
 
 5 Run cost and convergence
 ==========================
@@ -879,7 +953,9 @@ The model is compared with a whole-path transistor read at the same corner
 (``model/blocks/read.sp``): the controller and macro as in the macro bench, reading row 10
 (0x5555) from a preloaded array with the DOUT latches at 0xAAAA
 (``benches/inc/initial_model_read.inc``), so that every bit moves, 30 ns in all. Its read access is scored by ``scripts/macro_reads.py`` exactly as the macro bench scores its
-reads, and the model is given none of it.
+reads, and the model is given none of it. The same read saves row 10's word line and the 16 bitline
+pairs, against which the model's bitline development is compared (note 8.5). The model bench also
+runs the controller's bench against the model on the corner's fitted figures (note 8.6).
 
 8.1 Sense point lost on floating bitlines
 -----------------------------------------
@@ -892,7 +968,8 @@ exceeds by a wide margin (the bitlines have swung fully by the time SAE arrives)
 8.2 Agreement
 -------------
 
-The model bench in the CI run of commit 0dd9493 gave the figures below. The model reads early at
+The model bench in the CI run of commit 0dd9493 gave the figures below, and the runs of notes 8.5
+and 8.6 gave the same read access figures. The model reads early at
 every corner, by 1.3 to 4.5%. It leaves out the kickback that takes the high bitline down by
 442 mV at ss_cold (section 7.2) and the worst of 16 DOUT bits. In the
 CI run of commit 1ac16ee, before its block runs loaded SAE with the extracted pin charge (note
@@ -930,6 +1007,118 @@ already high in that time step; the model also took the open row from A_Q at the
 same race. The row is now taken when the model's word line rises, T_WL later, and the address check
 looks at WLE 1 ps late, so an address change at the edge that raises WLE is not counted. The
 controller's bench still requires the model to flag the reset inside a write.
+
+8.5 Bitline development
+-----------------------
+
+Every corner's bitlines have swung fully when SAE reaches the columns, so a bitline block off by a
+factor of two moved the model's read access by less than 1%, and row model_read_access could not
+see T_BL and TAU_BL. The model bench therefore also times the bitline development. In the model the
+interval runs from its word line at 50% to a bitline split of half the supply, T_BL + TAU_BL ln 2,
+found by bisection of the model's own swing (``model/model_tb.sv``). In the transistor read,
+``model/run_model.py`` takes it from the first rise of row 10's word line through VDD/2 after the
+access edge to the slowest of the 16 columns, each split in the direction of its stored bit. Row
+model_bitline_error_pct holds the absolute error to 15% at every corner.
+
+The interval to a split of 10% of the supply, the fit's lower point, is printed beside it
+(``bitline_low_error_pct``) and is not judged, because the model misses it by more than 15% at tt
+and fs_hot, a shortfall of the bitline block that this release leaves open (below). A split of 100 mV, tried first, ends about 30 ps
+after the word line at ff_hot, on the word line's own edge, where the read's time points lie about
+50 ps apart. It read 27.2 ps at the read's 250 ps step and 31.2 ps at a 62.5 ps step, against
+33.4 ps in the model, so it was dropped.
+
+The figures below come from ``signoff sim signoff/antler_buffer.toml model --corner CORNER`` on
+commit ce3d8b8, the model against the transistor read (schematic cells and row decoder, extracted
+column). The model develops its bitlines early at every corner, and at the 10% point by more than
+15% at tt and fs_hot.
+
+=========  ===============  ===============  ===============  ===============  ==========
+Corner     Model, 10%       Read, 10%        Model, 50%       Read, 50%        Error, 50%
+=========  ===============  ===============  ===============  ===============  ==========
+tt         54.0 ps          69.6 ps          215.2 ps         238.3 ps         9.7%
+ss_cold    144.6 ps         149.5 ps         418.3 ps         439.4 ps         4.8%
+ff_hot     46.7 ps          54.8 ps          194.8 ps         211.1 ps         7.7%
+sf_cold    106.9 ps         110.0 ps         296.1 ps         324.4 ps         8.7%
+fs_hot     60.2 ps          74.9 ps          258.0 ps         279.5 ps         7.7%
+=========  ===============  ===============  ===============  ===============  ==========
+
+The read was run again by hand with a 62.5 ps step at ss_cold and ff_hot (about 65 CPU-seconds
+each against about 40). The 50% interval moved from 439.4 to 437.2 ps and from 211.1 to 208.2 ps,
+the 10% interval from 149.5 to 152.4 ps and from 54.8 to 54.5 ps, and the read access from 6.8326
+to 6.7360 ns and from 3.7359 to 3.6504 ns. Both intervals are therefore known to about 2%, and the
+errors of the 10% point at tt (22.4%) and fs_hot (19.7%) belong to the model. Two causes were
+found in the bitline block and not corrected in this release. Its word line carries 25 fF for the
+other 15 cells of the row but not the 7.2 fF of word-line wire in ``netlists/array.sp``, and with
+that wire the block's 10% interval at tt grew from 54.0 to 57.6 ps. Its column reads a 1, while the
+read's slowest columns read a 0 (69.6 ps against 66.1 ps for the columns that read a 1, at tt).
+
+With the fitted figures of ss_cold and ff_hot, a bitline block scaled by 2 or by 0.5, and TAU_BL
+alone scaled either way, move the judged interval by more than 15% (``tests/test_run_model.py``).
+T_BL alone is 20 to 95 ps. Doubled, it moves the interval by 23 to 25% at ss_cold and sf_cold but
+by 10 to 12% at tt, ff_hot and fs_hot, so the row catches it at the cold corners only. The tests
+keep that case as a listed miss.
+
+8.6 Controller bench at the corners
+-----------------------------------
+
+The controller's bench (section 9) runs the model on its typed defaults. These are round figures,
+not any corner's block runs, and their read settles 3.8 ns after E0 at 1.4 V and 1.8 V alike,
+against 6.67 ns in the model at ss_cold. The bench checked DOUT at E0 + 8 ns, so an SAE half a
+phase late passed that check wherever the model read in under 5.5 ns.
+
+The model bench now compiles the same bench with ``MODEL_CORNER`` and the corner's fitted
+parameters, and runs it at the corner's supply alone (ASSIST at random at 1.4 V, low at 1.8 and
+1.95 V), printing its failures as ``model.ctrl_failures`` (row model_ctrl_failures, none allowed).
+In both builds DOUT is now checked when the model settles a read whose SAE rises at E0.5, plus
+0.1 ns, and never later than E0 + 8 ns. The runs of note 8.5 gave the checks and counts below.
+
+=========  ========  ====================  ========
+Corner     Supply    DOUT checked at       Failures
+=========  ========  ====================  ========
+tt         1.80 V    E0 + 3.878 ns         0
+ss_cold    1.40 V    E0 + 6.771 ns         0
+ff_hot     1.95 V    E0 + 3.667 ns         0
+sf_cold    1.40 V    E0 + 6.488 ns         0
+fs_hot     1.95 V    E0 + 3.701 ns         0
+=========  ========  ====================  ========
+
+On the typed defaults the check falls at E0 + 3.900 ns, and ``bash benches/ctrl/run_ctrl.sh``
+printed ``failures = 0``. With ``tests/faults/ctrl_sae_rising.patch`` applied to a copy it printed
+``failures = 1682``: the 1144 SAE samples that failed with the check at E0 + 8 ns and 538 DOUT
+checks.
+The same patch was applied to a copy of the project, whose built controller netlist it leaves as
+built, as signoff does for the fault entries ``ctrl_sae_rising`` and ``ctrl_sae_rising_corners``.
+``signoff sim signoff/antler_buffer.toml model --corner ss_cold`` and ``--corner sf_cold`` on that
+copy printed ``ctrl_failures = 1168`` at both corners: 598 SAE samples, 285 DOUT checks and 285 DOUT changes
+before the next read's SAE. Row model_read_access failed there too (34.2% and 37.4%),
+because the model read late behind the patched controller and the transistor read did not.
+
+8.7 Cost of the model bench
+---------------------------
+
+The additions run in Icarus and in the existing transistor read, which saves 33 more nodes. The
+CPU time (user and system) of ``signoff sim signoff/antler_buffer.toml model --corner CORNER``,
+extraction included, was measured before (commit e401a43) and after (commit ce3d8b8) on a shared
+machine, whose load moves such figures by several seconds.
+
+=========  ==========  ==========
+Corner     Before      After
+=========  ==========  ==========
+tt         75.9 s      78.6 s
+ss_cold    76.4 s      89.2 s
+ff_hot     66.8 s      70.2 s
+sf_cold    62.5 s      78.9 s
+fs_hot     71.6 s      80.5 s
+Total      353.2 s     397.4 s
+=========  ==========  ==========
+
+The parts were also timed on their own. The controller's bench at a corner takes 0.19 CPU-seconds
+in Icarus. The transistor read at tt, run with and without the 33 saved nodes side by side, took
+35.3 against 32.2 s and, in a second pair, 47.1 against 49.6 s, so its extra cost is lost in the
+machine's spread. The added work is therefore a few CPU-seconds a corner, and most of the 44 s
+between the totals above is load. The fault entry ``ctrl_sae_rising_corners`` reruns the model
+bench at its five corners, about 6.6 CPU-minutes (81.9 s at ss_cold and 85.0 s at sf_cold on the
+patched copy).
 
 9 Controller bench and routed flow
 ==================================

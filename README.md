@@ -3,7 +3,7 @@
 antler_buffer is a 16-word by 16-bit single-port 6T SRAM macro on SKY130, made for the header and
 descriptor scratchpad of a network-interface chip. Its main figure is a clean write at 1.4 V, slow
 corner, -40 C, made possible by a negative-bitline (NBL) write assist that is kicked through a
-cap_mim_m3_1 capacitor. The assist is bounded by the reliability limit on WL minus BL (1.98 V) and
+cap_mim_m3_1 capacitor and divided against a second one. The assist is bounded by the reliability limit on WL minus BL (1.98 V) and
 by the forward bias of the bitline junction when hot (BL at least -0.40 V). The macro runs from 1.4
 to 1.95 V and from -40 to 125 C, with one access every 20 ns (four phases of a 200 MHz clock).
 
@@ -52,8 +52,8 @@ Each block is one file under `netlists/`. The table gives the files and their po
 | controller | rtl/antler_ctrl.sv | CLK RST_N CEN WEN A[3:0] D[15:0] ASSIST, and the macro's inputs |
 | model | model/antler_buffer_model.sv | the macro's inputs, VDD as a real, DOUT[15:0] |
 
-The column periphery (precharge, write driver with its cap_mim_m3_1 boost capacitor, and sense
-amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
+The column periphery (precharge, write driver with its cap_mim_m3_1 boost and divider capacitors,
+and sense amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
 amplifier is a cell of its own with each matched pair (input, latch nmos, latch pmos) in common
 centroid with end dummies, its matched nets on the same layers with equal via counts, and both
 rails strapped on both sides. `scripts/centroid.py` reads the gate centroids back from the GDS for
@@ -90,10 +90,11 @@ contents are to be kept, because a reset aborts an access with its word line sti
 The real-number model composes its read access from block runs at the corner (controller to SAE
 including the half phase, word line, bitline swing, sense and output), carries the assist depth and
 write margin of the column's own runs, and counts the controller's protocol slips. Its bench
-(`model/run_model.py`) compares it at every corner with a 30 ns whole-path transistor read. The
-controller is checked against the model by `benches/ctrl/` in Icarus and routed by the kit's stock
-OpenROAD flow (`flow/route.sh`), whose final netlist is the controller that the transistor benches
-simulate.
+(`model/run_model.py`) compares its read access and its bitline development with a 30 ns
+whole-path transistor read at every corner, and runs the controller's bench against the model on
+that corner's fitted figures. The controller is also checked against the model's typed defaults by
+`benches/ctrl/` in Icarus and routed by the kit's stock OpenROAD flow (`flow/route.sh`), whose final
+netlist is the controller that the transistor benches simulate.
 
 ## 4 Results
 
