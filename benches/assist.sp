@@ -23,7 +23,7 @@
 
 * both writes and the precharge after each
 .control
-let tran_step = 10e-12 * step_factor
+let tran_step = 20e-12 * step_factor
 tran $&tran_step 39n
 .endc
 .include benches/inc/assist_measure.sp

@@ -413,9 +413,10 @@ VDD * Cb / (Cb + Cd + Cpar), so it follows the ratio of two MIM devices more tha
 and the node holds about twice the charge of the 2.4 um capacitor alone, which the cell bleeds away
 more slowly. Cb and Cd were sized to keep the deepest point where it was. On the drawn column
 (``signoff sim signoff/antler_buffer.toml assist --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``,
-extracted) the NBL node reaches -0.368 V and BL -0.312 V at ff, 1.5 V, 125 C, against -0.361 and
--0.292 V before, and BL reaches -0.247 V at fs_cold_mim_low at 1.4 V. WL minus BL stays at
-1.9655 V at most (ss_cold, 1.95 V, -40 C, no kick) and every unselected cell is kept.
+extracted, with ``fs_cold_mim_low`` added) the NBL node reaches -0.368 V and the lower bitline
+-0.312 V at ff, 1.5 V, 125 C, against -0.361 and -0.292 V before, and the lower bitline reaches
+-0.246 V at fs_cold_mim_low at 1.4 V. WL minus BL stays at 1.9655 V at most (ss_cold, 1.95 V,
+-40 C, no kick) and every unselected cell is kept.
 
 The assist now adds margin at the worst cell of every corner. The figures below are the worst
 cell with the assist (wm) and the same sample without it (wm_noassist), two writes a trial, at
@@ -573,7 +574,8 @@ The assist bench writes a 0 and then a 1 over the same two slots, so the kick re
 BLB, and the unselected rows hold Q high on the odd rows and Q low on the even ones, so that each
 kick attacks seven or eight of them through its own bitline. bl_min_v and WL minus BL take the lower
 of the two bitlines at each time point, the bench names the bitline that set each figure, and an
-unselected cell is kept when it ends on the side that it started on.
+unselected cell is kept when it ends on the side that it started on. On the drawn column of note
+3.17 BLB, kicked in the second write, set the lowest bitline at all 24 points with the assist on.
 
 On the release's column the worst cell at fs_cold_mim_low read 287.5 mV with one write or two,
 but after the mend of note 3.17 the worst cell there fails first on its write of a 1. A trial now

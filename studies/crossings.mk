@@ -26,6 +26,11 @@ ff_cold_1v95_at     := --at vdd=1.95 --at temp=-40
 sf_cold_mim_high_at := --at vdd=1.4  --at temp=-40
 fs_hot_mim_low_at   := --at vdd=1.95 --at temp=125
 
+# The write-margin rows search to 75 mV, and write_margin_mim_low to 18.75 mV with six halvings.
+# Every write-margin run takes six, so that its rows meet in one run with the finer interval.
+wm_extra          := --at halvings=6
+wm_noassist_extra := --at halvings=6
+
 # The macro rows carry no `at`, so the corner's own 1.51 V and -40 C apply.
 MACRO_CORNERS := ss_cold_1v51 fs_cold_1v51
 
@@ -39,7 +44,7 @@ OUTS := $(foreach run,$(RUNS),$(CROSSING)/$(subst :,_,$(run)).out)
 define crossing_run
 $(CROSSING)/$(1)_$(2).out: | build/ctrl/antler_ctrl.spice build/layout/column.gds
 	@mkdir -p $(CROSSING)
-	signoff sim $(STUDIES) $(1) -j 1 --corner $(2) --samples 0 $($(2)_at) --out $(CROSSING)/$(1)_$(2) > $$@.part 2>&1 || true
+	signoff sim $(STUDIES) $(1) -j 1 --corner $(2) --samples 0 $($(2)_at) $($(1)_extra) --out $(CROSSING)/$(1)_$(2) > $$@.part 2>&1 || true
 	mv $$@.part $$@
 endef
 

@@ -13,7 +13,7 @@ xa3_buf a_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
 vwle_src wle_src 0 pwl(0 0 {tstart+2.5e-9} 0 {tstart+2.5e-9+tedge} {vdd} {tstart+10e-9} {vdd} {tstart+10e-9+tedge} 0
 + {tslot+tstart+2.5e-9} 0 {tslot+tstart+2.5e-9+tedge} {vdd} {tslot+tstart+10e-9} {vdd} {tslot+tstart+10e-9+tedge} 0)
 xwle_buf wle_src 0 0 vbench vbench wle_a sky130_fd_sc_hd__buf_2
-xwle_drv wle_a   0 0 vbench vbench wle sky130_fd_sc_hd__buf_8
+xwle_drv wle_a   0 0 vbench vbench wle sky130_fd_sc_hd__buf_4
 
 xdec a0 a1 a2 a3 wle pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 

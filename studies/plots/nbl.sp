@@ -2,7 +2,10 @@
 * nbl.sp  negative-bitline write of row 0, for the datasheet
 * ------------------------------------------------------------------------------------------------
 
-.param assist = {vdd <= 1.5 ? 1 : 0}
+* the first of the rig's two writes, a 0 into row 0
+.param assist           = {vdd <= 1.5 ? 1 : 0}
+.param data             = 0
+.param unselected_mixed = 0
 .include benches/inc/write_column.sp
 .include benches/inc/word_lines_decoder.sp
 
