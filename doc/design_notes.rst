@@ -700,6 +700,27 @@ The total rose by 11 CPU-minutes, less than the 21 that the rows above add, beca
 moves by several CPU-minutes from run to run on this machine (section 5.1). It stays under the 170
 CPU-minutes that keep a 2-core run within its 120 minutes.
 
+CI_PARAGRAPH
+
+==========================================  ======================================================
+Change                                      CPU cost
+==========================================  ======================================================
+two writes a trial (wm, wm_noassist)        39 ns trials against 19 ns, so 6.6 s a sample at
+                                            50 ps against 4.1 s before (note 4.12)
+write-margin step 100 ps                    3.9 s a sample against 6.6 s at 50 ps, about 16
+                                            CPU-minutes less over the 260 samples (note 5.2)
+first write failed, trial ends              the second slot is not simulated, figures identical on
+                                            60 samples
+write_margin_mim_low                        20 samples of six halvings, about 2 CPU-minutes
+assist bench, two writes at 20 ps           6.8 s a point against 11.6 s at 10 ps and 5.8 s for
+                                            one write before, 30 points and 30 in the boost fault
+model_bitline_error_pct, model_ctrl_        a few CPU-seconds a corner on the existing read, and
+failures                                    about 7 CPU-minutes for the fault
+                                            ctrl_sae_rising_corners (the model bench at 5 corners)
+routed controller                           about 30% more on every bench that holds it (macro,
+                                            words, power, leak, the model's read), note 9.3
+==========================================  ======================================================
+
 5.2 Convergence of the stepped benches
 --------------------------------------
 
@@ -718,15 +739,25 @@ wm           fs_hot at 1.51 V, -40 C         437.5 mV               437.5 mV    
 wm_noassist  fs_hot at 1.4 V, -40 C          362.5 mV               362.5 mV               one interval
 wm           fs_hot, samples 1 to 4          587.5 mV each          587.5 mV each          one interval
              at 1.4 V, -40 C                                        (step / 2)
+wm           fs_hot and fs_cold_mim_low,     120 searches at        114 the same, 6 one     one interval
+             20 samples, two writes          100 ps                 interval higher at
+                                                                    50 ps
 saoff        ff_hot                          -1.875 mV              -1.875 mV              one interval
 saoff        ff_hot, sigma of 30 samples     5.51 mV                5.51 mV (step / 2)     0.2 mV
 assist       ff_hot at 1.5 V, -40 C          -0.2806 V (BL)         -0.2826 V (BL)         10 mV
 assist       ss_cold at 1.95 V, -40 C        1.9655 V (WL - BL)     1.9656 V (WL - BL)     5 mV
+assist       ff_hot at 1.5 V, 125 C, two     -0.3126 V (BL),        -0.3118 V, -0.3678 V   10 mV
+             writes, 20 ps against 10 ps     -0.3649 V (NBL)        (step / 2)
 column_nbl   ss_cold                         -0.1458 V              -0.1458 V              10 mV
 ===========  ==============================  =====================  =====================  ===========
 
-Each line is ``signoff sim signoff/antler_buffer.toml BENCH --corner CORNER --samples 0 --at
-vdd=V --at temp=T --at step_scale=S`` with S 1 and 0.25 (``signoff/column.toml`` for column_nbl,
+The two lines marked two writes are the benches of note 4.12 on the drawing of note 3.17. The wm
+line compares ``--samples 20`` at S 1 and 0.5 of the 100 ps step; every lower search came at
+100 ps, and every worst of 20 was the same at both steps. The assist line compares S 1 and 0.5 of
+the 20 ps step at 12 points (ff_hot, ss_cold and fs_cold_mim_low at 1.5 and 1.95 V, -40 and
+125 C), all within 3 mV. At 25 ps against 50 ps, one of 20 searches at fs_cold_mim_low landed one
+interval higher at 25 ps. Otherwise each line is ``signoff sim signoff/antler_buffer.toml BENCH
+--corner CORNER --samples 0 --at vdd=V --at temp=T --at step_scale=S`` with S 1 and 0.25 (``signoff/column.toml`` for column_nbl,
 which takes no ``--at`` of supply or temperature). The write-margin and offset lines were run again
 with the searches of this release (four halvings at 50 ps, five at 20 ps, the value set in place)
 on the sense amplifier of note 3.13; the others stand from the earlier landing. Before, at five
@@ -1291,4 +1322,7 @@ report and the instance check, against 75 CPU-seconds when it routed the design 
 netlist costs simulation time in every bench that holds the controller. Run side by side on the
 two netlists, ``macro --corner tt`` took 1241 CPU-seconds against 958 (30% more, with 13% more time
 points) and ``power --corner tt`` 288 against 214 (35% more, with 12% more time points). Which
-of the added cells cost the most was not measured.
+of the added cells cost the most was measured afterwards on the first 200 ns of the macro at tt
+(copies of its deck run by ngspice with signoff's start-up file): 200 CPU-seconds as routed, 194
+with the 24 input delay cells replaced by wires and 168 with the clock tree's clkbuf_4 cells (and
+the rig's own clock buffer) replaced by wires.

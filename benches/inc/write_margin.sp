@@ -21,15 +21,16 @@
 * run. The margin is the largest drop below VDD at which both still write, so one search finds
 * the worse of the two writes. Up to 0.2 V above VDD is searched, so a cell that needs more
 * prints -200 mV. Four halvings of the 1.2 V range leave a 75 mV interval and six an 18.75 mV
-* one, and the figure is its middle. At a 100 ps step one mismatch sample at fs_hot read 381 mV
-* against 569 mV at 50 and 25 ps, so the step stays at 50 ps.
+* one, and the figure is its middle. The step is 100 ps. On 120 searches at fs_hot and
+* fs_cold_mim_low, 6 landed one interval lower than at 50 ps and none higher, and every worst
+* of 20 was the same. Before the divider capacitor the short kick needed 50 ps.
 
 .control
 set bisect_source = vwl_rise
 set bisect_lo = -1.0
 set bisect_hi = 0.2
 set bisect_steps = "$&search_halvings"
-let bisect_step_v = 50e-12 * step_factor
+let bisect_step_v = 100e-12 * step_factor
 set bisect_tran = "$&bisect_step_v 39n"
 set bisect_tstop = 39e-9
 if data_first = 0
