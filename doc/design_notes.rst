@@ -820,13 +820,14 @@ MIM capacitor low at the cold corners and high at the hot ones. The crossings ta
 pairings that the ranges allow, with the MIM at the extreme opposite to the devices (res and cap
 high with ss and sf, low with ff and fs). They are corners of
 ``studies/antler_buffer_studies.toml``, which includes ``signoff/antler_buffer.toml`` and is not run
-by CI, and every run was made by ``make -j4 crossings``: ``signoff sim
+by CI. Every run below was made on 2026-12-25 by ``make -j3 crossings`` on the benches of notes
+4.12 and 3.17 and the routed controller of note 9.3: ``signoff sim
 studies/antler_buffer_studies.toml BENCH --corner CORNER --samples 0 --at vdd=V --at temp=T``, each
-at the corner's own supply and temperature. ``studies/crossings_table.py`` gathers them into
-``build/crossings/table.rst`` and names the extracted column of each run by a digest (83c4ae49, the
-drawing of this landing, for every run with a column). All 32 runs printed their figures, and none
-missed a limit. They were made on the controller and sense amplifier before notes 9.2 and 3.13
-and were not repeated on this release. The bitcell and column benches are given below.
+at the corner's own supply and temperature, and with ``--at halvings=6`` for the write-margin
+benches. ``studies/crossings_table.py`` gathers them into ``build/crossings/table.rst`` and names
+the extracted column of each run by a digest, 89a28e51 for every run with a column (the drawing of
+note 3.17). All 32 runs printed their figures, and none missed a limit. The bitcell and column
+benches are given below.
 
 ================  ========  ========  ========  =========  ==========  ========  ========
 Corner            Read SNM  WM        WM, no    WL - BL    BL lowest   Cells     SA
@@ -834,18 +835,19 @@ Corner            Read SNM  WM        WM, no    WL - BL    BL lowest   Cells    
                                       (mV)                                       (mV)
 ================  ========  ========  ========  =========  ==========  ========  ========
 Limit             >= 120    >= 250    >= 150    <= 1.98    >= -0.40    >= 15
-ss 1.4 V 125 C    323.4     653.1     428.1     1.663      -0.264      15        -1.41
-ff 1.4 V 125 C    300.3     465.6     465.6     1.615      -0.215      15        -1.41
-ff 1.95 V -40 C   430.1     840.6     840.6     1.961      -0.008      15        -2.34
-sf 1.4 V -40 C    286.9     878.1     615.6     1.642      -0.243      15        2.34
-fs 1.95 V 125 C   417.3     615.6     615.6     1.961      -0.007      15        -3.28
+ss 1.4 V 125 C    323.4     746.9     428.1     1.687      -0.287      15        -3.63
+ff 1.4 V 125 C    300.3     690.6     465.6     1.657      -0.257      15        -4.06
+ff 1.95 V -40 C   430.1     840.6     840.6     1.961      -0.003      15        -5.29
+sf 1.4 V -40 C    286.9     934.4     615.6     1.670      -0.271      15        -2.75
+fs 1.95 V 125 C   417.3     615.6     615.6     1.961      -0.003      15        -6.05
 ================  ========  ========  ========  =========  ==========  ========  ========
 
 The read SNM row is specified at 1.95 V, 125 C and the write margins at 1.4 V, -40 C, so their
-limits are applied here as bounds only. At ff, 1.4 V, 125 C the assisted and unassisted write margins
-are equal, although the assist bench took the bitline to -0.215 V there: at 125 C the junctions and
-the unselected pass gates bleed the floating NBL node within about a nanosecond, and the margin is
-set after the kick is gone. The offset row judges a sigma of samples, so a nominal run has no limit.
+limits are applied here as bounds only. At ff, 1.4 V, 125 C, MIM low, the assist now adds 225 mV,
+where the single 2.4 um capacitor had added nothing (465.6 mV either way in the crossings of the
+release): the divider capacitor of note 3.17 holds the kick that the hot junctions and the
+unselected pass gates bled before. At 1.95 V the ASSIST pin is low, so both write-margin benches
+read alike. The offset row judges a sigma of samples, so a nominal run has no limit.
 
 The read path (section 7) and the macro at 1.51 V, -40 C with the ASSIST pin low (R6) are given
 below. The macro runs are the checkerboard bench at the corners ss_cold_1v51 (res and cap high)
@@ -855,20 +857,24 @@ and fs_cold_1v51 (low).
 Corner            WL       BLB0     SAE      DOUT     Kickback    Q lowest   QB highest
                   (ns)     (ns)     (ns)     (ns)     (mV)        (V)        (V)
 ================  =======  =======  =======  =======  ==========  =========  =========
-ss 1.4 V 125 C    1.76     2.25     3.98     4.91     466         1.393      0.142
-ff 1.4 V 125 C    1.16     1.49     3.45     4.11     496         1.393      0.156
-ff 1.95 V -40 C   0.61     0.76     3.11     3.35     759         1.939      0.187
-sf 1.4 V -40 C    2.19     2.49     4.53     5.69     475         1.389      0.119
-fs 1.95 V 125 C   0.75     1.02     3.15     3.49     733         1.940      0.224
+ss 1.4 V 125 C    2.83     3.31     4.18     5.26     480         1.393      0.141
+ff 1.4 V 125 C    1.90     2.22     3.62     4.44     512         1.393      0.153
+ff 1.95 V -40 C   1.04     1.18     3.20     3.52     764         1.939      0.186
+sf 1.4 V -40 C    3.68     3.98     5.01     6.20     490         1.389      0.120
+fs 1.95 V 125 C   1.21     1.48     3.23     3.66     754         1.940      0.216
 ================  =======  =======  =======  =======  ==========  =========  =========
+
+The word line is 0.4 to 1.5 ns later than in the crossings of the release, because the routed
+controller's PRE_N leaves its flop without a buffer (note 9.3). At sf, 1.4 V, -40 C the low
+bitline crosses half the supply 1.03 ns before SAE.
 
 ================  ==========  ===========  ===========
 Macro at 1.51 V   Bits right  Read access  Deepest NBL
 -40 C, no assist              (ns)         node (V)
 ================  ==========  ===========  ===========
 Limit             >= 512      <= 8
-ss                512         5.46         -0.008
-fs                512         4.56         -0.012
+ss                512         5.54         -0.003
+fs                512         4.86         -0.018
 ================  ==========  ===========  ===========
 
 7 Read path
@@ -1021,14 +1027,14 @@ fs_hot     3.601           3.692                2.5%
 8.3 Boost-capacitor slip seen by the model
 ------------------------------------------
 
-The planted boost-capacitor fault (``tests/faults/boost_cap_slip.patch``, the capacitor 3.4 um
-square instead of 2.4 um) was applied to a copy of the project, the column drawn again, and the
-model bench run at ss_cold. The model's assist depth went from -0.190 V to -0.306 V and its write
-margin from 606 mV to 831 mV, while its read access stayed at 5.923 ns. The depth is still above
--0.40 V at 1.4 V, so the model raises no assist violation there; the signoff row assist_bl_min
-catches the fault at the cap-high corners, at 1.5 V. These runs were made on the controller and
-sense amplifier before notes 9.2 and 3.13 and were not repeated. In the CI run of commit 0dd9493
-the fault still failed assist_bl_min, at -0.418 V (ff_hot, 1.5 V, -40 C).
+The planted boost-capacitor fault (``tests/faults/boost_cap_slip.patch``) leaves the divider
+capacitor of note 3.17 out of the schematic and the drawing alike, so LVS still matches. It was
+applied to a copy of the project, the column drawn again, and the model bench run at ss_cold
+(``signoff sim signoff/antler_buffer.toml model --corner ss_cold`` on the copy, extracted column,
+routed controller). The model's assist depth went from MODEL_DEPTH V to -0.319 V and its write
+margin from MODEL_WM mV to 812.5 mV, while its read access stayed at 6.856 ns. The depth is still
+above -0.40 V at 1.4 V, so the model raises no assist violation there. On the same copy the
+assist bench took BL to -0.433 V at ff, 1.5 V, 125 C, which row assist_bl_min catches.
 
 8.4 Address check racing the read word line
 -------------------------------------------

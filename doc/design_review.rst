@@ -406,8 +406,13 @@ bitcell pitch (V2), which waits for the drawn bitcell and array and stays open.
        line, while the OpenROAD flow synthesised the RTL again, buffered the inputs, resized the
        output gates and added its clock tree, so the slack and the read access, offset and power
        described two netlists.
-     - V3_FIX
-     - V3_COVER
+     - The benches simulate the flow's final netlist: ``make ctrl`` routes the controller once,
+       and its ``6_final.v`` becomes the kit-cell SPICE in the RTL's port order. The flow bench
+       times that routed database instead of routing again. The column fixtures drive their
+       lines through the routed cells' drive strengths (buf_4, buf_16, a dfrtp_2's output).
+     - ``tests/test_instance_check.py`` (each instance's name and cell, fails on a missing file),
+       the instance check inside the flow bench, and the macro, words, power, offset and model
+       rows on the routed netlist (signoff run). Design notes 9.3.
    * - V4
      - serious
      - At fs, 1.4 V, -40 C with the MIM low the worst cell of 20 wrote at 287.5 mV with the assist
@@ -448,8 +453,12 @@ bitcell pitch (V2), which waits for the drawn bitcell and array and stays open.
      - moderate
      - The corner crossings had run before the present sense amplifier and controller, and their
        table named an older drawing.
-     - V8_FIX
-     - V8_COVER
+     - ``make crossings`` was run again on 2026-12-25 on the benches with both write polarities,
+       the divider capacitor and the routed controller, with the write-margin searches at six
+       halvings. All 32 runs met their limits, and the table names the drawing's digest
+       (89a28e51). The assist now adds 225 mV at ff, 1.4 V, 125 C, MIM low, where it had added
+       nothing. The boost-capacitor fault's model run was repeated on the new fault.
+     - The crossings table in design notes 6 (outside CI) and the model run of note 8.3.
    * - V9
      - minor
      - The input pair draws its channel charge from the floating bitlines while the read row is
@@ -463,3 +472,14 @@ bitcell pitch (V2), which waits for the drawn bitcell and array and stays open.
        ss_cold) and carries n+ junctions of its own, and no row judged it.
      - The assist bench prints the node's lowest voltage, and a project row holds it.
      - assist_nbl_min row at every corner and supply point (signoff run). Design notes 3.14.
+   * - V11
+     - moderate
+     - Found with V3. In the routed controller PRE_N leaves its dfrtp_2 without a buffer, and the
+       row decoder gates its predecoders with PRE_N, so on a read at ss_cold the word line rises
+       1.42 ns later than with the synthesised netlist. The routed timing accepts it, because
+       PRE_N's port budget ends 1.0 ns before the next edge, and the low bitline now crosses half
+       the supply 0.67 ns before SAE (1.93 ns before).
+     - None yet. The read access still meets 8 ns with about 1 ns to spare at ss_cold. The remedy
+       is a PRE_N budget taken from the read word line, which the flow missed at 3.0 and 2.5 ns
+       (setup -0.48 and -0.053 ns).
+     - read_access at every corner (signoff run) and the read-path study. Design notes 9.3.
