@@ -22,7 +22,7 @@ to conduct when hot. A capacitive kick grows with VDD, so the chip raises the AS
 The macro contains a 16 x 16 array of 6T cells on nfet_01v8 and pfet_01v8, a static predecoded row
 decoder with word-line drivers, and 16 identical columns, each with a PMOS precharge and equaliser,
 the boosted write driver and an untrimmed StrongARM latch sense amplifier with an SR output latch.
-A synthesised controller on sky130_fd_sc_hd sequences every access from a 200 MHz clock, four
+A routed controller on sky130_fd_sc_hd sequences every access from a 200 MHz clock, four
 phases an access (50 MHz). There is no column multiplexer, so a raised word line reads or writes
 the whole word. The macro holds no feedback amplifier and no self-biased block, so no stability or
 start-up figure applies.
@@ -115,7 +115,7 @@ so the access is aborted and the accessed word is lost (design notes 9.1).
 
 Every row of the specification is listed below with its limit and its worst figure over the corners,
 samples and points that ``signoff run signoff/antler_buffer.toml`` judges, followed by the project's
-own rows. All figures are from the CI run of commit 0dd9493 (``.ci/run`` in a fresh clone with an
+own rows. All figures are from the CI run of commit a070105 (``.ci/run`` in a fresh clone with an
 empty HOME), whose verdict is SIGNOFF PASS. The source column says where each figure comes from:
 "extracted" is the hand-written array and row decoder with the column periphery extracted from its
 drawing (capacitance), "schematic" the hand-written netlists alone, "model" the real-number model,
@@ -126,41 +126,47 @@ Row                                Limit        tt         Worst (where)        
 =================================  ===========  =========  ================================  =========
 function_tt                        >= 512 bits  512        512 at tt                         extracted
 function                           >= 512 bits  512        512 at every corner               extracted
-read_access                        <= 8 ns      3.91 ns    6.87 ns (ss_cold)                 extracted
-write_margin                       >= 250 mV    588 mV     512 mV (ss_cold, 1.4 V, -40 C)    extracted
+read_access                        <= 8 ns      4.04 ns    6.95 ns (ss_cold)                 extracted
+write_margin                       >= 250 mV    738 mV     588 mV (fs_hot, 1.4 V, -40 C)     extracted
 read_snm                           >= 120 mV    336 mV     286 mV (sf_cold, 1.95 V, 125 C)   schematic
 assist_wl_minus_bl                 <= 1.98 V    1.963 V    1.966 V (ss_cold, 1.95 V, -40 C)  extracted
-assist_bl_min                      >= -0.40 V   -0.257 V   -0.291 V (ff_hot, 1.5 V, 125 C)   extracted
+assist_bl_min                      >= -0.40 V   -0.292 V   -0.313 V (ff_hot, 1.5 V, 125 C)   extracted
 unselected_kept                    >= 15 cells  15         15 at all 30 points               extracted
-sa_offset_sigma                    <= 8 mV      4.09 mV    4.64 mV (sf_cold)                 extracted
-standby_leakage                    <= 10 uA                1.57 uA (ff_hot only)             extracted
-supply_power                       <= 0.6 mW    0.496 mW   (tt only)                         extracted
-model_read_access                  <= 15%       2.9%       4.5% (ff_hot)                     model
+sa_offset_sigma                    <= 8 mV      4.24 mV    4.45 mV (sf_cold)                 extracted
+standby_leakage                    <= 10 uA                1.58 uA (ff_hot only)             extracted
+supply_power                       <= 0.6 mW    0.487 mW   (tt only)                         extracted
+model_read_access                  <= 15%       4.1%       4.1% (tt)                         model
 ctrl_bench                         0 failures   0          (no corner)                       logic
 ctrl_reset                         0 outputs    0          (no corner)                       logic
 flow_setup_slack                   >= 0 ns      0.133 ns   slow Liberty corner               routed
 flow_hold_slack                    >= 0 ns      0.219 ns   fast Liberty corner               routed
 flow_route_violations              0            0                                            routed
 write_margin_no_assist (stretch)   >= 150 mV    438 mV     288 mV (fs_hot, 1.4 V, -40 C)     extracted
-standby_leakage_stretch (stretch)  <= 3 uA                 1.57 uA (ff_hot only)             extracted
+standby_leakage_stretch (stretch)  <= 3 uA                 1.58 uA (ff_hot only)             extracted
 function_words (project)           >= 256 bits  256        (tt only)                         extracted
 rowdec_rows (project)              >= 16 rows   16         16 at every corner                schematic
 write_margin_1v51 (project)        >= 100 mV               362 mV (fs_hot, 1.51 V, -40 C)    extracted
-assist_nbl_min (project)           >= -0.40 V   -0.323 V   -0.361 V (ff_hot, 1.5 V, 125 C)   extracted
+assist_nbl_min (project)           >= -0.40 V   -0.347 V   -0.365 V (ff_hot, 1.5 V, 125 C)   extracted
 read_kept (project)                >= 1         (not run)  1 in all 40 samples (sf, fs)      extracted
 sense_pair_centroid (project)      <= 0.005 um  0 um       0 um for each of the three pairs  drawn
+write_margin_mim_low (project)     >= 250 mV               541 mV (fs_cold_mim_low)          extracted
+model_bitline_error_pct (project)  <= 15%       8.0%       8.0% (tt)                         model
+model_ctrl_failures (project)      0 failures   0          0 at every corner                 logic
 =================================  ===========  =========  ================================  =========
 
 The write margins, read SNM and offset are the worst of 20 (30 for the offset's sigma) mismatch
 samples at each corner, and read_kept holds for each of 20 samples at sf and at fs, 1.95 V, 125 C.
 The bitcell is always the schematic, so "extracted" here means the schematic array and decoder with
-the extracted column. The write margins are the middles of 75 mV intervals and the offsets of
-3.75 mV intervals (design notes 5.1). The offset of each sample is searched after a decision of 0
-and after one of 1, and the row takes the one of larger magnitude. Its sigma over 30 samples is
-4.09 mV at tt, 4.13 mV at ss_cold, 4.58 mV at ff_hot, 4.64 mV at sf_cold and 4.06 mV at fs_hot. The
-two histories of one sample differ by at most 3.75 mV, one search interval (sf_cold), and the mean
-offset lies between -0.9 and -6.0 mV (design notes 3.16). The NBL node inside the write driver
-lies up to 70 mV below the written bitline (design notes 3.14).
+the extracted column. Each write-margin trial writes a value and then its inverse, so the figure is
+the worse of the two writes, and the assist rows take the lower of the two bitlines (design notes
+4.12). The write margins are the middles of 75 mV intervals (18.75 mV for write_margin_mim_low, at
+the project corner fs, 1.4 V, -40 C, MIM low) and the offsets of 3.75 mV intervals (design notes
+5.1). The assist adds 206 to 375 mV on every sample of every write-margin corner (design notes
+3.17). The offset of each sample is searched after a decision of 0 and after one of 1, and the row
+takes the one of larger magnitude. Its sigma over 30 samples is 4.24 mV at tt, 4.12 mV at ss_cold,
+4.23 mV at ff_hot, 4.45 mV at sf_cold and 4.43 mV at fs_hot. The NBL node inside the write driver
+lies up to 52 mV below the written bitline (design notes 3.14). The controller in every
+whole-macro bench is the routed netlist of the OpenROAD flow (design notes 9.3).
 
 6 Curves
 ========
@@ -172,19 +178,22 @@ one that contains it.
 .. figure:: read.png
 
    Read of row 10 through the whole macro and controller at tt, 1.8 V, 27 C (``plot_read``). SAE
-   fires at E0.5, DOUT0 crosses half the supply 3.76 ns after E0, and SAE falls at E1.5. The high
-   bitline drops by the sense amplifier's kickback while the word line is open until E1 (design
-   notes 7.2).
+   fires at E0.5, DOUT0 crosses half the supply 3.81 ns after E0, and SAE falls at E1.5. The
+   controller is the routed netlist, whose PRE_N leaves its flop unbuffered, so the word line rises
+   about 1.3 ns after E0. The high bitline drops by the sense amplifier's kickback while the word
+   line is open until E1 (design notes 7.2).
 
 .. figure:: nbl.png
 
-   Write of 0 into row 0 at tt, 1.4 V, -40 C with ASSIST high (``plot_nbl``). The cell flips
-   before BOOST fires, and the kick takes the written bitline to -223 mV.
+   Write of 0 into row 0 at tt, 1.4 V, -40 C with ASSIST high (``plot_nbl``), the first of the
+   bench's two writes. The cell flips before BOOST fires, and the kick through the boost and
+   divider capacitors takes the written bitline to -260 mV.
 
 .. figure:: write_margin.png
 
-   Write-margin search at tt, 1.4 V, -40 C (``plot_write_margin``): the written cell's node for
-   each trial word-line level of the four halvings, passes and failures apart.
+   Write-margin search at tt, 1.4 V, -40 C (``plot_write_margin``): QB of the written cell for
+   each trial word-line level of the four halvings, a 0 written in the first slot and a 1 in the
+   second, passes and failures apart.
 
 .. figure:: butterfly.png
 
@@ -210,25 +219,29 @@ TAU_BL the bitline swing of one cell, and T_SA0 and TAU_SA the sense amplifier a
 from SAE to DOUT at 0.9 and 0.25 of VDD. A write stores its word where the block run's write margin
 is positive, and a read below 48 mV of differential returns X. The model also carries the NBL depth
 of the assist block run and flags the assist bounds and the controller's protocol slips. Its read
-access against a whole-path transistor read at each corner is given below (``model`` bench, CI run
-of commit 0dd9493).
+access against a whole-path transistor read at each corner, and its bitline development (word
+line at 50% to a bitline split of half the supply) against the same interval in that read, are
+given below (``model`` bench, CI run of commit a070105).
 
-==========  ==========  ===========  ======
-Corner      Model       Transistors  Error
-==========  ==========  ===========  ======
-tt          3.778 ns    3.891 ns     2.9%
-ss_cold     6.671 ns    6.833 ns     2.4%
-ff_hot      3.568 ns    3.736 ns     4.5%
-sf_cold     6.388 ns    6.470 ns     1.3%
-fs_hot      3.601 ns    3.692 ns     2.5%
-==========  ==========  ===========  ======
+==========  ==========  ===========  ======  ==========  ===========  ======
+Corner      Model       Transistors  Error   Model BL    Transistors  Error
+                                             (ps)        BL (ps)
+==========  ==========  ===========  ======  ==========  ===========  ======
+tt          3.859 ns    4.026 ns     4.1%    217.0       235.8        8.0%
+ss_cold     6.856 ns    6.924 ns     1.0%    421.2       434.5        3.1%
+ff_hot      3.637 ns    3.757 ns     3.2%    196.5       212.0        7.3%
+sf_cold     6.468 ns    6.550 ns     1.3%    298.3       310.4        3.9%
+fs_hot      3.703 ns    3.810 ns     2.8%    260.2       280.7        7.3%
+==========  ==========  ===========  ======  ==========  ===========  ======
 
-The model reads early at every corner, by 1.3 to 4.5%. It leaves out the kickback on the high
-bitline and the worst of 16 DOUT bits, and its block runs now load SAE with the extracted
-column's pin charge (design notes 4.11 and 8.2).
+The model reads early at every corner, by 1.0 to 4.1%, and develops its bitlines early by 3.1 to
+8.0%. It leaves out the kickback on the high bitline and the worst of 16 DOUT bits. At a split of
+10% of the supply it misses the transistors by more than 15% at tt and fs_hot, a shortfall of the
+bitline block that stays open (design notes 8.5). The controller's bench also runs on each corner's
+fitted figures, with no failure at any corner (design notes 8.6).
 
-The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` moves the model's assist depth at
-ss_cold from -0.190 V to -0.306 V (design notes 8.3).
+The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` (the divider capacitor left out)
+moves the model's assist depth at ss_cold from -0.240 V to -0.319 V (design notes 8.3).
 
 8 Controller
 ============
@@ -236,7 +249,7 @@ ss_cold from -0.190 V to -0.306 V (design notes 8.3).
 The controller is ``rtl/antler_ctrl.sv``. Its self-checking testbench against the model and its
 reset test in Icarus form the ``ctrl`` bench, and ``flow/run_flow.sh`` takes it through the kit's
 stock OpenROAD flow (sky130hd) with a slow (ss_n40C_1v40) and a fast (ff_100C_1v95) Liberty corner
-and a 5% derate. The figures are given below (CI run of commit 0dd9493).
+and a 5% derate. The figures are given below (CI run of commit a070105).
 
 ==================================  ===========  ==========
 Figure                              Limit        Result
@@ -270,11 +283,13 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
   such pitches wide, so the array is spread or the periphery folded at assembly.
 - Junction limit when hot. The written bitline's n+ junctions (write driver and access devices)
   forward-bias below about -0.40 V at 125 C, which bounds the kick at the hot corners. The deepest
-  written bitline over every corner and supply with ASSIST as pinned is -0.291 V, and of the NBL
-  node inside the write driver -0.361 V, both at ff_hot, 1.5 V, 125 C.
+  written bitline over every corner and supply with ASSIST as pinned is -0.313 V, and of the NBL
+  node inside the write driver -0.365 V, both at ff_hot, 1.5 V, 125 C.
 
 10 Open items
 =============
 
-``signoff/pending``, which CI prints, holds no row. The CI run of commit 0dd9493 took 163.6
-CPU-minutes against a budget of 200 (design notes 5.1).
+``signoff/pending``, which CI prints, holds one row: the CI run of commit a070105 took 201.1
+CPU-minutes against a budget of 200, because the routed controller costs about 30% more in every
+whole-macro bench (design notes 5.1 and 9.3). The column is still about 11 bitcell pitches wide
+(V2 of the review), and the routed PRE_N delays the read word line (V11).

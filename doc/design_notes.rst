@@ -420,9 +420,10 @@ extracted, with ``fs_cold_mim_low`` added) the NBL node reaches -0.368 V and the
 
 The assist now adds margin at the worst cell of every corner. The figures below are the worst
 cell with the assist (wm) and the same sample without it (wm_noassist), two writes a trial, at
-1.4 V, -40 C (``signoff sim signoff/antler_buffer.toml wm wm_noassist --samples 20``, and at
-fs_cold_mim_low with ``--at halvings=6`` for wm_noassist, extracted column). Over all 120 samples
-the assist added 206 to 375 mV.
+1.4 V, -40 C, from the CI run of commit a070105 (rows write_margin, write_margin_no_assist and
+write_margin_mim_low, extracted column) and, for wm_noassist at fs_cold_mim_low, from
+``signoff sim signoff/antler_buffer.toml wm_noassist --corner fs_cold_mim_low --at halvings=6
+--samples 20`` on the same commit. Over all 120 samples the assist added 206 to 375 mV.
 
 =================  ===========  ===========  ===========  ================
 Corner             With assist  Same cell,   Added        Worst without
@@ -432,7 +433,7 @@ tt                 737.5        437.5        300          437.5
 ss_cold            662.5        437.5        225          437.5
 ff_hot             737.5        437.5        300          437.5
 sf_cold            812.5        587.5        225          587.5
-fs_hot (MIM high)  587.5        287.5        300          287.5
+fs_hot (MIM high)  587.5        362.5        225          287.5
 fs_cold_mim_low    540.6        315.6        225          315.6
 =================  ===========  ===========  ===========  ================
 
@@ -700,7 +701,17 @@ The total rose by 11 CPU-minutes, less than the 21 that the rows above add, beca
 moves by several CPU-minutes from run to run on this machine (section 5.1). It stays under the 170
 CPU-minutes that keep a 2-core run within its 120 minutes.
 
-CI_PARAGRAPH
+The CI run of commit a070105, with both write polarities, the divider capacitor, the routed
+controller and the new rows, took 2841 s and 201.1 CPU-minutes, 1.1 over the budget of 200. Its
+whole-macro runs took about 110 CPU-minutes against 85 (note 9.3), the offset samples 27, the
+write-margin samples 17, words 11, the boost-capacitor fault 9 and the controller fault at the
+corners 7 (sums of each run's wall time, which ran single-threaded). The changes are costed below
+from ``signoff sim`` runs of their benches. Four more levers were measured and not taken, each on
+copies of the macro deck at tt over its first 200 ns or whole at ss_cold: a relative tolerance of
+3e-3 saved 10% of the whole run at ss_cold and moved the read access by 0.7% and the NBL node by
+10 mV; Gear integration took 34% longer; a one-level clock tree (``CTS_ARGS`` with one sink
+cluster) left five clock buffers and failed setup by 0.9 ps; and a flow without input port buffers
+failed hold by 1.11 ns. The budget stays open in ``signoff/pending``.
 
 ==========================================  ======================================================
 Change                                      CPU cost
@@ -1031,8 +1042,8 @@ The planted boost-capacitor fault (``tests/faults/boost_cap_slip.patch``) leaves
 capacitor of note 3.17 out of the schematic and the drawing alike, so LVS still matches. It was
 applied to a copy of the project, the column drawn again, and the model bench run at ss_cold
 (``signoff sim signoff/antler_buffer.toml model --corner ss_cold`` on the copy, extracted column,
-routed controller). The model's assist depth went from MODEL_DEPTH V to -0.319 V and its write
-margin from MODEL_WM mV to 812.5 mV, while its read access stayed at 6.856 ns. The depth is still
+routed controller, against the CI run of commit a070105). The model's assist depth went from -0.240 V to -0.319 V and its write
+margin from 737.5 mV to 812.5 mV, while its read access stayed at 6.856 ns. The depth is still
 above -0.40 V at 1.4 V, so the model raises no assist violation there. On the same copy the
 assist bench took BL to -0.433 V at ff, 1.5 V, 125 C, which row assist_bl_min catches.
 

@@ -37,9 +37,13 @@ def wrdata_text(columns):
     return "\n".join(lines) + "\n"
 
 
-def trial_text(rise, marked, writes, points=40):
-    time = np.linspace(0, 19e-9, points)
+def trial_text(rise, marked, writes, points=80, second=None):
+    # a 0 written at 8 ns and a 1 at 28 ns; a failed trial loses the first write
+    second = writes if second is None else second
+    time = np.linspace(0, 39e-9, points)
     qb = np.where(time > 8e-9, 1.4, 0.0) if writes else np.zeros(points)
+    if writes and second:
+        qb = np.where(time > 28e-9, 0.0, qb)
     return wrdata_text({"time": time, "qb": qb, "wl": np.full(points, 1.4 + rise),
                         "vdda": np.full(points, 1.4), "wl_rise": np.full(points, rise),
                         "passed": np.full(points, 1.0 if marked else 0.0)})
@@ -190,6 +194,14 @@ class Trials(unittest.TestCase):
     def place(self, trials):
         for number, (rise, marked, writes) in enumerate(trials, start=1):
             write(os.path.join(self.folder.name, f"trial_{number}.dat"), trial_text(rise, marked, writes))
+
+    def test_second_write_lost_fails(self):
+        write(os.path.join(self.folder.name, "trial_1.dat"), trial_text(-0.4, False, True, second=False))
+        trials = make_plots.bisect_trials(self.folder.name)
+        self.assertFalse(trials[0]["passed"])
+        write(os.path.join(self.folder.name, "trial_1.dat"), trial_text(-0.4, True, True, second=False))
+        with self.assertRaises(make_plots.PlotError):
+            make_plots.bisect_trials(self.folder.name)
 
     def test_levels_verdicts_and_found_level(self):
         self.place([(-0.4, True, True), (-0.7, False, False), (-0.55, True, True)])

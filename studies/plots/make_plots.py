@@ -21,6 +21,7 @@ import wrdata  # noqa: E402
 MIN_POINTS = 20
 MAX_PNG_BYTES = 120_000
 FIGURE_SIZE = (8.0, 5.0)
+FIRST_SLOT_END = 19e-9
 DPI = 100
 
 HEADER = re.compile(r"^\* run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C(.*)$")
@@ -153,6 +154,15 @@ def lobe_boxes(in_a, out_a, in_b, out_b):
     return boxes
 
 
+def trial_passed(data, path):
+    """A trial writes a 0 into row 0 and then a 1: QB high at the end of the first slot, low at the end."""
+    time, qb, half = data["time"], data["qb"], 0.5 * data["vdda"][-1]
+    if time[-1] < FIRST_SLOT_END:
+        raise PlotError(f"{path}: the trial ends before its first slot does")
+    first = np.interp(FIRST_SLOT_END, time, qb)
+    return bool(first > half and qb[-1] < half)
+
+
 def bisect_trials(folder):
     """Trials of the write-margin replay in order, as dicts with the level and the verdict."""
     paths = glob.glob(os.path.join(folder, "trial_*.dat"))
@@ -175,7 +185,7 @@ def bisect_trials(folder):
         marked = data["passed"]
         if np.ptp(rise) > 1e-12 or np.ptp(marked) > 0 or marked[0] not in (0.0, 1.0):
             raise PlotError(f"{path}: level or verdict changes within the trial")
-        passed = bool(data["qb"][-1] > 0.5 * data["vdda"][-1])
+        passed = trial_passed(data, path)
         if passed != bool(marked[0]):
             verdict = "passes" if passed else "fails"
             raise PlotError(f"{path}: the waveform {verdict}, the search said otherwise")

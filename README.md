@@ -101,36 +101,38 @@ netlist is the controller that the transistor benches simulate.
 Every row of the specification, with its limit, its figure at tt and its worst figure over the
 corners, samples and points that `signoff run` judges, is tabulated in the datasheet
 (`doc/datasheet.rst`, section 5), with the source of each figure. All are from the CI run of commit
-0dd9493 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
+a070105 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
 netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
-drawing, in ngspice. The verdict of that run is SIGNOFF PASS for `signoff/antler_buffer.toml`
-(25 of 25 spec items, 3 of 3 faults) and for `signoff/column.toml`, and `signoff/pending` holds no row.
+drawing, in ngspice, and the controller as the routed netlist of the OpenROAD flow. The verdict of
+that run is SIGNOFF PASS for `signoff/antler_buffer.toml` (28 of 28 spec items, 4 of 4 faults) and
+for `signoff/column.toml`. `signoff/pending` holds one row, the CI time budget (section 7).
 
 The planted faults failed their rows in the same run: the decoder slip
 (`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
-(`tests/faults/boost_cap_slip.patch`) in assist_bl_min, the controller's sense-enable slip
-(`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench, and the layout fault
-(`tests/faults/column_layout_blb_open.patch`) in the column's LVS.
+(`tests/faults/boost_cap_slip.patch`, the divider capacitor left out) in assist_bl_min, the
+controller's sense-enable slip (`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench and, at every
+corner, in model_ctrl_failures, and the layout fault (`tests/faults/column_layout_blb_open.patch`)
+in the column's LVS.
 
-The table below sets the figures of this release beside those of the CI run of commit 14becc6,
-whose column drew the sense amplifier mirror symmetric with a standard-threshold pmos latch, and
-whose offset bench searched each sample after one history only.
+The table below sets the figures of this release beside those of the CI run of commit 0dd9493,
+whose write benches wrote a 0 alone, whose assist had one boost capacitor, and whose benches
+simulated the project's own synthesised controller.
 
-| row | mirrored column (14becc6) | common-centroid column (0dd9493) |
+| row | one write, one capacitor (0dd9493) | two writes, divider, routed controller (a070105) |
 |---|---|---|
-| read_access, worst | 6.55 ns (ss_cold) | 6.87 ns (ss_cold) |
-| assist_bl_min, worst | -0.292 V (ff_hot, 1.5 V, 125 C) | -0.291 V (ff_hot, 1.5 V, 125 C) |
-| assist_nbl_min, worst | not judged | -0.361 V (ff_hot, 1.5 V, 125 C) |
-| write_margin, worst | 512 mV (ss_cold, 75 mV interval) | 512 mV (ss_cold, 75 mV interval) |
-| supply_power | 0.457 mW | 0.496 mW |
-| sa_offset_sigma, worst | 5.67 mV (fs_hot, one history) | 4.64 mV (sf_cold, larger of two histories) |
-| read_kept | not judged | 1 in all 40 samples (sf and fs, 1.95 V, 125 C) |
+| read_access, worst | 6.87 ns (ss_cold) | 6.95 ns (ss_cold) |
+| write_margin, worst | 512 mV (ss_cold) | 588 mV (fs_hot) |
+| write_margin_mim_low | not judged (288 mV in a later run) | 541 mV (fs, 1.4 V, -40 C, MIM low) |
+| assist_bl_min, worst | -0.291 V (ff_hot, 1.5 V, 125 C) | -0.313 V (ff_hot, 1.5 V, 125 C, BLB) |
+| assist_nbl_min, worst | -0.361 V (ff_hot, 1.5 V, 125 C) | -0.365 V (ff_hot, 1.5 V, 125 C) |
+| supply_power | 0.496 mW | 0.487 mW |
+| sa_offset_sigma, worst | 4.64 mV (sf_cold) | 4.45 mV (sf_cold) |
+| model_bitline_error_pct, worst | not judged | 8.0% (tt) |
 
-The read is slower and the power higher because the common-centroid amplifier carries 188 fF of
-wiring against 151 fF, twice as much on its internal nodes. The offset after a decision of 0 and
-after one of 1 differed by up to 15 mV at ss_cold on the old amplifier, because its latch had not
-resolved when SAE fell at the cold slow corners. The low-threshold pmos latch pair resolves within
-the pulse, and the two histories now differ by one search interval at most (design notes 3.16).
+The assist now adds 206 to 375 mV at every sample of every write-margin corner, where the single
+capacitor's kick was bled away at the low MIM corner (design notes 3.17). The write of a 1 and the
+kick on BLB are judged as well (design notes 4.12). The routed controller leaves PRE_N straight from
+a flop, so the read word line is later and the read access slightly longer (design notes 9.3).
 
 Corner crossings, the macro at 1.51 V with the assist off, the read-path budget, the convergence of
 every stepped bench, the model and the controller's flow are in `doc/design_notes.rst`, sections 5
@@ -169,10 +171,10 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 ## 7 Run time
 
-The CI run of commit 0dd9493 took 2057 s of wall time on 8 cores (`signoff run -j 6`, set by
-`.ci/run` from the 23 GB available at 3.6 GB a job) and 163.6 CPU-minutes of its children, within
-the budget of 200 CPU-minutes and under the 170 that keep a 2-core run within its 120 minutes. The
-offset samples over both histories take about 31 CPU-minutes and the read_kept samples about 4
-(design notes 5.1 gives the cost of each row). The CI run of commit 14becc6 took 2087 s and 162.7
-CPU-minutes, and runs with the same benches move by several CPU-minutes from run to run.
-`.ci/run` prints its wall time and CPU time as its last lines.
+The CI run of commit a070105 took 2841 s of wall time on 8 cores (`signoff run -j 6`, set by
+`.ci/run` from the 23 GB available at 3.6 GB a job) and 201.1 CPU-minutes of its children, 1.1 over
+the budget of 200 and over the 170 that keep a 2-core run within its 120 minutes. The whole-macro
+runs take about 110 CPU-minutes of it, because the routed controller costs about 30% more to
+simulate than the synthesised one, and the two-write benches about 8 more than one write. The
+levers measured and not taken are listed in design notes 5.1, and the budget stands in
+`signoff/pending`. `.ci/run` prints its wall time and CPU time as its last lines.
