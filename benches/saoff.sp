@@ -105,9 +105,12 @@ cdout dout 0 11.7f
 * Offset search, after a 0 and after a 1
 * ------------------------------------------------------------------------------------------------
 * DOUT is judged 1 ns after the second SAE pulse has ended, so the output latch must hold it, and
-* the first read's decision is checked on DOUT just before its precharge. Five halvings of the
-* 120 mV range leave a 3.75 mV interval, whose ends are both simulated, and the figure is the mean
-* of the bitline differences measured at those two ends.
+* the first read's decision is checked on DOUT just before its precharge. Four halvings of the
+* 60 mV range leave a 3.75 mV interval, whose ends are both simulated, and the figure is the mean
+* of the bitline differences measured at those two ends. The range sits below zero because the
+* precharge releases BL about 6 mV above BLB, so the 300 searches of the CI run of a070105 ended
+* between -22.5 and 0 mV of drawn charge. An offset beyond the range stops the run without a
+* figure.
 *
 * The step is 40 ps. On the extraction with the low-threshold latch pair edited in, the row's 30
 * samples at ff_hot, its worst corner, gave a sigma of 3.56 mV at 40 ps and 3.55 mV at 10 ps, with
@@ -117,9 +120,9 @@ cdout dout 0 11.7f
 * with every sample's two offsets within 0.01 mV.
 .control
 set bisect_source = vdiff
-set bisect_lo = -0.06
-set bisect_hi = 0.06
-set bisect_steps = 5
+set bisect_lo = -0.04125
+set bisect_hi = 0.01875
+set bisect_steps = 4
 let bisect_step_v = 40e-12 * step_factor
 set bisect_tran = "$&bisect_step_v $&tjudge"
 set bisect_tstop = "$&tjudge"

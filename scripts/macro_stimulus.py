@@ -11,7 +11,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import access_pattern as ap  # noqa: E402
 
-EDGE_NS = 0.1
+# Every source drives a kit buffer in the rig, which sets the edge that the macro sees. At each PWL
+# corner ngspice cuts its step to a tenth of the way to the next corner, so 0.1 ns ramps cost the
+# whole-macro runs about an eighth more time points than 0.3 ns ramps.
+EDGE_NS = 0.3
 
 
 def levels_to_pwl(name, node, changes, end_ns):

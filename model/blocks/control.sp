@@ -11,8 +11,8 @@ vvddb vddb 0 {vdd}
 * ------------------------------------------------------------------------------------------------
 * Sources: reset, then a read of row 10 at the first rising edge, E0 at 10 ns
 * ------------------------------------------------------------------------------------------------
-vs_clk   s_clk   0 pulse(0 {vdd} 4.95n 100p 100p 2.4n 5n)
-vs_rst_n s_rst_n 0 pwl(0 0 7.45n 0 7.55n {vdd})
+vs_clk   s_clk   0 pulse(0 {vdd} 4.85n 300p 300p 2.2n 5n)
+vs_rst_n s_rst_n 0 pwl(0 0 7.35n 0 7.65n {vdd})
 vs_low   s_low   0 0
 vs_high  s_high  0 {vdd}
 
