@@ -115,7 +115,7 @@ so the access is aborted and the accessed word is lost (design notes 9.1).
 
 Every row of the specification is listed below with its limit and its worst figure over the corners,
 samples and points that ``signoff run signoff/antler_buffer.toml`` judges, followed by the project's
-own rows. All figures are from the CI run of commit a070105 (``.ci/run`` in a fresh clone with an
+own rows. All figures are from the CI run of commit c837baa (``.ci/run`` in a fresh clone with an
 empty HOME), whose verdict is SIGNOFF PASS. The source column says where each figure comes from:
 "extracted" is the hand-written array and row decoder with the column periphery extracted from its
 drawing (capacitance), "schematic" the hand-written netlists alone, "model" the real-number model,
@@ -126,7 +126,7 @@ Row                                Limit        tt         Worst (where)        
 =================================  ===========  =========  ================================  =========
 function_tt                        >= 512 bits  512        512 at tt                         extracted
 function                           >= 512 bits  512        512 at every corner               extracted
-read_access                        <= 8 ns      4.04 ns    6.95 ns (ss_cold)                 extracted
+read_access                        <= 8 ns      4.07 ns    6.95 ns (ss_cold)                 extracted
 write_margin                       >= 250 mV    738 mV     588 mV (fs_hot, 1.4 V, -40 C)     extracted
 read_snm                           >= 120 mV    336 mV     286 mV (sf_cold, 1.95 V, 125 C)   schematic
 assist_wl_minus_bl                 <= 1.98 V    1.963 V    1.966 V (ss_cold, 1.95 V, -40 C)  extracted
@@ -134,8 +134,8 @@ assist_bl_min                      >= -0.40 V   -0.292 V   -0.313 V (ff_hot, 1.5
 unselected_kept                    >= 15 cells  15         15 at all 30 points               extracted
 sa_offset_sigma                    <= 8 mV      4.24 mV    4.45 mV (sf_cold)                 extracted
 standby_leakage                    <= 10 uA                1.58 uA (ff_hot only)             extracted
-supply_power                       <= 0.6 mW    0.487 mW   (tt only)                         extracted
-model_read_access                  <= 15%       4.1%       4.1% (tt)                         model
+supply_power                       <= 0.6 mW    0.483 mW   (tt only)                         extracted
+model_read_access                  <= 15%       4.8%       4.8% (tt)                         model
 ctrl_bench                         0 failures   0          (no corner)                       logic
 ctrl_reset                         0 outputs    0          (no corner)                       logic
 flow_setup_slack                   >= 0 ns      0.133 ns   slow Liberty corner               routed
@@ -150,7 +150,7 @@ assist_nbl_min (project)           >= -0.40 V   -0.347 V   -0.365 V (ff_hot, 1.5
 read_kept (project)                >= 1         (not run)  1 in all 40 samples (sf, fs)      extracted
 sense_pair_centroid (project)      <= 0.005 um  0 um       0 um for each of the three pairs  drawn
 write_margin_mim_low (project)     >= 250 mV               541 mV (fs_cold_mim_low)          extracted
-model_bitline_error_pct (project)  <= 15%       8.0%       8.0% (tt)                         model
+model_bitline_error_pct (project)  <= 15%       6.8%       7.7% (ff_hot)                     model
 model_ctrl_failures (project)      0 failures   0          0 at every corner                 logic
 =================================  ===========  =========  ================================  =========
 
@@ -178,9 +178,9 @@ one that contains it.
 .. figure:: read.png
 
    Read of row 10 through the whole macro and controller at tt, 1.8 V, 27 C (``plot_read``). SAE
-   fires at E0.5, DOUT0 crosses half the supply 3.81 ns after E0, and SAE falls at E1.5. The
+   fires at E0.5, DOUT0 crosses half the supply 3.83 ns after E0, and SAE falls at E1.5. The
    controller is the routed netlist, whose PRE_N leaves its flop unbuffered, so the word line rises
-   about 1.3 ns after E0. The high bitline drops by the sense amplifier's kickback while the word
+   about 1.4 ns after E0. The high bitline drops by the sense amplifier's kickback while the word
    line is open until E1 (design notes 7.2).
 
 .. figure:: nbl.png
@@ -221,24 +221,24 @@ is positive, and a read below 48 mV of differential returns X. The model also ca
 of the assist block run and flags the assist bounds and the controller's protocol slips. Its read
 access against a whole-path transistor read at each corner, and its bitline development (word
 line at 50% to a bitline split of half the supply) against the same interval in that read, are
-given below (``model`` bench, CI run of commit a070105).
+given below (``model`` bench, CI run of commit c837baa).
 
 ==========  ==========  ===========  ======  ==========  ===========  ======
 Corner      Model       Transistors  Error   Model BL    Transistors  Error
                                              (ps)        BL (ps)
 ==========  ==========  ===========  ======  ==========  ===========  ======
-tt          3.859 ns    4.026 ns     4.1%    217.0       235.8        8.0%
-ss_cold     6.856 ns    6.924 ns     1.0%    421.2       434.5        3.1%
-ff_hot      3.637 ns    3.757 ns     3.2%    196.5       212.0        7.3%
-sf_cold     6.468 ns    6.550 ns     1.3%    298.3       310.4        3.9%
-fs_hot      3.703 ns    3.810 ns     2.8%    260.2       280.7        7.3%
+tt          3.860 ns    4.057 ns     4.8%    217.0       232.9        6.8%
+ss_cold     6.856 ns    6.971 ns     1.7%    421.2       442.6        4.8%
+ff_hot      3.638 ns    3.752 ns     3.0%    196.5       212.9        7.7%
+sf_cold     6.468 ns    6.437 ns     0.5%    298.3       300.3        0.7%
+fs_hot      3.704 ns    3.817 ns     3.0%    260.2       280.4        7.2%
 ==========  ==========  ===========  ======  ==========  ===========  ======
 
-The model reads early at every corner, by 1.0 to 4.1%, and develops its bitlines early by 3.1 to
-8.0%. It leaves out the kickback on the high bitline and the worst of 16 DOUT bits. At a split of
-10% of the supply it misses the transistors by more than 15% at tt and fs_hot, a shortfall of the
-bitline block that stays open (design notes 8.5). The controller's bench also runs on each corner's
-fitted figures, with no failure at any corner (design notes 8.6).
+The model reads early by 1.7 to 4.8% at four corners and late by 0.5% at sf_cold, and develops its
+bitlines early by 0.7 to 7.7%. It leaves out the kickback on the high bitline and the worst of 16
+DOUT bits. At a split of 10% of the supply it misses the transistors by more than 15% at ff_hot and
+sf_cold, a shortfall of the bitline block that stays open (design notes 8.5). The controller's bench
+also runs on each corner's fitted figures, with no failure at any corner (design notes 8.6).
 
 The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` (the divider capacitor left out)
 moves the model's assist depth at ss_cold from -0.240 V to -0.319 V (design notes 8.3).
@@ -249,7 +249,7 @@ moves the model's assist depth at ss_cold from -0.240 V to -0.319 V (design note
 The controller is ``rtl/antler_ctrl.sv``. Its self-checking testbench against the model and its
 reset test in Icarus form the ``ctrl`` bench, and ``flow/run_flow.sh`` takes it through the kit's
 stock OpenROAD flow (sky130hd) with a slow (ss_n40C_1v40) and a fast (ff_100C_1v95) Liberty corner
-and a 5% derate. The figures are given below (CI run of commit a070105).
+and a 5% derate. The figures are given below (CI run of commit c837baa).
 
 ==================================  ===========  ==========
 Figure                              Limit        Result
@@ -289,7 +289,6 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
 10 Open items
 =============
 
-``signoff/pending``, which CI prints, holds one row: the CI run of commit a070105 took 201.1
-CPU-minutes against a budget of 200, because the routed controller costs about 30% more in every
-whole-macro bench (design notes 5.1 and 9.3). The column is still about 11 bitcell pitches wide
-(V2 of the review), and the routed PRE_N delays the read word line (V11).
+``signoff/pending``, which CI prints, holds no row. The CI run of commit c837baa took 190.1
+CPU-minutes against a budget of 200 (design notes 5.1). The column is still about 11 bitcell pitches
+wide (V2 of the review), and the routed PRE_N delays the read word line (V11).

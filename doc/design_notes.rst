@@ -603,8 +603,9 @@ DOUT loads as capacitors                14% less on the macro at tt (note 4.7)
 device bypass on the whole macro        28% less at ss_cold, figures within tolerance (5.3)
 power over 8 accesses, 250 ns           240 ns of the macro at tt less, from 20 accesses over 490 ns
 search ends not simulated               2 transients less in every search
-write margin: 4 halvings at 50 ps       one trial less than 5, a 75 mV interval (below)
-offset: 5 halvings at 20 ps             one trial less than 6, a 3.75 mV interval (below)
+write margin: 4 halvings at 100 ps      one trial less than 5, a 75 mV interval (below)
+offset: 4 halvings over 60 mV           two trials less than 6 over 120 mV, the same 3.75 mV
+                                        interval (below)
 leak without bypass                     none; its figure no longer depends on the step (5.2)
 model read from a preloaded array       30 ns of the whole macro against 90 ns with its writes
 decoder fault on its own bench          the whole-macro rerun of the words bench (9 CPU-minutes)
@@ -612,6 +613,7 @@ decoder fault on its own bench          the whole-macro rerun of the words bench
 search value set in place               no reload of the circuit between trials, 5 to 9% a sample
 idle fixture lines on ideal sources     26 to 34% a sample (DOUT flop as its D pin, SAE, D, WDE and
                                         BOOST held where they do not move)
+source edges of 0.3 ns                  8 to 13% fewer time points in the whole-macro runs (below)
 ======================================  ===========================================================
 
 The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
@@ -711,7 +713,7 @@ copies of the macro deck at tt over its first 200 ns or whole at ss_cold: a rela
 3e-3 saved 10% of the whole run at ss_cold and moved the read access by 0.7% and the NBL node by
 10 mV; Gear integration took 34% longer; a one-level clock tree (``CTS_ARGS`` with one sink
 cluster) left five clock buffers and failed setup by 0.9 ps; and a flow without input port buffers
-failed hold by 1.11 ns. The budget stays open in ``signoff/pending``.
+failed hold by 1.11 ns.
 
 ==========================================  ======================================================
 Change                                      CPU cost
@@ -731,6 +733,56 @@ failures                                    about 7 CPU-minutes for the fault
 routed controller                           about 30% more on every bench that holds it (macro,
                                             words, power, leak, the model's read), note 9.3
 ==========================================  ======================================================
+
+Two levers then brought the run back within the budget, each checked against the CI run of
+a070105 on the same corners and samples.
+
+* Source edges of 0.3 ns. Every stimulus line of the whole-macro benches drives a kit buffer in the
+  rig (clkbuf_4 for CLK, buf_2 for the others), which sets the edge that the macro sees, and at each
+  PWL corner ngspice cuts its step to a tenth of the way to the next corner. With ramps of 0.3 ns
+  instead of 0.1 ns the macro accepted 8 to 13% fewer time points at its five corners (11,581
+  against 13,039 at tt) and read 512 bits right at each. The read access moved by at most 0.7%
+  (table below), and the NBL depth that the macro bench prints moved from -0.234 to -0.248 V at
+  ss_cold and by at most 3 mV elsewhere. The words, power, leak and model benches take the same
+  stimulus, and the model's control block the same clock and reset edges.
+* The offset search covers 60 mV of drawn charge, from -41.25 to +18.75 mV, in four halvings,
+  instead of 120 mV in five. The 300 searches of a070105 ended between -22.5 and 0 mV, below zero
+  because the precharge releases BL about 6 mV above BLB. The interval stays 3.75 mV on the same
+  grid, so a sample takes 8 transients instead of 10, and all 60 offsets of ten samples at ff_hot,
+  sf_cold and ss_cold were identical to those of a070105.
+
+The read access of the macro at each corner is given below for both edges.
+
+=========  ====================  ====================
+Corner     0.1 ns (a070105)      0.3 ns (c837baa)
+=========  ====================  ====================
+tt         4.0437 ns             4.0737 ns
+ss_cold    6.9544 ns             6.9472 ns
+ff_hot     3.7805 ns             3.7572 ns
+sf_cold    6.5651 ns             6.5702 ns
+fs_hot     3.8311 ns             3.8355 ns
+=========  ====================  ====================
+
+Four more levers were measured on edited copies of the decks and not taken.
+
+* A charge tolerance of 3e-14 (against ngspice's 1e-14) made the read_launch_q flop (dfxtp_1) of
+  the controller follow its D input in the middle of a phase at tt, so SAE rose a phase early and
+  the first read returned zeros (496 bits right). At 1e-13 the macro read 512 bits with a third
+  fewer time points at tt, but the read access moved by -2.9% at tt and +1.2% at ss_cold.
+* A clock without breakpoints (the hyperbolic tangent of a sine, into the same clkbuf_4) took a
+  third less time, but the buffered clock edges were then resolved only to about 0.1 ns, and the
+  reads could not be timed against them.
+* Mapping the controller for area (mux2_1 for its 18 mux2_4), leaving out the clock tree's three
+  load cells, or putting buf_1 for the 24 input delay cells each changed the first 200 ns of the
+  macro at tt by less than 3%, which is within the run-to-run spread.
+* An offset step of 80 ps moved 6 of 20 searches at ff_hot by one interval.
+
+The CI run of commit c837baa, with both levers, took 2706 s and 190.1 CPU-minutes, within the budget
+of 200 but above the 170 that keep a 2-core run well inside its 120 minutes. Its whole-macro corners
+took about 106 CPU-minutes, the offset samples 23, the write-margin samples 18, words 10, the model
+bench 8, its controller fault 12 and the boost-capacitor fault 6 (sums of each run's wall time).
+Every figure of that run lies within 1% of a070105 except those of the model bench (datasheet,
+section 7).
 
 5.2 Convergence of the stepped benches
 --------------------------------------
@@ -1071,36 +1123,38 @@ access edge to the slowest of the 16 columns, each split in the direction of its
 model_bitline_error_pct holds the absolute error to 15% at every corner.
 
 The interval to a split of 10% of the supply, the fit's lower point, is printed beside it
-(``bitline_low_error_pct``) and is not judged, because the model misses it by more than 15% at tt
-and fs_hot, a shortfall of the bitline block that this release leaves open (below). A split of 100 mV, tried first, ends about 30 ps
-after the word line at ff_hot, on the word line's own edge, where the read's time points lie about
-50 ps apart. It read 27.2 ps at the read's 250 ps step and 31.2 ps at a 62.5 ps step, against
-33.4 ps in the model, so it was dropped.
+(``bitline_low_error_pct``) and is not judged, because the model misses it by more than 15% at
+ff_hot and sf_cold, a shortfall of the bitline block that this release leaves open (below). A split
+of 100 mV, tried first, ends about 30 ps after the word line at ff_hot, on the word line's own edge,
+where the read's time points lie about 50 ps apart. It read 27.2 ps at the read's 250 ps step and
+31.2 ps at a 62.5 ps step, against 33.4 ps in the model, so it was dropped.
 
-The figures below come from ``signoff sim signoff/antler_buffer.toml model --corner CORNER`` on
-commit ce3d8b8, the model against the transistor read (schematic cells and row decoder, extracted
-column). The model develops its bitlines early at every corner, and at the 10% point by more than
-15% at tt and fs_hot.
+The figures below come from the model bench of the CI run of commit c837baa, the model against the
+transistor read (schematic cells and row decoder, extracted column). The model develops its
+bitlines early at every corner at the 50% point, and at the 10% point it misses by more than 15%
+at ff_hot (early) and sf_cold (late). The 10% point lies on the word line's own edge, and between
+the runs of commits ce3d8b8 and c837baa, which differ in the stimulus edges of the read, its
+transistor figure at sf_cold moved from 110.0 to 92.1 ps.
 
 =========  ===============  ===============  ===============  ===============  ==========
 Corner     Model, 10%       Read, 10%        Model, 50%       Read, 50%        Error, 50%
 =========  ===============  ===============  ===============  ===============  ==========
-tt         54.0 ps          69.6 ps          215.2 ps         238.3 ps         9.7%
-ss_cold    144.6 ps         149.5 ps         418.3 ps         439.4 ps         4.8%
-ff_hot     46.7 ps          54.8 ps          194.8 ps         211.1 ps         7.7%
-sf_cold    106.9 ps         110.0 ps         296.1 ps         324.4 ps         8.7%
-fs_hot     60.2 ps          74.9 ps          258.0 ps         279.5 ps         7.7%
+tt         54.3 ps          60.0 ps          217.0 ps         232.9 ps         6.8%
+ss_cold    145.1 ps         147.0 ps         421.2 ps         442.6 ps         4.8%
+ff_hot     47.0 ps          56.3 ps          196.5 ps         212.9 ps         7.7%
+sf_cold    107.4 ps         92.1 ps          298.3 ps         300.3 ps         0.7%
+fs_hot     60.5 ps          69.8 ps          260.2 ps         280.4 ps         7.2%
 =========  ===============  ===============  ===============  ===============  ==========
 
-The read was run again by hand with a 62.5 ps step at ss_cold and ff_hot (about 65 CPU-seconds
-each against about 40). The 50% interval moved from 439.4 to 437.2 ps and from 211.1 to 208.2 ps,
-the 10% interval from 149.5 to 152.4 ps and from 54.8 to 54.5 ps, and the read access from 6.8326
-to 6.7360 ns and from 3.7359 to 3.6504 ns. Both intervals are therefore known to about 2%, and the
-errors of the 10% point at tt (22.4%) and fs_hot (19.7%) belong to the model. Two causes were
-found in the bitline block and not corrected in this release. Its word line carries 25 fF for the
-other 15 cells of the row but not the 7.2 fF of word-line wire in ``netlists/array.sp``, and with
-that wire the block's 10% interval at tt grew from 54.0 to 57.6 ps. Its column reads a 1, while the
-read's slowest columns read a 0 (69.6 ps against 66.1 ps for the columns that read a 1, at tt).
+The read of commit ce3d8b8 was run again by hand with a 62.5 ps step at ss_cold and ff_hot (about 65
+CPU-seconds each against about 40). The 50% interval moved from 439.4 to 437.2 ps and from 211.1 to
+208.2 ps, the 10% interval from 149.5 to 152.4 ps and from 54.8 to 54.5 ps, and the read access from
+6.8326 to 6.7360 ns and from 3.7359 to 3.6504 ns. Both intervals are therefore known to about 2%,
+and the errors of the 10% point at tt (22.4%) and fs_hot (19.7%) belong to the model. Two causes
+were found in the bitline block and not corrected in this release. Its word line carries 25 fF for
+the other 15 cells of the row but not the 7.2 fF of word-line wire in ``netlists/array.sp``, and
+with that wire the block's 10% interval at tt grew from 54.0 to 57.6 ps. Its column reads a 1, while
+the read's slowest columns read a 0 (69.6 ps against 66.1 ps for the columns that read a 1, at tt).
 
 With the fitted figures of ss_cold and ff_hot, a bitline block scaled by 2 or by 0.5, and TAU_BL
 alone scaled either way, move the judged interval by more than 15% (``tests/test_run_model.py``).

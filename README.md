@@ -101,11 +101,11 @@ netlist is the controller that the transistor benches simulate.
 Every row of the specification, with its limit, its figure at tt and its worst figure over the
 corners, samples and points that `signoff run` judges, is tabulated in the datasheet
 (`doc/datasheet.rst`, section 5), with the source of each figure. All are from the CI run of commit
-a070105 (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
+c837baa (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
 netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
 drawing, in ngspice, and the controller as the routed netlist of the OpenROAD flow. The verdict of
 that run is SIGNOFF PASS for `signoff/antler_buffer.toml` (28 of 28 spec items, 4 of 4 faults) and
-for `signoff/column.toml`. `signoff/pending` holds one row, the CI time budget (section 7).
+for `signoff/column.toml`. `signoff/pending` holds no row.
 
 The planted faults failed their rows in the same run: the decoder slip
 (`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
@@ -118,16 +118,16 @@ The table below sets the figures of this release beside those of the CI run of c
 whose write benches wrote a 0 alone, whose assist had one boost capacitor, and whose benches
 simulated the project's own synthesised controller.
 
-| row | one write, one capacitor (0dd9493) | two writes, divider, routed controller (a070105) |
+| row | one write, one capacitor (0dd9493) | two writes, divider, routed controller (c837baa) |
 |---|---|---|
 | read_access, worst | 6.87 ns (ss_cold) | 6.95 ns (ss_cold) |
 | write_margin, worst | 512 mV (ss_cold) | 588 mV (fs_hot) |
 | write_margin_mim_low | not judged (288 mV in a later run) | 541 mV (fs, 1.4 V, -40 C, MIM low) |
 | assist_bl_min, worst | -0.291 V (ff_hot, 1.5 V, 125 C) | -0.313 V (ff_hot, 1.5 V, 125 C, BLB) |
 | assist_nbl_min, worst | -0.361 V (ff_hot, 1.5 V, 125 C) | -0.365 V (ff_hot, 1.5 V, 125 C) |
-| supply_power | 0.496 mW | 0.487 mW |
+| supply_power | 0.496 mW | 0.483 mW |
 | sa_offset_sigma, worst | 4.64 mV (sf_cold) | 4.45 mV (sf_cold) |
-| model_bitline_error_pct, worst | not judged | 8.0% (tt) |
+| model_bitline_error_pct, worst | not judged | 7.7% (ff_hot) |
 
 The assist now adds 206 to 375 mV at every sample of every write-margin corner, where the single
 capacitor's kick was bled away at the low MIM corner (design notes 3.17). The write of a 1 and the
@@ -171,10 +171,9 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 ## 7 Run time
 
-The CI run of commit a070105 took 2841 s of wall time on 8 cores (`signoff run -j 6`, set by
-`.ci/run` from the 23 GB available at 3.6 GB a job) and 201.1 CPU-minutes of its children, 1.1 over
-the budget of 200 and over the 170 that keep a 2-core run within its 120 minutes. The whole-macro
-runs take about 110 CPU-minutes of it, because the routed controller costs about 30% more to
-simulate than the synthesised one, and the two-write benches about 8 more than one write. The
-levers measured and not taken are listed in design notes 5.1, and the budget stands in
-`signoff/pending`. `.ci/run` prints its wall time and CPU time as its last lines.
+The CI run of commit c837baa took 2706 s of wall time on 8 cores (`signoff run -j 6`, set by
+`.ci/run` from the 22 GB available at 3.6 GB a job) and 190.1 CPU-minutes of its children, within
+the budget of 200 but above the 170 that keep a 2-core run well inside its 120 minutes. The
+whole-macro runs take about 120 CPU-minutes of it, because the routed controller costs about 30%
+more to simulate than the synthesised one. The levers taken and those measured and not taken are
+listed in design notes 5.1. `.ci/run` prints its wall time and CPU time as its last lines.
