@@ -393,7 +393,7 @@ with every sample's two offsets within 0.01 mV. The bench takes about 12.5 CPU-s
 against 5.7 before, because each sample now runs two searches of 40 ns trials.
 
 3.17 Kick bled at the low MIM corner
------------------------------------
+------------------------------------
 
 At fs, 1.4 V, -40 C with the MIM low (corner fs_cold_mim_low), the worst cell of 20 wrote at
 287.5 mV with the assist and at 287.5 mV without it, against 512.5 mV with the MIM high
@@ -592,8 +592,40 @@ takes 39 ns instead of 19 ns, which makes a write-margin sample about 65% and an
 A whole-macro run holds 3.29 GB (resident set of ``macro`` at ss_cold), because every instance of
 the kit's transistors carries its own model and a body-resistance network (24,548 equations). The
 job count of ``signoff run`` is therefore set by ``.ci/run`` from the memory available, at 3.6 GB a
-job and at most one a core. The levers taken for the CPU budget are listed below, each measured on
-one bench at one corner with the other figures held.
+job and at most one a core.
+
+The CI run of commit c837baa (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
+``signoff run -j 6``) took 2706 s of wall time and 190.1 CPU-minutes of children, within the budget
+of 200 but above the 170 that keep a 2-core run well inside its 120 minutes. Its runs divide as
+below (sums of each run's wall time, which ran single-threaded beside five others).
+
+==========================================  ==============  ==================================
+Bench                                       Runs            CPU-minutes
+==========================================  ==============  ==================================
+macro                                       5 corners       106 (19 to 23 a corner)
+saoff                                       150 samples     23 (about 9 s a sample)
+wm, wm_noassist                             260 samples     18 (about 4 s a sample)
+words                                       tt              10
+model                                       5 corners       8, and 12 in its controller fault
+boost_cap_slip fault (assist, layout)       30 points       6
+read_kept                                   40 samples      5
+power, leak                                 tt, ff_hot      4 and 2
+assist, snm, rowdec, rowdec fault           142 runs        6 together
+==========================================  ==============  ==================================
+
+The figure moves from run to run on this machine: two CI runs of the same benches took 206.2 and
+235.8 CPU-minutes (commits 1ac16ee and 97d7eb6), and two more 201.1 and 211.0 (a070105 and
+39d4a07). The whole macro is not slowed much by its neighbours (200 ns of it at tt took 178
+CPU-seconds alone and 162 to 194 with three to five side by side), so the spread is the machine's.
+
+The whole macro spends its time in device evaluation. Over its first 200 ns at tt (0.1 ns source
+edges), ngspice took 12,708 Newton iterations on 2,309 time points, 337 of them rejected, and 162 of
+its 216 seconds of analysis loading the matrix. Most points sit on the edges of the 200 MHz clock,
+about ten to an edge, and the 250 ps step bounds the rest. The routed controller (note 9.3) costs
+about 30% more to simulate than the synthesised one.
+
+The levers taken are listed below, each measured on one bench at one corner with the other figures
+held.
 
 ======================================  ===========================================================
 Lever                                   Effect
@@ -602,156 +634,40 @@ uic start of the whole-macro benches    no gmin stepping, 2 CPU-minutes less at 
 DOUT loads as capacitors                14% less on the macro at tt (note 4.7)
 device bypass on the whole macro        28% less at ss_cold, figures within tolerance (5.3)
 power over 8 accesses, 250 ns           240 ns of the macro at tt less, from 20 accesses over 490 ns
-search ends not simulated               2 transients less in every search
-write margin: 4 halvings at 100 ps      one trial less than 5, a 75 mV interval (below)
-offset: 4 halvings over 60 mV           two trials less than 6 over 120 mV, the same 3.75 mV
-                                        interval (below)
-leak without bypass                     none; its figure no longer depends on the step (5.2)
+source edges of 0.3 ns                  8 to 13% fewer time points in the whole-macro runs (below)
 model read from a preloaded array       30 ns of the whole macro against 90 ns with its writes
 decoder fault on its own bench          the whole-macro rerun of the words bench (9 CPU-minutes)
                                         replaced by five 10 s runs (note 2.5)
+search ends not simulated               2 transients less in every search
 search value set in place               no reload of the circuit between trials, 5 to 9% a sample
 idle fixture lines on ideal sources     26 to 34% a sample (DOUT flop as its D pin, SAE, D, WDE and
                                         BOOST held where they do not move)
-source edges of 0.3 ns                  8 to 13% fewer time points in the whole-macro runs (below)
+write margin: 4 halvings at 100 ps      one trial less than 5, a 75 mV interval (below)
+first write failed, trial ends          the second slot is not simulated, figures identical on
+                                        60 samples
+offset: 4 halvings over 60 mV           two trials less than 6 over 120 mV, the same 3.75 mV
+                                        interval (below)
+leak without bypass                     none, its figure no longer depends on the step (5.2)
 ======================================  ===========================================================
 
-The CI run of commit 79b21a7 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
-``signoff run -j 5``) took 3673 s of wall time and 242.0 CPU-minutes of children, over the budget of
-200. The five macro corners ran side by side in 23 to 26 minutes each, about 120 CPU-minutes, the
-words bench and the decoder fault's rerun of it about 10 minutes each, power 4 and leak 1.4. The
-mismatch searches (240 write-margin and 150 offset samples) take most of the rest. The levers not
-yet taken are a shorter offset trial (its two SAE cycles sit 4 ns apart), fewer halvings of the
-write-margin search, and fewer whole-macro runs side by side, since a macro at ss_cold took 18
-CPU-minutes with fewer neighbours. The budget stays open in ``signoff/pending``.
+Each search value is set with ``alter`` on a DC source (the bitline difference through a gated
+behavioural source, the word-line level through a voltage-controlled source), and the idle fixture
+lines are ideal sources where their drivers were buf_2 and buf_8 cells. On ``signoff sim
+signoff/antler_buffer.toml saoff --corner ff_hot,fs_hot --samples 30`` and ``wm wm_noassist
+--corner ss_cold,fs_hot --samples 20`` all 60 offset and 120 write-margin figures were unchanged by
+either. The write-margin rows clear their limits by more than 150 mV, so a 75 mV interval serves
+them, and the offset limit is 8 mV against sigmas of 4 to 4.5 mV, so a 3.75 mV interval serves it.
+The write-margin step of 100 ps is recorded in 5.2.
 
-The levers left were then measured. A sample of a small bench carries 3.3 s that no bench setting
-touches: ngspice spends 3.2 s expanding the kit's model parameters before the first analysis (the
-write-margin bench with one trial took 5.3 s and with six 15.5 s, at tt, 1.4 V, -40 C), so the 390
-mismatch samples hold about 21 CPU-minutes of it. The whole macro is not slowed much by its
-neighbours: 200 ns of the macro at tt took 178 CPU-seconds alone, 188 to 194 with three side by side
-and 162 to 166 with five, so running fewer at once would save little. Its time goes into device
-evaluation (140 of 190 s of analysis, 1782 accepted points over 200 ns at 5.3 Newton iterations a
-point). A coarser step helps little, because most points sit on the clock's edges: at ss_cold the
-macro took 17.4 CPU-minutes at a 500 ps step and 18.7 at 250 ps, with read access 6.4655 and
-6.4485 ns and the NBL node at -0.207 and -0.215 V, so the step stays at 250 ps. Looser tolerances
-were tried on the read-path bench at ss_cold (90 ns): abstol 1e-10 saved 5% and vntol 1e-5 nothing,
-with the slowest DOUT within 2 ps, and neither was taken.
-
-The CI run of commit 3e7da26 took 2936 s and 209.4 CPU-minutes, with the write-margin search at
-100 ps and the offset search at 40 ps, both since found unconverged over mismatch samples (notes
-4.9 and 4.10). With 50 ps and 20 ps, the CI run of commit 1ac16ee took 2818 s and 206.2
-CPU-minutes: the macro corners about 84, the offset samples 34, the write-margin samples 42, words 9,
-the model bench 8, the assist points 6, power 4 and the rest under 3 each, and the faults 504 s of
-wall time. The macro corners alone varied by 14 CPU-minutes between the two runs, and a third CI
-run, of commit 97d7eb6, whose benches are those of 1ac16ee, took 3166 s and 235.8 CPU-minutes, so
-the figure moves by about 15% from run to run on this machine. Every lever that
-keeps the figures converged has been taken or measured as worth less than the spread, so the budget
-stays open in ``signoff/pending`` at 206.2 to 235.8 CPU-minutes.
-
-An offset trial with its second SAE pulse 2.5 ns after the first (12.5 ns in all, against 15 ns)
-read a nominal offset of 53.4 mV at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with the
-4 ns gap: at the cold slow corners the latch had not reset between the pulses. The bench now keeps
-the controller's own 15 ns between SAE pulses (note 3.16).
-
-The CI run of commit 00c7f95, with the controller of note 9.2, the sense amplifier of note 3.13 and
-the decoder bench, took 2572 s and 207.3 CPU-minutes: the macro corners 89, the offset samples 35,
-the write-margin samples 40, words 9, the model bench 8, the assist points 7, the boost-capacitor
-fault's rerun of them and its layout about 6, and the rest under 4 each (sums of each run's wall
-time, which ran single-threaded). Three more levers were then taken, each checked on the same
-samples as the row: ``signoff sim signoff/antler_buffer.toml saoff --corner ff_hot,fs_hot --samples
-30`` and ``wm wm_noassist --corner ss_cold,fs_hot --samples 20``.
-
-* A search trial sets its value in place. Each trial of ``benches/inc/bisect.sp`` set a deck
-  parameter and reloaded the circuit. The offset and write-margin benches now take their trial
-  value from a DC source (the bitline difference through a gated behavioural source, the word-line
-  level through a voltage-controlled source), which the search sets with ``alter``. All 60 offset
-  and 120 write-margin figures were identical, and a sample took 5% (offset) and 9% (write margin)
-  less time.
-* The fixtures hold the lines that do not move with ideal sources: WDE, BOOST and D in the offset
-  bench, SAE and D in the write column, whose drivers were buf_2 and buf_8 cells, and DOUT is
-  loaded by the flop's 1.7 fF D pin instead of a whole dfxtp_1 (as in the macro benches, note 4.7).
-  All 180 figures were identical again (the assist points within 0.01 mV), and a sample took 34%
-  (offset) and 26% (write margin) less time.
-* One halving less in each search. The write-margin rows clear their limits by more than 150 mV,
-  so four halvings (a 75 mV interval) serve them: the worst figures at ss_cold, fs_hot at 1.51 V and
-  without the assist at fs_hot were 512.5, 362.5 and 287.5 mV against 531.25, 381.25 and 306.25 mV
-  at five, each in the interval of the other. The offset limit is 8 mV against sigmas of 4 to
-  5.4 mV, so five halvings (3.75 mV) serve it: the sigma at ff_hot and fs_hot was 5.51 and 5.67 mV
-  against 5.34 and 5.22 mV at six, higher because the wider interval adds its rounding.
-
-The CI run of commit 14becc6, with those levers, took 2087 s and 162.7 CPU-minutes, within the
-budget of 200: the macro corners 85, the offset samples 17, the write-margin samples 24, words 8,
-the model bench 7 and the rest under 4 each.
-
-The CI run of commit 0dd9493 took 2057 s and 163.6 CPU-minutes. Against 152.5 CPU-minutes for the
-release 60f5693 it carries the rows below, each costed from ``signoff sim`` runs of its bench
-(user and system time of the command, extraction included).
-
-==========================================  ======================================================
-Row                                         CPU cost
-==========================================  ======================================================
-sa_offset_sigma over both histories         about 31 CPU-minutes for 150 samples (12.5 s a sample),
-                                            against about 14 before (note 3.16)
-read_kept                                   4.2 CPU-minutes for 40 samples (5.9 s a sample)
-assist_nbl_min                              none, it reads the assist runs (30 runs, as before)
-sense_pair_centroid_input, _latch_n, _p     1.2 CPU-seconds, one run of ``scripts/centroid.py``
-==========================================  ======================================================
-
-The whole-macro runs carry the six dummy fingers of note 3.15 (87 MOSFETs a column against 81).
-The total rose by 11 CPU-minutes, less than the 21 that the rows above add, because the CI figure
-moves by several CPU-minutes from run to run on this machine (section 5.1). It stays under the 170
-CPU-minutes that keep a 2-core run within its 120 minutes.
-
-The CI run of commit a070105, with both write polarities, the divider capacitor, the routed
-controller and the new rows, took 2841 s and 201.1 CPU-minutes, 1.1 over the budget of 200. Its
-whole-macro runs took about 110 CPU-minutes against 85 (note 9.3), the offset samples 27, the
-write-margin samples 17, words 11, the boost-capacitor fault 9 and the controller fault at the
-corners 7 (sums of each run's wall time, which ran single-threaded). The changes are costed below
-from ``signoff sim`` runs of their benches. Four more levers were measured and not taken, each on
-copies of the macro deck at tt over its first 200 ns or whole at ss_cold: a relative tolerance of
-3e-3 saved 10% of the whole run at ss_cold and moved the read access by 0.7% and the NBL node by
-10 mV; Gear integration took 34% longer; a one-level clock tree (``CTS_ARGS`` with one sink
-cluster) left five clock buffers and failed setup by 0.9 ps; and a flow without input port buffers
-failed hold by 1.11 ns.
-
-==========================================  ======================================================
-Change                                      CPU cost
-==========================================  ======================================================
-two writes a trial (wm, wm_noassist)        39 ns trials against 19 ns, so 6.6 s a sample at
-                                            50 ps against 4.1 s before (note 4.12)
-write-margin step 100 ps                    3.9 s a sample against 6.6 s at 50 ps, about 16
-                                            CPU-minutes less over the 260 samples (note 5.2)
-first write failed, trial ends              the second slot is not simulated, figures identical on
-                                            60 samples
-write_margin_mim_low                        20 samples of six halvings, about 2 CPU-minutes
-assist bench, two writes at 20 ps           6.8 s a point against 11.6 s at 10 ps and 5.8 s for
-                                            one write before, 30 points and 30 in the boost fault
-model_bitline_error_pct, model_ctrl_        a few CPU-seconds a corner on the existing read, and
-failures                                    about 7 CPU-minutes for the fault
-                                            ctrl_sae_rising_corners (the model bench at 5 corners)
-routed controller                           about 30% more on every bench that holds it (macro,
-                                            words, power, leak, the model's read), note 9.3
-==========================================  ======================================================
-
-Two levers then brought the run back within the budget, each checked against the CI run of
-a070105 on the same corners and samples.
-
-* Source edges of 0.3 ns. Every stimulus line of the whole-macro benches drives a kit buffer in the
-  rig (clkbuf_4 for CLK, buf_2 for the others), which sets the edge that the macro sees, and at each
-  PWL corner ngspice cuts its step to a tenth of the way to the next corner. With ramps of 0.3 ns
-  instead of 0.1 ns the macro accepted 8 to 13% fewer time points at its five corners (11,581
-  against 13,039 at tt) and read 512 bits right at each. The read access moved by at most 0.7%
-  (table below), and the NBL depth that the macro bench prints moved from -0.234 to -0.248 V at
-  ss_cold and by at most 3 mV elsewhere. The words, power, leak and model benches take the same
-  stimulus, and the model's control block the same clock and reset edges.
-* The offset search covers 60 mV of drawn charge, from -41.25 to +18.75 mV, in four halvings,
-  instead of 120 mV in five. The 300 searches of a070105 ended between -22.5 and 0 mV, below zero
-  because the precharge releases BL about 6 mV above BLB. The interval stays 3.75 mV on the same
-  grid, so a sample takes 8 transients instead of 10, and all 60 offsets of ten samples at ff_hot,
-  sf_cold and ss_cold were identical to those of a070105.
-
-The read access of the macro at each corner is given below for both edges.
+Every stimulus line of the whole-macro benches drives a kit buffer in the rig (clkbuf_4 for CLK,
+buf_2 for the others), which sets the edge that the macro sees, and at each PWL corner ngspice cuts
+its step to a tenth of the way to the next corner. With ramps of 0.3 ns instead of 0.1 ns the macro
+accepted 8 to 13% fewer time points at its five corners (11,581 against 13,039 at tt) and read 512
+bits right at each. The read access moved by at most 0.7% (table below), and the NBL depth that the
+macro bench prints moved from -0.234 to -0.248 V at ss_cold and by at most 3 mV elsewhere. The
+words, power, leak and model benches take the same stimulus, and the model's control block the same
+clock and reset edges. Every other figure of the CI run of c837baa lies within 1% of the run of
+a070105 with 0.1 ns ramps, except those of the model bench (datasheet, section 7).
 
 =========  ====================  ====================
 Corner     0.1 ns (a070105)      0.3 ns (c837baa)
@@ -763,8 +679,43 @@ sf_cold    6.5651 ns             6.5702 ns
 fs_hot     3.8311 ns             3.8355 ns
 =========  ====================  ====================
 
-Four more levers were measured on edited copies of the decks and not taken.
+The offset search covers 60 mV of drawn charge, from -41.25 to +18.75 mV, in four halvings. The 300
+searches of the CI run of a070105, over 120 mV in five halvings, ended between -22.5 and 0 mV, below
+zero because the precharge releases BL about 6 mV above BLB. The interval stays 3.75 mV on the same
+grid, so a sample takes 8 transients instead of 10, and all 60 offsets of ten samples at ff_hot,
+sf_cold and ss_cold were the same with either range.
 
+The rows and benches added since the release 60f5693 (152.5 CPU-minutes) cost as below, each from
+``signoff sim`` runs of its bench (user and system time of the command, extraction included).
+
+==========================================  ======================================================
+Row or change                               CPU cost
+==========================================  ======================================================
+sa_offset_sigma over both histories         two searches a sample (note 3.16), about 9 s a sample
+                                            at four halvings
+read_kept                                   4.2 CPU-minutes for 40 samples (5.9 s a sample)
+assist_nbl_min                              none, it reads the assist runs (30 runs, as before)
+sense_pair_centroid_input, _latch_n, _p     1.2 CPU-seconds, one run of ``scripts/centroid.py``
+two writes a trial (wm, wm_noassist)        39 ns trials against 19 ns, 3.9 s a sample at 100 ps
+                                            (note 4.12)
+write_margin_mim_low                        20 samples of six halvings, about 2 CPU-minutes
+assist bench, two writes at 20 ps           6.8 s a point against 11.6 s at 10 ps and 5.8 s for
+                                            one write before, 30 points and 30 in the boost fault
+model_bitline_error_pct,                    a few CPU-seconds a corner on the existing read, and
+model_ctrl_failures                         the fault ctrl_sae_rising_corners (the model bench at
+                                            5 corners)
+routed controller                           about 30% more on every bench that holds it (macro,
+                                            words, power, leak, the model's read), note 9.3
+==========================================  ======================================================
+
+The levers below were measured and not taken, each on an edited copy of a deck that ``signoff sim``
+wrote, run by ngspice with signoff's start-up file.
+
+* A 500 ps step on the macro at ss_cold took 17.4 CPU-minutes against 18.7 at 250 ps, with the NBL
+  node at -0.207 V against -0.215 V at 250 ps and -0.221 V at 62.5 ps, outside the 10 mV of 5.2.
+* On the read-path bench at ss_cold (90 ns), abstol 1e-10 saved 5% and vntol 1e-5 nothing.
+* A relative tolerance of 3e-3 saved 10% of the macro at ss_cold and moved the read access by 0.7%
+  and the NBL node by 10 mV. Gear integration took 34% longer.
 * A charge tolerance of 3e-14 (against ngspice's 1e-14) made the read_launch_q flop (dfxtp_1) of
   the controller follow its D input in the middle of a phase at tt, so SAE rose a phase early and
   the first read returned zeros (496 bits right). At 1e-13 the macro read 512 bits with a third
@@ -772,17 +723,15 @@ Four more levers were measured on edited copies of the decks and not taken.
 * A clock without breakpoints (the hyperbolic tangent of a sine, into the same clkbuf_4) took a
   third less time, but the buffered clock edges were then resolved only to about 0.1 ns, and the
   reads could not be timed against them.
-* Mapping the controller for area (mux2_1 for its 18 mux2_4), leaving out the clock tree's three
-  load cells, or putting buf_1 for the 24 input delay cells each changed the first 200 ns of the
-  macro at tt by less than 3%, which is within the run-to-run spread.
+* A one-level clock tree (``CTS_ARGS`` with one sink cluster) left five clock buffers and failed
+  setup by 0.9 ps, and a flow without input port buffers failed hold by 1.11 ns. Mapping the
+  controller for area (mux2_1 for its 18 mux2_4), leaving out the tree's three load cells, or
+  putting buf_1 for the 24 input delay cells each changed the first 200 ns of the macro at tt by
+  less than 3%, within the run-to-run spread.
+* An offset trial with its second SAE pulse 2.5 ns after the first read a nominal offset of 53.4 mV
+  at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with a 4 ns gap, because the latch had
+  not reset. The bench keeps the controller's own 15 ns between the pulses (note 3.16).
 * An offset step of 80 ps moved 6 of 20 searches at ff_hot by one interval.
-
-The CI run of commit c837baa, with both levers, took 2706 s and 190.1 CPU-minutes, within the budget
-of 200 but above the 170 that keep a 2-core run well inside its 120 minutes. Its whole-macro corners
-took about 106 CPU-minutes, the offset samples 23, the write-margin samples 18, words 10, the model
-bench 8, its controller fault 12 and the boost-capacitor fault 6 (sums of each run's wall time).
-Every figure of that run lies within 1% of a070105 except those of the model bench (datasheet,
-section 7).
 
 5.2 Convergence of the stepped benches
 --------------------------------------
@@ -1321,7 +1270,7 @@ note 3.13, the CI runs of commits 14becc6 and 0dd9493 gave +0.133 ns of setup (W
 +0.219 ns of hold (RST_N removal, fast corner) and no routing violation.
 
 9.3 Benches on a netlist other than the routed one
--------------------------------------------------
+--------------------------------------------------
 
 The transistor benches simulated the project's own Yosys netlist, mapped on the ss_n40C_1v40
 Liberty with a buf_8 on each of PRE_N, WLE, WDE, BOOST and SAE. The flow synthesised the RTL again,

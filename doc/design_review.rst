@@ -300,7 +300,7 @@ findings, met by running them, are listed below.
      - An offset trial with 2.5 ns between its SAE pulses read a nominal offset of 53 mV at
        ss_cold: the latch had not reset.
      - The 4 ns gap stays, and only the halvings were cut (seven to six).
-     - saoff convergence record and ss_cold nominal run. Design notes 5.1.
+     - saoff convergence record and ss_cold nominal run. Design notes 5.1 and 5.2.
 
 4 Closing the open rows
 =======================
