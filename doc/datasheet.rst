@@ -289,6 +289,7 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
 10 Open items
 =============
 
-``signoff/pending``, which CI prints, holds no row. The CI run of commit c837baa took 190.1
-CPU-minutes against a budget of 200 (design notes 5.1). The column is still about 11 bitcell pitches
-wide (V2 of the review), and the routed PRE_N delays the read word line (V11).
+``signoff/pending``, which CI prints, holds one row: the CI runs of commits c837baa and 26cab2d,
+whose benches are the same, took 190.1 and 200.0 CPU-minutes against a budget of 200 and a target of
+170 (design notes 5.1). The column is still about 11 bitcell pitches wide (V2 of the review), and
+the routed PRE_N delays the read word line (V11).

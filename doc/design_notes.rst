@@ -613,9 +613,10 @@ power, leak                                 tt, ff_hot      4 and 2
 assist, snm, rowdec, rowdec fault           142 runs        6 together
 ==========================================  ==============  ==================================
 
-The figure moves from run to run on this machine: two CI runs of the same benches took 206.2 and
-235.8 CPU-minutes (commits 1ac16ee and 97d7eb6), and two more 201.1 and 211.0 (a070105 and
-39d4a07). The whole macro is not slowed much by its neighbours (200 ns of it at tt took 178
+The figure moves from run to run on this machine: the CI run of commit 26cab2d, whose benches are
+those of c837baa, took 2827 s and 200.0 CPU-minutes, every bench about 5% slower. Two earlier pairs
+of runs of the same benches took 206.2 and 235.8 CPU-minutes (commits 1ac16ee and 97d7eb6) and
+201.1 and 211.0 (a070105 and 39d4a07). The whole macro is not slowed much by its neighbours (200 ns of it at tt took 178
 CPU-seconds alone and 162 to 194 with three to five side by side), so the spread is the machine's.
 
 The whole macro spends its time in device evaluation. Over its first 200 ns at tt (0.1 ns source

@@ -184,7 +184,8 @@ the ``.ci/run`` of this landing, whose figures the README gives.
        on ideal sources, one halving less in each search and the decoder fault on its own bench,
        162.7 CPU-minutes in 2087 s, within the budget. With both write polarities and the
        routed controller, the run of a070105 took 201.1, and that of c837baa, with 0.3 ns source
-       edges in the whole-macro stimulus and a 60 mV offset search, 190.1 (design notes 5.1).
+       edges in the whole-macro stimulus and a 60 mV offset search, 190.1, and that of 26cab2d,
+       with the same benches, 200.0 (design notes 5.1). The budget stands in ``signoff/pending``.
    * - W2
      - serious
      - One write-margin sample gave 735.2 mV at a 20 ps step and 693.0 mV at 200 ps, so no

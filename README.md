@@ -105,7 +105,7 @@ c837baa (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the h
 netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
 drawing, in ngspice, and the controller as the routed netlist of the OpenROAD flow. The verdict of
 that run is SIGNOFF PASS for `signoff/antler_buffer.toml` (28 of 28 spec items, 4 of 4 faults) and
-for `signoff/column.toml`. `signoff/pending` holds no row.
+for `signoff/column.toml`. `signoff/pending` holds one row, the CI time budget (section 7).
 
 The planted faults failed their rows in the same run: the decoder slip
 (`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
@@ -171,9 +171,11 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 ## 7 Run time
 
-The CI run of commit c837baa took 2706 s of wall time on 8 cores (`signoff run -j 6`, set by
-`.ci/run` from the 22 GB available at 3.6 GB a job) and 190.1 CPU-minutes of its children, within
-the budget of 200 but above the 170 that keep a 2-core run well inside its 120 minutes. The
-whole-macro runs take about 120 CPU-minutes of it, because the routed controller costs about 30%
-more to simulate than the synthesised one. The levers taken and those measured and not taken are
-listed in design notes 5.1. `.ci/run` prints its wall time and CPU time as its last lines.
+The CI runs of commits c837baa and 26cab2d, whose benches are the same, took 2706 s and 2827 s of
+wall time on 8 cores (`signoff run -j 6`, set by `.ci/run` from the 22 GB available at 3.6 GB a job)
+and 190.1 and 200.0 CPU-minutes of their children. That is within the budget of 200 but not near the
+170 that keep a 2-core run well inside its 120 minutes, and the figure moves by up to 15% from run
+to run on this machine, so the budget stands in `signoff/pending`. The whole-macro runs take about
+120 CPU-minutes, because the routed controller costs about 30% more to simulate than the synthesised
+one. The levers taken and those measured and not taken are listed in design notes 5.1. `.ci/run`
+prints its wall time and CPU time as its last lines.
