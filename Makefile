@@ -15,6 +15,7 @@ all: ctrl layout
 include synth/ctrl.mk
 include layout/layout.mk
 include studies/crossings.mk
+include studies/floorplan/floorplan.mk
 include studies/plots/plots.mk
 include benches/ctrl/ctrl.mk
 include flow/flow.mk

@@ -49,17 +49,18 @@ xarr1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 * Controller outputs: bench edge, buf_2, then the controller's buf_8
 * ------------------------------------------------------------------------------------------------
 * The read slot of the controller, E0 at tstart: precharge off from E0 to E3, WLE from E0 to E1,
-* SAE from E0.5 to E1.5. Each line carries the other 14 columns and 7 fF of wire (extracted column
-* pins by charge on a 0 to 1.8 V step at tt: PRE_N 6.0 fF, SAE 24.9 fF).
+* SAE from E0.5 to E1.5. Each line carries the other 14 columns (extracted column pins by charge on
+* a 0 to 1.8 V step at tt: PRE_N 6.0 fF, SAE 24.9 fF) and the floorplan's wire (27.3 fF, and
+* 31 fF for PRE_N).
 vpre_src pre_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} {tstart+15e-9+tedge} 0)
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 91f
+cpre pre_n 0 115f
 
 vsae_src sae_src 0 pwl(0 0 {tstart+2.5e-9} 0 {tstart+2.5e-9+tedge} {vdd} {tstart+7.5e-9} {vdd} {tstart+7.5e-9+tedge} 0)
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 356f
+csae sae 0 376f
 
 * WDE, BOOST and D stay low through a read, so ideal sources hold them
 vwde   wde   0 0
@@ -70,8 +71,8 @@ vd     d     0 0
 * Row decoder, address 0
 * ------------------------------------------------------------------------------------------------
 * The decoder takes PRE_N and WLE as in the macro, so row 0 opens two gates after E0 and closes
-* after E1. Every word line carries the other 14 cells of its row (1.2 fF each, by the same charge
-* method) and 7.2 fF of wire.
+* after E1. Every word line carries the other 14 cells of its row (1.84 fF each for the extracted
+* cell, by the same charge method) and the dummy column's 0.95 fF.
 va_src a_src 0 0
 xa0_buf a_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
 xa1_buf a_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
@@ -84,22 +85,22 @@ xwle_drv wle_a   0 0 vbench vbench wle sky130_fd_sc_hd__buf_8
 
 xdec a0 a1 a2 a3 wle pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 
-cwl0  wl0  0 24f
-cwl1  wl1  0 24f
-cwl2  wl2  0 24f
-cwl3  wl3  0 24f
-cwl4  wl4  0 24f
-cwl5  wl5  0 24f
-cwl6  wl6  0 24f
-cwl7  wl7  0 24f
-cwl8  wl8  0 24f
-cwl9  wl9  0 24f
-cwl10 wl10 0 24f
-cwl11 wl11 0 24f
-cwl12 wl12 0 24f
-cwl13 wl13 0 24f
-cwl14 wl14 0 24f
-cwl15 wl15 0 24f
+cwl0  wl0 0 26.7f
+cwl1  wl1 0 26.7f
+cwl2  wl2 0 26.7f
+cwl3  wl3 0 26.7f
+cwl4  wl4 0 26.7f
+cwl5  wl5 0 26.7f
+cwl6  wl6 0 26.7f
+cwl7  wl7 0 26.7f
+cwl8  wl8 0 26.7f
+cwl9  wl9 0 26.7f
+cwl10 wl10 0 26.7f
+cwl11 wl11 0 26.7f
+cwl12 wl12 0 26.7f
+cwl13 wl13 0 26.7f
+cwl14 wl14 0 26.7f
+cwl15 wl15 0 26.7f
 
 * ------------------------------------------------------------------------------------------------
 * DOUT loads

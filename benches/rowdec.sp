@@ -17,24 +17,24 @@ xrow a0 a1 a2 a3 wle pre_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 rowdec
 
-* Each word line carries 32 pass gates (0.55/0.18 um, about 1.1 fF each from oxide and overlap)
-* and the array's 7.2 fF of wire.
-cwl0  wl0  0 42f
-cwl1  wl1  0 42f
-cwl2  wl2  0 42f
-cwl3  wl3  0 42f
-cwl4  wl4  0 42f
-cwl5  wl5  0 42f
-cwl6  wl6  0 42f
-cwl7  wl7  0 42f
-cwl8  wl8  0 42f
-cwl9  wl9  0 42f
-cwl10 wl10 0 42f
-cwl11 wl11 0 42f
-cwl12 wl12 0 42f
-cwl13 wl13 0 42f
-cwl14 wl14 0 42f
-cwl15 wl15 0 42f
+* Each word line carries its 16 extracted cells (1.84 fF each by the charge into WL on a 0 to 1.8 V
+* step at tt) and the dummy column's 0.95 fF.
+cwl0  wl0 0 30.4f
+cwl1  wl1 0 30.4f
+cwl2  wl2 0 30.4f
+cwl3  wl3 0 30.4f
+cwl4  wl4 0 30.4f
+cwl5  wl5 0 30.4f
+cwl6  wl6 0 30.4f
+cwl7  wl7 0 30.4f
+cwl8  wl8 0 30.4f
+cwl9  wl9 0 30.4f
+cwl10 wl10 0 30.4f
+cwl11 wl11 0 30.4f
+cwl12 wl12 0 30.4f
+cwl13 wl13 0 30.4f
+cwl14 wl14 0 30.4f
+cwl15 wl15 0 30.4f
 
 * ------------------------------------------------------------------------------------------------
 * Address, PRE_N and WLE
@@ -60,12 +60,12 @@ xwle_buf wle_src 0 0 vbench vbench wle_a sky130_fd_sc_hd__buf_2
 xwle_drv wle_a   0 0 vbench vbench wle   sky130_fd_sc_hd__buf_8
 
 * macro wires (netlists/antler_buffer.sp)
-ca0  a0    0 2.3f
-ca1  a1    0 2.3f
-ca2  a2    0 2.3f
-ca3  a3    0 2.3f
-cpre pre_n 0 7.5f
-cwle wle   0 2f
+ca0  a0    0 16.2f
+ca1  a1    0 16.2f
+ca2  a2    0 16.2f
+ca3  a3    0 16.2f
+cpre pre_n 0 31f
+cwle wle   0 16.2f
 
 * ------------------------------------------------------------------------------------------------
 * Run and table for scripts/rowdec_lines.py

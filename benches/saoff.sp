@@ -60,15 +60,16 @@ bbl_diff bl_diff 0 v = v(bl) - v(blb)
 * ------------------------------------------------------------------------------------------------
 * Controller outputs: bench edge, buf_2, then an output cell
 * ------------------------------------------------------------------------------------------------
-* Each line carries the other 15 columns and 7 fF of wire (extracted column pins by charge on a
-* 0 to 1.8 V step at tt: PRE_N 6.0 fF, SAE 24.9 fF, WDE 3.1 fF, BOOST 6.0 fF).
+* Each line carries the other 15 columns (extracted column pins by charge on a 0 to 1.8 V step at
+* tt: PRE_N 6.0 fF, SAE 24.9 fF, WDE 3.1 fF, BOOST 6.0 fF) and the floorplan's wire (27.3 fF, and
+* 31 fF for PRE_N).
 vpre_src pre_src 0 pwl(0 0
 + {tfirst}                 0      {tfirst+tedge}                 {vdd}
 + {tfirst+3*tphase}        {vdd}  {tfirst+3*tphase+tedge}        0
 + {tread}                  0      {tread+tedge}                  {vdd})
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 97f
+cpre pre_n 0 121f
 
 vsae_src sae_src 0 pwl(0 0
 + {tfirst+0.5*tphase}      0      {tfirst+0.5*tphase+tedge}      {vdd}
@@ -78,7 +79,7 @@ vsae_src sae_src 0 pwl(0 0
 * SAE leaves the routed controller through a buf_16
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_16
-csae sae 0 381f
+csae sae 0 401f
 
 * WDE, BOOST and D stay low through the search, so ideal sources hold them
 vwde   wde   0 0

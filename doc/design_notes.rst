@@ -37,6 +37,54 @@ process for this cell (slow access device, strong pull-up) is therefore fs, and 
 sf. Both are run at both temperatures by the rows that use their `at` keys, so no row lost a
 corner.
 
+1.4 Lone cell without taps refused by Magic
+-------------------------------------------
+
+The first drawing of the bitcell held no tap, so that the array could take its taps from a strip
+across the middle. The kit's KLayout deck passed it, but Magic's full rules, which signoff applies
+to a cell placed alone, reported nwell.4 (every nwell must hold a metal-connected n-tap) and the
+latch-up rules LU.2 and LU.3 (every diffusion within 15 um of a tap of the other kind). Each half
+cell now carries a p-tap in its bottom corner on the VSS rail and an n-tap in its top corner on the
+VDDA rail. The cell grew from 2.67 to 2.84 um along the word line (7.08 to 7.53 um2, 6% more), and
+the array needs no tap strip. ``scripts/tap_distance.py`` gives 1.335 um from n diffusion to a
+p-tap and 1.043 um from p diffusion to an n-tap in the drawn array (row array_tap_distance,
+``signoff sim signoff/antler_buffer.toml tap_distance``).
+
+1.5 Mirrored tile fault invisible to LVS
+----------------------------------------
+
+The first tiling fault left one cell unmirrored in place, so that its BL and BLB contacts changed
+sides. LVS of the array matched it (``signoff extract signoff/array.toml array`` on the patched
+drawing), because a 6T cell with its bitlines exchanged is the same circuit with q and qb renamed.
+A swapped cell only stores its data inverted, which the schematic cannot tell apart. The planted
+fault (``tests/faults/array_tile_unmirrored.patch``) is now an unmirrored cell placed at the origin
+that its mirrored copy would take, so it lands on the cell of row 4 in column 4 and leaves column 3
+without its cell in that row. LVS reports 1020 against 1024 nfets, with BL3, BLB3 and WL4 short of
+devices.
+
+1.6 Bitline and word-line loads of the lone cell against the drawn array
+------------------------------------------------------------------------
+
+Every bench in ``signoff/antler_buffer.toml`` simulates the extraction of the lone cell, so the
+array's loads are 16 lone cells. The extraction of the drawn array (``signoff extract
+signoff/array.toml array``) gives the totals below, wiring and lumped coupling on each net.
+
+=========  ===========  =================  =========================================
+Net        Array        16 lone cells      Difference
+=========  ===========  =================  =========================================
+BL15       7.98 fF      8.24 fF            -0.26 fF, end fringes lost where cells abut
+BLB15      9.64 fF      8.24 fF            +1.40 fF, 3.17 fF of coupling to BLB14
+WL0        14.42 fF     15.14 fF           -0.72 fF, end fringes lost where cells abut
+=========  ===========  =================  =========================================
+
+Mirrored columns put each interior bitline 0.48 um from its neighbour's line of the same name
+(BLB0 beside BLB1, BL1 beside BL2), which a lone cell cannot see. The macro top
+(``netlists/antler_buffer.sp``) therefore adds 1.4 fF of coupling between each such pair, and the
+word lines keep the lone cell's 0.72 fF surplus, which is on the slow side. The single-column
+benches (write margin, assist, offset, read disturb) hold no neighbouring column and lack that
+1.4 fF, about 3% of a bitline's load with its periphery. Only BL0 and BL15, at the array's edges,
+have no such neighbour until the dummy columns are placed.
+
 2 Row decoder and controller
 ============================
 
@@ -733,6 +781,20 @@ wrote, run by ngspice with signoff's start-up file.
   at ss_cold and 57.2 mV at sf_cold, against 2.8 and 2.3 mV with a 4 ns gap, because the latch had
   not reset. The bench keeps the controller's own 15 ns between the pulses (note 3.16).
 * An offset step of 80 ps moved 6 of 20 searches at ff_hot by one interval.
+* The clock's breakpoints were measured on the first 400 ns of the macro at tt (copies of its deck
+  run by ngspice with signoff's start-up file), against 349 CPU-seconds and a first read of
+  3.955 ns as used and 516 CPU-seconds and 3.867 ns at a quarter of the step. Every PWL corner cuts
+  the next step to a tenth, and the clock's two corners an edge make about a third of the time
+  points. Stimulus as behavioural sources without breakpoints took 32% less over 200 ns, but the
+  clock edge at 330 ns was crossed in a single 250 ps step, so its crossing fell before the
+  nominal edge and the read could not be timed. Over the whole run at ss_cold it took 16% less and
+  read 7.209 ns against 6.947 ns (3.8% slow). One breakpoint an edge, at its start (the clock as a
+  behavioural source beside a PWL source that marks each edge), took 19% less and read 3.617 ns,
+  6.5% fast against the finer step, where the bench as used reads 2.3% slow. Clock ramps of
+  0.6 ns took 2% more. None is taken.
+* The extracted bitcell in place of the schematic one changed the same 400 ns by -3.5% (3511
+  against 3579 time points) and the first read from 3.955 to 3.936 ns, so drawing the cell cost
+  the whole-macro benches nothing.
 
 5.2 Convergence of the stepped benches
 --------------------------------------
@@ -1347,3 +1409,63 @@ of the added cells cost the most was measured afterwards on the first 200 ns of 
 (copies of its deck run by ngspice with signoff's start-up file): 200 CPU-seconds as routed, 194
 with the 24 input delay cells replaced by wires and 168 with the clock tree's clkbuf_4 cells (and
 the rig's own clock buffer) replaced by wires.
+
+10 Floorplan
+============
+
+The floorplan follows the drawn pitch: Wc = 2.84 um along the word line and Hc = 2.65 um along the
+bitline. The sizes below are drawn where a layout exists, from the flow where the block is routed,
+and budgets elsewhere.
+
+==================================  ==========================  =====================================
+Block                               Size                        Source
+==================================  ==========================  =====================================
+Bitcell                             2.84 x 2.65 um, 7.53 um2    drawn, ``layout/bitcell.py``
+Array, 16 x 16                      45.44 x 42.40 um            drawn, ``layout/array.py`` (50.58 um
+                                                                wide with its rail straps)
+Array with dummy rows and columns   51.12 x 47.70 um            18 x 18 pitches, edge cell drawn
+Word-line drivers                   16 x 47.70 um               one slice a row pitch, budget
+Column periphery, two tiers         45.44 x 100 um              8 tiles of 5.68 x 50 um a tier,
+                                                                budget (drawn column 32.32 um wide)
+Predecoders and line drivers        16 x 100 um                 budget
+Controller                          47.71 x 47.71 um            flow at 60% (``make floorplan``)
+Macro without the controller        67.12 x 147.70 um, 9,914    sum, 38.7 um2 a bit (budget 11,000)
+                                    um2
+Macro with the controller           67.12 x 195.41 um, 13,116   sum, 51.2 um2 a bit (budget 13,500)
+                                    um2
+==================================  ==========================  =====================================
+
+The controller was routed by ``make floorplan`` with the benches' flow settings and a core
+utilization of 60%. It came out 2,276 um2 with 1,677 um2 of cells after the repair's buffers (85%
+of the core), and routed with no violation. The routed controller of the benches keeps the flow's
+25%, so its timing is the one that CI judges.
+
+The lengths below follow from the floorplan, at 0.15 fF/um, and set the wire loads of the parts
+that are not drawn yet. Tier 2 (odd columns) stands from 0 to 50 um above the controller and tier
+1 (even columns) from 50 to 100 um, beside the driver block.
+
+=================  =========================================  ===========  ==========================
+Line               Route                                      Load         Where
+=================  =========================================  ===========  ==========================
+WL                 45.44 um in the cells, 2.84 um across      cells, and   ``antler_buffer.sp``
+                   the dummy column                           0.95 fF
+BL, BLB            42.40 um in the cells, 2.65 um across      cells, and   ``antler_buffer.sp``
+                   the dummy row                              0.5 fF
+Predecode P, Q     47.7 um along the decoder                  7.2 fF       ``rowdec.sp``
+WDE, BOOST, SAE    75 um up the driver block, 53.4 um         27.3 fF      ``antler_buffer.sp``
+                   across each tier, 182 um
+PRE_N              as above and 25 um on to the decoder,      31 fF        ``antler_buffer.sp``
+                   207 um
+WLE, A_Q           100 um up to the predecoders, 8 um in,     16.2 fF      ``antler_buffer.sp``
+                   108 um
+D_Q                to the middle of its tier and 10 um        12.8 fF      ``antler_buffer.sp``
+                   across, 85 um (even) and 35 um (odd)       5.3 fF
+=================  =========================================  ===========  ==========================
+
+The controller's port loads in ``flow/antler_ctrl.sdc`` and the single-column fixtures carry the
+same wires (SAE 426 fF, PRE_N 132 fF, BOOST 124 fF, WDE 77 fF, WLE 58 fF, A_Q 42 fF, D_Q 20 fF
+at the controller). The routed controller met them with a setup slack of +0.089 ns at the slow
+corner (+0.133 ns before) and a hold slack of +0.235 ns at the fast one, with no route violation
+(``signoff sim signoff/antler_buffer.toml flow``). A word line of the extracted cell takes 1.84 fF
+a cell by the charge into WL on a 0 to 1.8 V step at tt, against 0.90 fF for the schematic cell,
+and the fixtures' word lines carry 15 such cells and the dummy column's wire (28.6 fF).

@@ -486,3 +486,128 @@ bitcell pitch (V2), which waits for the drawn bitcell and array and stays open.
        is a PRE_N budget taken from the read word line, which the flow missed at 3.0 and 2.5 ns
        (setup -0.48 and -0.053 ns).
      - read_access at every corner (signoff run) and the read-path study. Design notes 9.3.
+
+6 Review of the physical plan and of the release 2c2901f
+========================================================
+
+The physical plan (drawn cells as abutting tiles, the floorplan and its budgets) was reviewed
+before any cell was drawn, and the release 2c2901f after it. Their findings are carried on below.
+Those that wait for the column tile, the row decoder slice or the assembled macro stay open and are
+named as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V2
+     - serious
+     - The drawn column was about nine bitcell pitches wide, and the word-line and control-line
+       loads assumed a 3 um pitch that no drawing held.
+     - The bitcell is drawn (2.84 by 2.65 um) and the array tiled from it, and the floorplan takes
+       its lengths from that pitch. The word-line and bitline loads now come from the extracted
+       cells, and the decoder's predecode wires and the control lines from the floorplan. The
+       column periphery is still 32.32 um wide (about 11 pitches) until it is redrawn as a tile
+       two pitches wide, so this stays open.
+     - Every bench on the extracted bitcell, ``signoff/bitcell.toml`` and ``signoff/array.toml``
+       (signoff run). Design notes 10.
+   * - P1
+     - serious
+     - At the flow's 25% utilization the controller is about 4,550 um2, against a 1,600 um2 slot
+       beside the periphery.
+     - The controller is a block below the periphery. Routed at 60% utilization it is 47.71 by
+       47.71 um (2,276 um2, 1,660 um2 of cells after repair), with no route violation.
+     - ``make floorplan`` (outside CI). Design notes 10.
+   * - P2
+     - serious
+     - The SAE edge, which sets the offset, would change after the offset row was closed if the
+       line drivers came with the decoder slice.
+     - None yet. The drivers are designed with the column tile, and the column benches drive SAE
+       through the controller's buf_16 into the floorplan's 27.3 fF of wire meanwhile.
+     - sa_offset_sigma on the present drive (signoff run). Open until the column tile.
+   * - P3
+     - moderate
+     - A column one pitch wide cannot hold the boost capacitor.
+     - None yet. The tile is two pitches wide (5.68 um), so the capacitor may be up to 4.2 um wide.
+     - Open until the column tile.
+   * - P4
+     - moderate
+     - Dummy rows and columns in the simulated array would add 68 cells and about 12 CPU-minutes
+       to the whole-macro benches.
+     - The dummies are an edge cell of their own (``build/layout/bitcell_edge.gds``, drawn by
+       ``layout/array.py``), with no bitline contact and the access gates tied to VSS, and they
+       stay out of every simulated netlist. The macro top carries the wire of the dummy row and
+       column that its lines cross (0.5 and 0.95 fF). Its DRC in the kit's KLayout deck is clean,
+       and its Magic DRC and LVS come with the assembled macro.
+     - ``signoff/pending`` (bitcell_edge) until the assembled macro. Design notes 10.
+   * - V12
+     - moderate
+     - The read access at ss_cold grew from 6.55 to 6.95 ns over three releases before any
+       floorplan wire was added.
+     - None yet. The floorplan's wires are now in place, and the control-line drivers inside the
+       macro come with the column tile.
+     - read_access at every corner (signoff run). Open until the column tile.
+   * - V13
+     - serious
+     - CI took 185.9 to 200.0 CPU-minutes on 8 cores and 98 of its 120 minutes on 2 cores.
+     - None found this release. Clock sources without breakpoints, with one breakpoint an edge and
+       with 0.6 ns ramps were measured and none held the read access within 2% (design notes 5.1).
+       The drawn bitcell costs the whole-macro benches nothing, and the two new configurations and
+       the tap-distance row about 1.7 CPU-minutes.
+     - ``.ci/run``'s CPU-time line, and ci:cpu_budget in ``signoff/pending``.
+   * - V14
+     - minor
+     - The README's results table compared two releases, and the specification's rows stood only
+       in the datasheet.
+     - The README opens with the IP, its block diagram and its table of results, one row of the
+       specification a line, with limit, worst figure, corner, source and run.
+     - README section 1.
+   * - V15
+     - minor
+     - The model's bitline block misses the 10% split at ff_hot and sf_cold, because its word line
+       lacked the array's wire and its column read a 1.
+     - The block's word line now carries the extracted cells' load (28.6 fF). Its column and the
+       10% split wait for the column tile.
+     - model_bitline_error_pct (signoff run). Open until the column tile.
+
+7 Drawn bitcell and array
+=========================
+
+Drawing the bitcell and tiling the array changed the plan in the ways below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - A bitcell without taps fails Magic's full DRC when placed alone (nwell.4, LU.2, LU.3), so
+       the lone cell could not be signed off with the tap strip of the plan.
+     - Each half cell carries a corner p-tap and n-tap on its rails (2.84 um wide against 2.67 um,
+       6% more area), and the array has no tap strip. The worst distance from diffusion to its
+       tap in the drawn array is 1.335 um.
+     - DRC of ``signoff/bitcell.toml`` and ``signoff/array.toml``, and array_tap_distance (signoff
+       run). Design notes 1.4.
+   * - D2
+     - moderate
+     - A cell left unmirrored in the array, with BL and BLB exchanged, passes LVS, because the cell
+       is symmetric under that exchange.
+     - The planted tiling fault is a cell placed at its mirror's origin, which LVS catches. A cell
+       with exchanged bitlines only stores its data inverted.
+     - array_tile_unmirrored fault (signoff run). Design notes 1.5.
+   * - D3
+     - minor
+     - The lone cell's extraction cannot see the neighbouring column's bitline 0.48 um away, 1.4 fF
+       on each interior bitline in the drawn array.
+     - The macro top adds 1.4 fF of coupling between each pair of neighbouring bitlines. The
+       single-column benches lack it (about 3% of a bitline's load).
+     - Extraction of ``signoff/array.toml``. Design notes 1.6.

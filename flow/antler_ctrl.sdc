@@ -27,13 +27,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports CLK]
 # 24.9 fF, PRE_N 6.0 fF, BOOST 6.0 fF, WDE 3.1 fF, D 7.1 fF) for 16 columns, plus the wire
 # estimates of netlists/antler_buffer.sp. PRE_N also reaches the row decoder, WLE four 7 um
 # decoder gates, each A_Q an inverter and two decoder gates (up to 17 um), at about 1.5 fF per um.
-set_load 0.406 [get_ports SAE]
-set_load 0.108 [get_ports PRE_N]
-set_load 0.104 [get_ports BOOST]
-set_load 0.057 [get_ports WDE]
-set_load 0.044 [get_ports WLE]
-set_load 0.028 [get_ports {A_Q[*]}]
-set_load 0.009 [get_ports {D_Q[*]}]
+set_load 0.426 [get_ports SAE]
+set_load 0.132 [get_ports PRE_N]
+set_load 0.124 [get_ports BOOST]
+set_load 0.077 [get_ports WDE]
+set_load 0.058 [get_ports WLE]
+set_load 0.042 [get_ports {A_Q[*]}]
+set_load 0.020 [get_ports {D_Q[*]}]
 
 # ------------------------------------------------------------------------------------------------
 # Port budgets

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# column_png.py  picture of the column layout
+# column_png.py  picture of a layout, the column's by default
 # ------------------------------------------------------------------------------------------------
 
 import os
@@ -7,8 +7,9 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH  = 640
-HEIGHT = 800
+# klayout -rd width=... -rd height=... sets another size
+WIDTH  = int(globals().get("width", 640))
+HEIGHT = int(globals().get("height", 800))
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

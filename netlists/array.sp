@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* array.sp  16 x 16 bitcell array with wire loads
+* array.sp  16 x 16 bitcell array
 * ------------------------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------------------------
@@ -23,15 +23,8 @@ xrow13 BL BLB WL13 VDDA VSS bitcell
 xrow14 BL BLB WL14 VDDA VSS bitcell
 xrow15 BL BLB WL15 VDDA VSS bitcell
 
-* bitline wire, 40 um at 0.15 fF/um, in four taps
-cbl0  BL  VSS 1.5f
-cbl1  BL  VSS 1.5f
-cbl2  BL  VSS 1.5f
-cbl3  BL  VSS 1.5f
-cblb0 BLB VSS 1.5f
-cblb1 BLB VSS 1.5f
-cblb2 BLB VSS 1.5f
-cblb3 BLB VSS 1.5f
+* Each extracted cell carries its own 2.65 um of bitline, so the 16 cells hold the whole 42.4 um
+* column and no bitline load is left here.
 .ends bitcol
 
 * ------------------------------------------------------------------------------------------------
@@ -55,21 +48,6 @@ xcol13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL
 xcol14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSS bitcol
 xcol15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSS bitcol
 
-* word-line wire, 48 um at 0.15 fF/um a row
-cwl0  WL0  VSS 7.2f
-cwl1  WL1  VSS 7.2f
-cwl2  WL2  VSS 7.2f
-cwl3  WL3  VSS 7.2f
-cwl4  WL4  VSS 7.2f
-cwl5  WL5  VSS 7.2f
-cwl6  WL6  VSS 7.2f
-cwl7  WL7  VSS 7.2f
-cwl8  WL8  VSS 7.2f
-cwl9  WL9  VSS 7.2f
-cwl10 WL10 VSS 7.2f
-cwl11 WL11 VSS 7.2f
-cwl12 WL12 VSS 7.2f
-cwl13 WL13 VSS 7.2f
-cwl14 WL14 VSS 7.2f
-cwl15 WL15 VSS 7.2f
+* Each extracted cell carries its own 2.84 um of word line, so the 16 cells hold the whole 45.44 um
+* row and no word-line load is left here.
 .ends array

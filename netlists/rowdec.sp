@@ -43,7 +43,7 @@ xnb  m2   B     m1   VSS  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87  as=
 xna  m1   A     VSS  VSS  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 .ends rowdec_nand3_low
 
-* four row gates and 40 um of predecode wire, about 35 fF
+* four row gates and 48 um of predecode wire, about 36 fF
 .subckt rowdec_inv_low A Y VDD VSS
 xp   Y    A     VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=8.0  l=0.18 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xn   Y    A     VSS  VSS  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -66,7 +66,7 @@ xnb  m2   B     m1   VSS  sky130_fd_pr__nfet_01v8     w=5.0  l=0.15 ad=1.45  as=
 xna  m1   A     VSS  VSS  sky130_fd_pr__nfet_01v8     w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
 .ends rowdec_nand4_high
 
-* four row gates and 40 um of predecode wire, about 35 fF, on the WLE path
+* four row gates and 48 um of predecode wire, about 36 fF, on the WLE path
 .subckt rowdec_inv_high A Y VDD VSS
 xp   Y    A     VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=12.0 l=0.18 ad=3.48  as=3.48  pd=24.58 ps=24.58
 xn   Y    A     VSS  VSS  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
@@ -166,15 +166,16 @@ xdrv13 WLB13 WL13 VDD VSS rowdec_driver
 xdrv14 WLB14 WL14 VDD VSS rowdec_driver
 xdrv15 WLB15 WL15 VDD VSS rowdec_driver
 
-* predecode wires, 40 um along the decoder at 0.15 fF/um
-cp0 P0 VSS 6f
-cp1 P1 VSS 6f
-cp2 P2 VSS 6f
-cp3 P3 VSS 6f
-cq0 Q0 VSS 6f
-cq1 Q1 VSS 6f
-cq2 Q2 VSS 6f
-cq3 Q3 VSS 6f
+* predecode wires along the decoder, which is as tall as the array with its dummy rows,
+* 18 x 2.65 um = 47.7 um at 0.15 fF/um
+cp0 P0 VSS 7.2f
+cp1 P1 VSS 7.2f
+cp2 P2 VSS 7.2f
+cp3 P3 VSS 7.2f
+cq0 Q0 VSS 7.2f
+cq1 Q1 VSS 7.2f
+cq2 Q2 VSS 7.2f
+cq3 Q3 VSS 7.2f
 
 * enable wires to the predecode gates
 cwle  WLE   VSS 2f

@@ -51,7 +51,8 @@ xarr bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl1
 * ------------------------------------------------------------------------------------------------
 * Controller outputs: bench edge, buf_2, then the routed controller's driver
 * ------------------------------------------------------------------------------------------------
-* Each line carries the other 15 columns and 7 fF of wire along 16 columns. The column pin
+* Each line carries the other 15 columns and the floorplan's wire (182 um, 27.3 fF, and 207 um,
+* 31 fF, for PRE_N, netlists/antler_buffer.sp). The column pin
 * capacitances come from the charge into each pin of the extracted column on a 0 to 1.8 V step
 * at tt: PRE_N 6.0 fF, WDE 3.1 fF, BOOST 6.0 fF and SAE 24.9 fF. The routed controller drives
 * WDE and BOOST from buf_4 cells and PRE_N straight from a dfrtp_2, whose output stage is about
@@ -60,20 +61,20 @@ vpre_src pre_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} 
 + {tslot+tstart} 0 {tslot+tstart+tedge} {vdd} {tslot+tstart+15e-9} {vdd} {tslot+tstart+15e-9+tedge} 0)
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
-cpre pre_n 0 97f
+cpre pre_n 0 121f
 
 vwde_src wde_src 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+15e-9} {vdd} {tstart+15e-9+tedge} 0
 + {tslot+tstart} 0 {tslot+tstart+tedge} {vdd} {tslot+tstart+15e-9} {vdd} {tslot+tstart+15e-9+tedge} 0)
 xwde_buf wde_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
 xwde_drv wde_a   0 0 vbench vbench wde sky130_fd_sc_hd__buf_4
-cwde wde 0 54f
+cwde wde 0 74f
 
 * BOOST fires at E1 of each slot only with the ASSIST pin high
 vbst_src bst_src 0 pwl(0 0 {tstart+5e-9} 0 {tstart+5e-9+tedge} {vdd*assist} {tstart+15e-9} {vdd*assist} {tstart+15e-9+tedge} 0
 + {tslot+tstart+5e-9} 0 {tslot+tstart+5e-9+tedge} {vdd*assist} {tslot+tstart+15e-9} {vdd*assist} {tslot+tstart+15e-9+tedge} 0)
 xbst_buf bst_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a   0 0 vbench vbench boost sky130_fd_sc_hd__buf_4
-cbst boost 0 97f
+cbst boost 0 117f
 
 * SAE stays low and D changes only between the slots, so ideal sources hold them
 vsae sae 0 0

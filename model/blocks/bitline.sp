@@ -31,23 +31,23 @@ xarr bl blb 0 0 0 0 0 0 0 0 0 0 wl10 0 0 0 0 0 vdda 0 bitcol
 vpre_src pre_src 0 pwl(0 0 1n 0 1.1n {vdd})
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 97f
+cpre pre_n 0 121f
 
 * The driver's input falls to open the word line, which carries the other 15 cells of its row
 vwl_src wl_src 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0)
 xwl_drv wl_src wl10 vdd 0 rowdec_driver
-cwl wl10 0 25f
+cwl wl10 0 28.6f
 
 vidle_src idle_src 0 0
 xsae_buf idle_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a    0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 381f
+csae sae 0 401f
 xwde_buf idle_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
 xwde_drv wde_a    0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
-cwde wde 0 54f
+cwde wde 0 74f
 xbst_buf idle_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a    0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
-cbst boost 0 97f
+cbst boost 0 117f
 xd_buf   idle_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
 cdout dout 0 11.7f
 

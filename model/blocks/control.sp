@@ -40,44 +40,44 @@ xrow aq0 aq1 aq2 aq3 wle pre_n
 * Loads of the 16 columns and the array
 * ------------------------------------------------------------------------------------------------
 * Extracted column pins by charge on a 0 to 1.8 V step at tt (PRE_N 6.0 fF, WDE 3.1 fF, BOOST
-* 6.0 fF, SAE 24.9 fF, D 7.1 fF) for 16 columns with 7 fF of wire, and each word line with its 16
-* cells (1.2 fF each) and 7.2 fF of wire.
-cpre   pre_n 0 103f
-cwde   wde   0 57f
-cboost boost 0 103f
-csae   sae   0 405f
-cdq0  dq0  0 9f
-cdq1  dq1  0 9f
-cdq2  dq2  0 9f
-cdq3  dq3  0 9f
-cdq4  dq4  0 9f
-cdq5  dq5  0 9f
-cdq6  dq6  0 9f
-cdq7  dq7  0 9f
-cdq8  dq8  0 9f
-cdq9  dq9  0 9f
-cdq10 dq10 0 9f
-cdq11 dq11 0 9f
-cdq12 dq12 0 9f
-cdq13 dq13 0 9f
-cdq14 dq14 0 9f
-cdq15 dq15 0 9f
-cwl0  wl0  0 26.4f
-cwl1  wl1  0 26.4f
-cwl2  wl2  0 26.4f
-cwl3  wl3  0 26.4f
-cwl4  wl4  0 26.4f
-cwl5  wl5  0 26.4f
-cwl6  wl6  0 26.4f
-cwl7  wl7  0 26.4f
-cwl8  wl8  0 26.4f
-cwl9  wl9  0 26.4f
-cwl10 wl10 0 26.4f
-cwl11 wl11 0 26.4f
-cwl12 wl12 0 26.4f
-cwl13 wl13 0 26.4f
-cwl14 wl14 0 26.4f
-cwl15 wl15 0 26.4f
+* 6.0 fF, SAE 24.9 fF, D 7.1 fF) for 16 columns with the floorplan's wire (netlists/antler_buffer.sp),
+* and each word line with its 16 extracted cells (1.84 fF each) and the dummy column's 0.95 fF.
+cpre   pre_n 0 127f
+cwde   wde   0 77f
+cboost boost 0 123f
+csae   sae   0 426f
+cdq0  dq0 0 19.9f
+cdq1  dq1 0 12.4f
+cdq2  dq2 0 19.9f
+cdq3  dq3 0 12.4f
+cdq4  dq4 0 19.9f
+cdq5  dq5 0 12.4f
+cdq6  dq6 0 19.9f
+cdq7  dq7 0 12.4f
+cdq8  dq8 0 19.9f
+cdq9  dq9 0 12.4f
+cdq10 dq10 0 19.9f
+cdq11 dq11 0 12.4f
+cdq12 dq12 0 19.9f
+cdq13 dq13 0 12.4f
+cdq14 dq14 0 19.9f
+cdq15 dq15 0 12.4f
+cwl0  wl0 0 30.4f
+cwl1  wl1 0 30.4f
+cwl2  wl2 0 30.4f
+cwl3  wl3 0 30.4f
+cwl4  wl4 0 30.4f
+cwl5  wl5 0 30.4f
+cwl6  wl6 0 30.4f
+cwl7  wl7 0 30.4f
+cwl8  wl8 0 30.4f
+cwl9  wl9 0 30.4f
+cwl10 wl10 0 30.4f
+cwl11 wl11 0 30.4f
+cwl12 wl12 0 30.4f
+cwl13 wl13 0 30.4f
+cwl14 wl14 0 30.4f
+cwl15 wl15 0 30.4f
 
 .save v(vdd) v(clk) v(wl10) v(sae)
 

@@ -38,20 +38,20 @@ sblb blb_src blb hold 0 hold_switch
 vpre_src pre_src 0 pwl(0 0 0.5n 0 {0.5n+tedge} {vdd})
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
 xpre_drv pre_a   0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_8
-cpre pre_n 0 97f
+cpre pre_n 0 121f
 
 vsae_src sae_src 0 pwl(0 0 1n 0 {1n+tedge} {vdd} 3.5n {vdd} {3.5n+tedge} 0 5.5n 0 {5.5n+tedge} {vdd} 10n {vdd} {10n+tedge} 0)
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
 xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
-csae sae 0 381f
+csae sae 0 401f
 
 vidle_src idle_src 0 0
 xwde_buf idle_src 0 0 vbench vbench wde_a sky130_fd_sc_hd__buf_2
 xwde_drv wde_a    0 0 vbench vbench wde sky130_fd_sc_hd__buf_8
-cwde wde 0 54f
+cwde wde 0 74f
 xbst_buf idle_src 0 0 vbench vbench bst_a sky130_fd_sc_hd__buf_2
 xbst_drv bst_a    0 0 vbench vbench boost sky130_fd_sc_hd__buf_8
-cbst boost 0 97f
+cbst boost 0 117f
 xd_buf   idle_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
 
 * DOUT: a capture flop's D pin and 10 fF of wire, as in the macro benches
