@@ -23,6 +23,7 @@
 
 * both writes and the precharge after each
 .control
+option klu
 let tran_step = 20e-12 * step_factor
 tran $&tran_step 39n
 .endc

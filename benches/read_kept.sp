@@ -123,6 +123,7 @@ cdout1 dout1 0 11.7f
 * The cells are judged at E3 + 4 ns, once the precharge has restored both bitlines, with their
 * stored difference above VDD/2.
 .control
+option klu
 let tran_step = 20e-12 * step_factor
 tran $&tran_step 20n
 

@@ -27,8 +27,9 @@ phases an access (50 MHz). There is no column multiplexer, so a raised word line
 the whole word. The macro holds no feedback amplifier and no self-biased block, so no stability or
 start-up figure applies.
 
-The blocks are hand-written SPICE, the controller is SystemVerilog, and the column periphery is
-drawn (``layout/column.py``) and simulated from its extraction in every bench. A real-number
+The blocks are hand-written SPICE and the controller is SystemVerilog. The bitcell
+(``layout/bitcell.py``), the array tiled from it (``layout/array.py``) and the column periphery
+(``layout/column.py``) are drawn, and every bench simulates the extracted bitcell and column. A real-number
 SystemVerilog model (``model/antler_buffer_model.sv``) stands for the macro in logic simulation.
 
 2 Pins
@@ -172,13 +173,13 @@ whole-macro bench is the routed netlist of the OpenROAD flow (design notes 9.3).
 ========
 
 The plots below come from ``make plots`` (``studies/plots.toml``), each from one ``signoff sim`` run
-at tt with nominal devices, and name their bench and conditions. The column is extracted in every
-one that contains it.
+at tt with nominal devices, and name their bench and conditions. The bitcell and the column are
+extracted in every one that contains them.
 
 .. figure:: read.png
 
    Read of row 10 through the whole macro and controller at tt, 1.8 V, 27 C (``plot_read``). SAE
-   fires at E0.5, DOUT0 crosses half the supply 3.83 ns after E0, and SAE falls at E1.5. The
+   fires at E0.5, DOUT0 crosses half the supply 3.84 ns after E0, and SAE falls at E1.5. The
    controller is the routed netlist, whose PRE_N leaves its flop unbuffered, so the word line rises
    about 1.4 ns after E0. The high bitline drops by the sense amplifier's kickback while the word
    line is open until E1 (design notes 7.2).
@@ -187,7 +188,7 @@ one that contains it.
 
    Write of 0 into row 0 at tt, 1.4 V, -40 C with ASSIST high (``plot_nbl``), the first of the
    bench's two writes. The cell flips before BOOST fires, and the kick through the boost and
-   divider capacitors takes the written bitline to -260 mV.
+   divider capacitors takes the written bitline to -257 mV.
 
 .. figure:: write_margin.png
 
@@ -265,8 +266,62 @@ The worst setup path is the write row's half-phase edge of WLE at the slow corne
 constrained by what the macro does with them, SAE by the 8 ns read access less the columns' own
 1.60 ns and WLE by the launch of BOOST at E1 (design notes 9.2).
 
-9 Carry to SKY130
+9 Physical design
 =================
+
+The bitcell is drawn under the kit's logic rules, with no SRAM rule area and no waiver, with its
+diffusion along the word line. It is 2.84 um along the word line and 2.65 um along the bitline
+(7.53 um2), against 1.20 by 1.58 um (1.90 um2) for the kit's OpenRAM cell under SRAM rules. The
+word line is poly inside the cell and met1 along the row, BL and BLB run in met2 with the same
+neighbours, and the rails are met1 along the row. Each half cell carries a corner p-tap on VSS and
+n-tap on VDDA, because Magic's rules refuse a lone cell without them, so the array needs no tap
+strip and no diffusion lies farther than 1.335 um from its tap. The array is the cell tiled 16 by
+16, mirrored about both axes. The figure shows the cell and the array.
+
+.. figure:: bitcell_layout.png
+
+   Bitcell as drawn by ``layout/bitcell.py``, 2.84 x 2.65 um.
+
+.. figure:: array_layout.png
+
+   Array of 16 x 16 cells as tiled by ``layout/array.py``, 45.44 x 42.40 um of cells, with the
+   rail straps beyond column 15.
+
+The macro is planned as abutting tiles at this pitch, as listed below. Drawn sizes are from the
+scripts, the controller's from the OpenROAD flow at 60% utilization (``make floorplan``), and the
+rest are budgets, the column periphery among them until it is redrawn as a tile two pitches wide.
+
+==================================  ==========================  ===========
+Block                               Size                        Source
+==================================  ==========================  ===========
+Bitcell                             2.84 x 2.65 um              drawn
+Array, 16 x 16                      45.44 x 42.40 um            drawn
+Array with dummy rows and columns   51.12 x 47.70 um            18 x 18 pitches
+Word-line drivers                   16 x 47.70 um               budget
+Column periphery, two tiers         45.44 x 100 um              budget
+Predecoders and line drivers        16 x 100 um                 budget
+Controller                          47.71 x 47.71 um            routed
+Macro without the controller        67.12 x 147.70 um           9,914 um2, 38.7 um2 a bit
+Macro with the controller           67.12 x 195.41 um           13,116 um2, 51.2 um2 a bit
+==================================  ==========================  ===========
+
+The lines that are not drawn yet take their wire loads from the lengths below, at 0.15 fF/um
+(design notes 10). The word lines and bitlines are drawn in the cells, and the macro adds the
+dummy column or row that each crosses and 1.4 fF of coupling between neighbouring columns'
+bitlines.
+
+=================  ==========  ===========
+Line               Length      Load
+=================  ==========  ===========
+Predecode P, Q     47.7 um     7.2 fF
+WDE, BOOST, SAE    182 um      27.3 fF
+PRE_N              207 um      31 fF
+WLE, A_Q           108 um      16.2 fF
+D_Q                85, 35 um   12.8, 5.3 fF
+=================  ==========  ===========
+
+10 Carry to SKY130
+==================
 
 The design carries a 6T macro with an NBL assist onto SKY130 with the following consequences.
 
@@ -277,16 +332,16 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
 - No high-threshold nfet. The kit's models hold pfet_01v8_hvt but no high-threshold nfet, so the
   cell's pull-downs and access devices are nfet_01v8. The array's standby current at ff, 1.95 V,
   125 C is set by their leakage. The off PMOS of the word-line drivers use pfet_01v8_hvt.
-- Cells under logic rules. The bitcell is a schematic of logic-rule devices (W at least 0.42 um,
-  L at least 0.15 um; the cell's devices are 0.18 um long) with isolated-device junctions, not a
-  foundry SRAM cell. Its pitch is estimated at 3.0 um, and the drawn column periphery is about nine
-  such pitches wide, so the array is spread or the periphery folded at assembly.
+- Cells under logic rules. The bitcell is drawn from logic-rule devices (W at least 0.42 um, L at
+  least 0.15 um; the cell's devices are 0.18 um long) with its own taps, not a foundry SRAM cell,
+  and at 7.53 um2 it is four times the kit's OpenRAM cell. The drawn column periphery is about 11
+  such pitches wide and is to be redrawn as a tile two pitches wide in two tiers.
 - Junction limit when hot. The written bitline's n+ junctions (write driver and access devices)
   forward-bias below about -0.40 V at 125 C, which bounds the kick at the hot corners. The deepest
   written bitline over every corner and supply with ASSIST as pinned is -0.313 V, and of the NBL
   node inside the write driver -0.365 V, both at ff_hot, 1.5 V, 125 C.
 
-10 Open items
+11 Open items
 =============
 
 ``signoff/pending``, which CI prints, holds one row: the CI runs of commits c837baa and 26cab2d,

@@ -66,8 +66,10 @@ devices.
 ------------------------------------------------------------------------
 
 Every bench in ``signoff/antler_buffer.toml`` simulates the extraction of the lone cell, so the
-array's loads are 16 lone cells. The extraction of the drawn array (``signoff extract
-signoff/array.toml array``) gives the totals below, wiring and lumped coupling on each net.
+array's loads are 16 lone cells. ``scripts/array_loads.py`` sums every capacitor on each bitline
+and word line of the drawn array's extraction and compares it with 16 lone cells and the coupling
+that the macro top adds (rows array_bitline_load and array_word_line_load of
+``signoff/array.toml``, 10% at most). The totals are below.
 
 =========  ===========  =================  =========================================
 Net        Array        16 lone cells      Difference
@@ -80,7 +82,9 @@ WL0        14.42 fF     15.14 fF           -0.72 fF, end fringes lost where cell
 Mirrored columns put each interior bitline 0.48 um from its neighbour's line of the same name
 (BLB0 beside BLB1, BL1 beside BL2), which a lone cell cannot see. The macro top
 (``netlists/antler_buffer.sp``) therefore adds 1.4 fF of coupling between each such pair, and the
-word lines keep the lone cell's 0.72 fF surplus, which is on the slow side. The single-column
+word lines keep the lone cell's surplus, which is on the slow side. With that coupling every
+interior bitline lies within 0.12% of its model, BL0 and BL15 up to 4.1% below it, and the word
+lines up to 5.0% below (``signoff run signoff/array.toml``). The single-column
 benches (write margin, assist, offset, read disturb) hold no neighbouring column and lack that
 1.4 fF, about 3% of a bitline's load with its periphery. Only BL0 and BL15, at the array's edges,
 have no such neighbour until the dummy columns are placed.
@@ -792,6 +796,16 @@ wrote, run by ngspice with signoff's start-up file.
   behavioural source beside a PWL source that marks each edge), took 19% less and read 3.617 ns,
   6.5% fast against the finer step, where the bench as used reads 2.3% slow. Clock ramps of
   0.6 ns took 2% more. None is taken.
+* Six copies of that 400 ns deck side by side took 349 to 355 CPU-seconds each, against 334 alone,
+  so a lower job count in CI would save about 5%.
+* KLU in the single-column benches was checked against the CI run of commit 9421bfd, with the same
+  seeds. A write-margin sample at fs_hot took 4.4 against 6.3 CPU-seconds, and all 60 write-margin
+  figures at fs_hot and fs_cold_mim_low were identical. The 30 assist points were identical within
+  10 uV, and the 40 read_kept samples kept every cell, with the kick and the lowest high node
+  within 3.4 mV. The write-margin, assist and read_kept benches now use KLU. The offset bench does
+  not: with KLU each trial's operating point needed gmin stepping, the bitline difference for the
+  same drawn charge moved by up to 1.2 mV, and one of 60 searches (sf_cold, sample 4, after a 1)
+  ended one interval lower.
 * The extracted bitcell in place of the schematic one changed the same 400 ns by -3.5% (3511
   against 3579 time points) and the first read from 3.955 to 3.936 ns, so drawing the cell cost
   the whole-macro benches nothing.
@@ -1235,6 +1249,18 @@ machine's spread. The added work is therefore a few CPU-seconds a corner, and mo
 between the totals above is load. The fault entry ``ctrl_sae_rising_corners`` reruns the model
 bench at its five corners, about 6.6 CPU-minutes (81.9 s at ss_cold and 85.0 s at sf_cold on the
 patched copy).
+
+8.8 Preset read lost in the sense block at ss_cold
+--------------------------------------------------
+
+With the floorplan's wire on SAE (401 fF on the line), the sense block of the model bench failed at
+ss_cold in the CI run of commit 9421bfd: DOUT never fell in its falling case. The block fires SAE
+twice, the first pulse of 2.5 ns setting DOUT to the opposite value. It drove SAE through a buf_8,
+whose edge into 401 fF at 1.4 V, -40 C reached half the supply 1.8 ns after the source, so the
+latch had not resolved when the first pulse ended and DOUT stayed low. The routed controller drives
+SAE through a buf_16, as the offset bench does, and the block now does too. SAE then reaches half
+the supply 1.2 ns after the source, and all four cases resolve, with 1.27 to 1.51 ns from SAE to
+DOUT at ss_cold (a copy of the block's deck from that run).
 
 9 Controller bench and routed flow
 ==================================

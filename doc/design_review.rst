@@ -610,4 +610,5 @@ Drawing the bitcell and tiling the array changed the plan in the ways below.
        on each interior bitline in the drawn array.
      - The macro top adds 1.4 fF of coupling between each pair of neighbouring bitlines. The
        single-column benches lack it (about 3% of a bitline's load).
-     - Extraction of ``signoff/array.toml``. Design notes 1.6.
+     - array_bitline_load and array_word_line_load (``scripts/array_loads.py`` on the extraction
+       of ``signoff/array.toml``, signoff run). Design notes 1.6.

@@ -126,7 +126,7 @@ cn_14  blb14 blb15 1.4f
 * Wire loads of the floorplan
 * ------------------------------------------------------------------------------------------------
 
-* Lengths at 0.15 fF/um from the floorplan of the drawn pitch (datasheet section 2): the column
+* Lengths at 0.15 fF/um from the floorplan of the drawn pitch (datasheet section 9): the column
 * tiles stand in two tiers of 8 x 5.68 um = 45.44 um, tier 2 (odd columns) from 0 to 50 um above
 * the controller and tier 1 (even columns) from 50 to 100 um, beside a 16 um driver block. A
 * control line rises 75 um in the driver block and crosses each tier at its middle, 8 um of entry

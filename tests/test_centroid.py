@@ -10,6 +10,8 @@ import unittest
 
 import klayout.db as db
 
+from printed import figures
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "centroid.py")
 
@@ -60,14 +62,6 @@ def write_layout(path, input_pattern, latch_n_pattern, latch_p_pattern, omit=(),
 def run(path):
     result = subprocess.run([sys.executable, SCRIPT, path], cwd=ROOT, capture_output=True, text=True)
     return result.returncode, result.stdout
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.strip().splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def measure(*patterns, **options):

@@ -10,6 +10,8 @@ import unittest
 
 import klayout.db as db
 
+from printed import figures
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "tap_distance.py")
 
@@ -54,14 +56,6 @@ def measure(*drawing, cell=None, **options):
         path = os.path.join(folder, "layout.gds")
         write_layout(path, *drawing, **options)
         return run(path, *([cell] if cell else []))
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.strip().splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def figure(stdout):

@@ -26,6 +26,8 @@
 * of 20 was the same. Before the divider capacitor the short kick needed 50 ps.
 
 .control
+* KLU took 4.4 against 6.3 CPU-seconds on a sample at fs_hot, with the same margin
+option klu
 set bisect_source = vwl_rise
 set bisect_lo = -1.0
 set bisect_hi = 0.2

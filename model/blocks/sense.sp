@@ -33,7 +33,8 @@ sblb blb_src blb hold 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0.1 ron=200 roff=1e12)
 
 * ------------------------------------------------------------------------------------------------
-* Controller outputs: bench edge, buf_2, then the controller's buf_8 with the other 15 columns
+* Controller outputs: bench edge, buf_2, then an output cell with the other 15 columns. SAE leaves
+* the routed controller through a buf_16.
 * ------------------------------------------------------------------------------------------------
 vpre_src pre_src 0 pwl(0 0 0.5n 0 {0.5n+tedge} {vdd})
 xpre_buf pre_src 0 0 vbench vbench pre_a sky130_fd_sc_hd__buf_2
@@ -42,7 +43,7 @@ cpre pre_n 0 121f
 
 vsae_src sae_src 0 pwl(0 0 1n 0 {1n+tedge} {vdd} 3.5n {vdd} {3.5n+tedge} 0 5.5n 0 {5.5n+tedge} {vdd} 10n {vdd} {10n+tedge} 0)
 xsae_buf sae_src 0 0 vbench vbench sae_a sky130_fd_sc_hd__buf_2
-xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_8
+xsae_drv sae_a   0 0 vbench vbench sae sky130_fd_sc_hd__buf_16
 csae sae 0 401f
 
 vidle_src idle_src 0 0

@@ -318,7 +318,7 @@ def draw_nbl(runs, out):
     axes.set_ylabel("voltage (V)")
     axes.legend(loc="center right", fontsize=8)
     axes.set_title(f"Negative-bitline write of 0 into row 0, plot_nbl on the write_column.sp rig\n"
-                   f"{words}, ASSIST high, extracted column, nominal devices")
+                   f"{words}, ASSIST high, extracted bitcell and column, nominal devices")
     figure.tight_layout()
     save(figure, out)
     plt.close(figure)
@@ -358,7 +358,7 @@ def draw_read(runs, out):
     bottom.set_xlabel("time (ns)")
     bottom.set_xlim(*READ_WINDOW_NS)
     top.set_title(f"Read of row 10 (bit 0 holds 1), plot_read on the read_path.sp macro rig\n"
-                  f"{words}, transistors, extracted column, nominal devices")
+                  f"{words}, transistors, extracted bitcell and column, nominal devices")
     figure.tight_layout()
     save(figure, out)
     plt.close(figure)

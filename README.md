@@ -8,8 +8,9 @@ by the forward bias of the bitline junction when hot (BL at least -0.40 V). The 
 to 1.95 V and from -40 to 125 C, with one access every 20 ns (four phases of a 200 MHz clock).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 devices, and the controller
-is synthesisable SystemVerilog on sky130_fd_sc_hd. The column periphery is drawn by a klayout.db
-script, and every bench simulates its extraction.
+is synthesisable SystemVerilog on sky130_fd_sc_hd. The bitcell, the 16 x 16 array tiled from it and
+the column periphery are drawn by klayout.db scripts, and every bench simulates the extracted
+bitcell and column.
 
 ## 1 Block diagram
 
@@ -35,7 +36,54 @@ The macro has no column multiplexer, so every cell on a raised word line is writ
 a write the only disturbed cells are the 15 unselected cells of each column, whose pass gates see
 the negative bitline.
 
-## 2 Blocks
+## 2 Results
+
+Every row of the specification and every row of the project's own is listed below with its limit and
+its worst figure over the corners, samples and points that `signoff run` judges. All figures are from the CI run of commit 9421bfd (`.ci/run` in a fresh clone with an empty HOME), except those of the model bench, which failed at ss_cold there and are from `signoff sim signoff/antler_buffer.toml model --corner ss_cold,tt` on the mended sense block (design notes 8.8). The
+source says where a figure comes from: "extracted" is the drawn bitcell and column periphery
+extracted by Magic (capacitance) in the hand-written array, row decoder and macro netlists with the
+floorplan's wire loads and the routed controller, "schematic" the hand-written netlists alone,
+"model" the real-number model, "logic" the RTL in Icarus, "routed" the controller after the
+OpenROAD flow, and "drawn" the GDS.
+
+| row | limit | worst (corner) | source |
+|---|---|---|---|
+| function_tt | at least 512 bits | 512 (tt) | extracted |
+| function | at least 512 bits | 512 at every corner | extracted |
+| read_access | at most 8 ns | 7.09 ns (ss_cold); 4.09 ns at tt | extracted |
+| write_margin | at least 250 mV | 587.5 mV (fs_hot, 1.4 V, -40 C) | extracted |
+| read_snm | at least 120 mV | 270.7 mV (sf_cold, 1.95 V, 125 C) | extracted |
+| assist_wl_minus_bl | at most 1.98 V | 1.965 V (ss_cold, 1.95 V, -40 C) | extracted |
+| assist_bl_min | at least -0.40 V | -0.309 V (ff_hot, 1.5 V, 125 C) | extracted |
+| unselected_kept | at least 15 cells | 15 at all 30 points | extracted |
+| sa_offset_sigma | at most 8 mV | 4.64 mV (fs_hot, sigma of 30) | extracted |
+| standby_leakage | at most 10 uA | 1.59 uA (ff_hot) | extracted |
+| supply_power | at most 0.6 mW | 0.490 mW (tt) | extracted |
+| model_read_access | at most 15% | 6.2% (tt) | model |
+| ctrl_bench | 0 failures | 0 | logic |
+| ctrl_reset | 0 outputs | 0 | logic |
+| flow_setup_slack | at least 0 ns | +0.089 ns (slow Liberty corner) | routed |
+| flow_hold_slack | at least 0 ns | +0.235 ns (fast Liberty corner) | routed |
+| flow_route_violations | 0 | 0 | routed |
+| write_margin_no_assist (stretch) | at least 150 mV | 287.5 mV (fs_hot, 1.4 V, -40 C) | extracted |
+| standby_leakage_stretch (stretch) | at most 3 uA | 1.59 uA (ff_hot) | extracted |
+| function_words (project) | at least 256 bits | 256 (tt) | extracted |
+| rowdec_rows (project) | at least 16 rows | 16 at every corner | schematic |
+| write_margin_1v51 (project) | at least 100 mV | 362.5 mV (fs_hot, 1.51 V, -40 C) | extracted |
+| write_margin_mim_low (project) | at least 250 mV | 521.9 mV (fs_cold_mim_low) | extracted |
+| assist_nbl_min (project) | at least -0.40 V | -0.361 V (ff_hot, 1.5 V, 125 C) | extracted |
+| read_kept (project) | at least 1 | 1 in all 40 samples (sf and fs, 1.95 V, 125 C) | extracted |
+| sense_pair_centroid_input, _latch_n, _latch_p (project) | at most 0.005 um | 0 um each | drawn |
+| array_tap_distance (project) | at most 15 um | 1.335 um | drawn |
+| model_bitline_error_pct (project) | at most 15% | 13.3% (tt) | model |
+| model_ctrl_failures (project) | 0 failures | 0 at every corner | logic, model |
+| bitcell read_snm (`bitcell.toml`) | at least 120 mV | 347.8 mV (ff_hot, 1.95 V, 125 C) | extracted cell |
+| array_bitline_split (`array.toml`) | at least 50 mV | 1350.5 mV (ss_cold) | extracted array |
+| array_bitline_load (`array.toml`) | at most 10% | 4.1% (BL0) | extracted array |
+| array_word_line_load (`array.toml`) | at most 10% | 5.0% (WL0, WL15) | extracted array |
+| column_bl_min (`column.toml`) | at least -0.40 V | -0.207 V (ss_cold) | extracted column |
+
+## 3 Blocks
 
 Each block is one file under `netlists/`. The table gives the files and their ports.
 
@@ -52,20 +100,33 @@ Each block is one file under `netlists/`. The table gives the files and their po
 | controller | rtl/antler_ctrl.sv | CLK RST_N CEN WEN A[3:0] D[15:0] ASSIST, and the macro's inputs |
 | model | model/antler_buffer_model.sv | the macro's inputs, VDD as a real, DOUT[15:0] |
 
+The bitcell is drawn by `layout/bitcell.py` under the kit's logic rules, with no SRAM rule area, in
+2.84 by 2.65 um (7.53 um2), against 1.20 by 1.58 um for the kit's OpenRAM cell under SRAM rules.
+Its diffusion runs along the word line, the word line is poly in the cell and met1 along the row,
+BL and BLB are met2 with the same neighbours, and each half cell carries a corner p-tap and n-tap
+on its rails, because Magic's rules refuse a lone cell without taps. `layout/array.py` tiles it 16
+by 16, mirrored about both axes so that neighbours share bitline contacts and rails (45.44 by
+42.40 um of cells, 50.58 um wide with the rail straps), and draws the dummy edge cell of the rows
+and columns that the assembled macro will place around it. `signoff/bitcell.toml` and
+`signoff/array.toml` judge each alone: DRC in the kit's KLayout deck and in Magic, LVS, extraction,
+one row on the extracted block at three corners and a planted layout fault. The array's
+capacitance against 16 lone cells and the floorplan are in design notes 1.6 and 10.
+
+![bitcell layout](doc/bitcell_layout.png) ![array layout](doc/array_layout.png)
+
 The column periphery (precharge, write driver with its cap_mim_m3_1 boost and divider capacitors,
 and sense amplifier) is drawn by `layout/column.py` into `build/layout/column.gds` (`make layout`). The sense
 amplifier is a cell of its own with each matched pair (input, latch nmos, latch pmos) in common
 centroid with end dummies, its matched nets on the same layers with equal via counts, and both
 rails strapped on both sides. `scripts/centroid.py` reads the gate centroids back from the GDS for
 the sense_pair_centroid rows. The cell is 32.32 by 32.31 um (1044 um2 by signoff's LVS), about 11
-bitcell pitches of the 3.0 um estimate wide, so the array is spread or the periphery folded at
-assembly. `signoff/column.toml` judges it alone: DRC in the kit's KLayout deck and in Magic, LVS,
+drawn bitcell pitches wide, so it is to be redrawn as a tile two pitches wide in two tiers. `signoff/column.toml` judges it alone: DRC in the kit's KLayout deck and in Magic, LVS,
 capacitance extraction (188 fF of wiring) and one row on the column. The picture is
 `doc/column_layout.png` (`make layout-png`).
 
 ![column layout](doc/column_layout.png)
 
-## 3 Access timing
+## 4 Access timing
 
 The controller counts four phases of 5 ns. E0 is the rising clock edge that samples the request,
 and E0.5 is the falling edge half a phase later. The events of each access are listed below.
@@ -96,52 +157,12 @@ that corner's fitted figures. The controller is also checked against the model's
 `benches/ctrl/` in Icarus and routed by the kit's stock OpenROAD flow (`flow/route.sh`), whose final
 netlist is the controller that the transistor benches simulate.
 
-## 4 Results
-
-Every row of the specification, with its limit, its figure at tt and its worst figure over the
-corners, samples and points that `signoff run` judges, is tabulated in the datasheet
-(`doc/datasheet.rst`, section 5), with the source of each figure. All are from the CI run of commit
-c837baa (`.ci/run` in a fresh clone with an empty HOME). "Extracted" means the hand-written
-netlists of the bitcell, array and row decoder with the column periphery extracted by Magic from its
-drawing, in ngspice, and the controller as the routed netlist of the OpenROAD flow. The verdict of
-that run is SIGNOFF PASS for `signoff/antler_buffer.toml` (28 of 28 spec items, 4 of 4 faults) and
-for `signoff/column.toml`. `signoff/pending` holds one row, the CI time budget (section 7).
-
-The planted faults failed their rows in the same run: the decoder slip
-(`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
-(`tests/faults/boost_cap_slip.patch`, the divider capacitor left out) in assist_bl_min, the
-controller's sense-enable slip (`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench and, at every
-corner, in model_ctrl_failures, and the layout fault (`tests/faults/column_layout_blb_open.patch`)
-in the column's LVS.
-
-The table below sets the figures of this release beside those of the CI run of commit 0dd9493,
-whose write benches wrote a 0 alone, whose assist had one boost capacitor, and whose benches
-simulated the project's own synthesised controller.
-
-| row | one write, one capacitor (0dd9493) | two writes, divider, routed controller (c837baa) |
-|---|---|---|
-| read_access, worst | 6.87 ns (ss_cold) | 6.95 ns (ss_cold) |
-| write_margin, worst | 512 mV (ss_cold) | 588 mV (fs_hot) |
-| write_margin_mim_low | not judged (288 mV in a later run) | 541 mV (fs, 1.4 V, -40 C, MIM low) |
-| assist_bl_min, worst | -0.291 V (ff_hot, 1.5 V, 125 C) | -0.313 V (ff_hot, 1.5 V, 125 C, BLB) |
-| assist_nbl_min, worst | -0.361 V (ff_hot, 1.5 V, 125 C) | -0.365 V (ff_hot, 1.5 V, 125 C) |
-| supply_power | 0.496 mW | 0.483 mW |
-| sa_offset_sigma, worst | 4.64 mV (sf_cold) | 4.45 mV (sf_cold) |
-| model_bitline_error_pct, worst | not judged | 7.7% (ff_hot) |
-
-The assist now adds 206 to 375 mV at every sample of every write-margin corner, where the single
-capacitor's kick was bled away at the low MIM corner (design notes 3.17). The write of a 1 and the
-kick on BLB are judged as well (design notes 4.12). The routed controller leaves PRE_N straight from
-a flop, so the read word line is later and the read access slightly longer (design notes 9.3).
-
-Corner crossings, the macro at 1.51 V with the assist off, the read-path budget, the convergence of
-every stepped bench, the model and the controller's flow are in `doc/design_notes.rst`, sections 5
-to 9.
-
 ## 5 Sign-off
 
 The project needs the `signoff` command of this machine, which is its sign-off. `signoff run` on
-each configuration in `signoff/` judges every row of the specification at its corners. Its last
+each configuration in `signoff/` judges every row of the specification at its corners:
+`antler_buffer.toml` the macro's rows on the extracted leaf cells, and `bitcell.toml`,
+`array.toml` and `column.toml` each drawn block alone. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending` with its reason, and nothing in this release is signed off while
 that list holds a row. `signoff/antler_buffer.limits.toml` is a copy of the locked limits and is
@@ -156,11 +177,14 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 | command | what it does |
 |---|---|
 | `make ctrl` | routes the controller through the stock OpenROAD flow (`build/flow`) and writes its final netlist as kit-cell SPICE for the benches (`build/ctrl`) |
-| `make run` | routes the controller, draws the column and runs the macro bench at tt |
+| `make run` | routes the controller, draws the layouts and runs the macro bench at tt |
 | `make test` | what CI runs: build, unit tests, the controller check, `signoff run` on every configuration, and the pending list |
 | `make crossings` | the block benches at the corner crossings and the macro at 1.51 V, outside CI (`build/crossings/table.rst`) |
 | `make ctrl-bench` | the controller's bench against the model and its reset test (`build/ctrl_bench`) |
 | `make flow` | the routed slack and violations of the built controller (`build/flow/report`) |
+| `make layout` | draws the bitcell (and a mirrored 4 x 4 tile for DRC across its edges), the array, the dummy edge cell and the column under `build/layout` |
+| `make layout-png` | the layout pictures under `doc/` |
+| `make floorplan` | routes the controller at 60% utilization for the floorplan's block size, outside CI (`build/floorplan`) |
 | `make plots` | the datasheet's plots from bench runs at tt, outside CI (installs matplotlib into `build/venv` from PyPI) |
 
 `make stimulus` writes the PWL sources and the array's initial state under `benches/inc/` from
