@@ -116,56 +116,59 @@ so the access is aborted and the accessed word is lost (design notes 9.1).
 
 Every row of the specification is listed below with its limit and its worst figure over the corners,
 samples and points that ``signoff run signoff/antler_buffer.toml`` judges, followed by the project's
-own rows. All figures are from the CI run of commit c837baa (``.ci/run`` in a fresh clone with an
+own rows. All figures are from the CI run of commit 083710f (``.ci/run`` in a fresh clone with an
 empty HOME), whose verdict is SIGNOFF PASS. The source column says where each figure comes from:
-"extracted" is the hand-written array and row decoder with the column periphery extracted from its
-drawing (capacitance), "schematic" the hand-written netlists alone, "model" the real-number model,
-"logic" the RTL in Icarus, "routed" the controller after the OpenROAD flow, and "drawn" the GDS.
+"extracted" is the drawn bitcell and column periphery extracted by Magic (capacitance) in the
+hand-written array, row decoder and macro netlists with the floorplan's wire loads, "schematic" the
+hand-written netlists alone, "model" the real-number model, "logic" the RTL in Icarus, "routed" the
+controller after the OpenROAD flow, and "drawn" the GDS. signoff's own table calls every row of
+this configuration "met on the schematic", while its run folders hold the extracted bitcell and
+column in each deck.
 
-=================================  ===========  =========  ================================  =========
-Row                                Limit        tt         Worst (where)                     Source
-=================================  ===========  =========  ================================  =========
-function_tt                        >= 512 bits  512        512 at tt                         extracted
-function                           >= 512 bits  512        512 at every corner               extracted
-read_access                        <= 8 ns      4.07 ns    6.95 ns (ss_cold)                 extracted
-write_margin                       >= 250 mV    738 mV     588 mV (fs_hot, 1.4 V, -40 C)     extracted
-read_snm                           >= 120 mV    336 mV     286 mV (sf_cold, 1.95 V, 125 C)   schematic
-assist_wl_minus_bl                 <= 1.98 V    1.963 V    1.966 V (ss_cold, 1.95 V, -40 C)  extracted
-assist_bl_min                      >= -0.40 V   -0.292 V   -0.313 V (ff_hot, 1.5 V, 125 C)   extracted
-unselected_kept                    >= 15 cells  15         15 at all 30 points               extracted
-sa_offset_sigma                    <= 8 mV      4.24 mV    4.45 mV (sf_cold)                 extracted
-standby_leakage                    <= 10 uA                1.58 uA (ff_hot only)             extracted
-supply_power                       <= 0.6 mW    0.483 mW   (tt only)                         extracted
-model_read_access                  <= 15%       4.8%       4.8% (tt)                         model
-ctrl_bench                         0 failures   0          (no corner)                       logic
-ctrl_reset                         0 outputs    0          (no corner)                       logic
-flow_setup_slack                   >= 0 ns      0.133 ns   slow Liberty corner               routed
-flow_hold_slack                    >= 0 ns      0.219 ns   fast Liberty corner               routed
-flow_route_violations              0            0                                            routed
-write_margin_no_assist (stretch)   >= 150 mV    438 mV     288 mV (fs_hot, 1.4 V, -40 C)     extracted
-standby_leakage_stretch (stretch)  <= 3 uA                 1.58 uA (ff_hot only)             extracted
-function_words (project)           >= 256 bits  256        (tt only)                         extracted
-rowdec_rows (project)              >= 16 rows   16         16 at every corner                schematic
-write_margin_1v51 (project)        >= 100 mV               362 mV (fs_hot, 1.51 V, -40 C)    extracted
-assist_nbl_min (project)           >= -0.40 V   -0.347 V   -0.365 V (ff_hot, 1.5 V, 125 C)   extracted
-read_kept (project)                >= 1         (not run)  1 in all 40 samples (sf, fs)      extracted
-sense_pair_centroid (project)      <= 0.005 um  0 um       0 um for each of the three pairs  drawn
-write_margin_mim_low (project)     >= 250 mV               541 mV (fs_cold_mim_low)          extracted
-model_bitline_error_pct (project)  <= 15%       6.8%       7.7% (ff_hot)                     model
-model_ctrl_failures (project)      0 failures   0          0 at every corner                 logic
-=================================  ===========  =========  ================================  =========
+=================================  ===========  =========  ==================================  ===============
+Row                                Limit        tt         Worst (where)                       Source
+=================================  ===========  =========  ==================================  ===============
+function_tt                        >= 512 bits  512        512 at tt                           extracted
+function                           >= 512 bits  512        512 at every corner                 extracted
+read_access                        <= 8 ns      4.09 ns    7.09 ns (ss_cold)                   extracted
+write_margin                       >= 250 mV    662 mV     588 mV (fs_hot, 1.4 V, -40 C)       extracted
+read_snm                           >= 120 mV    320 mV     271 mV (sf_cold, 1.95 V, 125 C)     extracted cell
+assist_wl_minus_bl                 <= 1.98 V    1.962 V    1.965 V (ss_cold, 1.95 V, -40 C)    extracted
+assist_bl_min                      >= -0.40 V   -0.289 V   -0.309 V (ff_hot, 1.5 V, 125 C)     extracted
+unselected_kept                    >= 15 cells  15         15 at all 30 points                 extracted
+sa_offset_sigma                    <= 8 mV      4.07 mV    4.64 mV (fs_hot)                    extracted
+standby_leakage                    <= 10 uA                1.59 uA (ff_hot only)               extracted
+supply_power                       <= 0.6 mW    0.490 mW   (tt only)                           extracted
+model_read_access                  <= 15%       6.2%       6.2% (tt)                           model
+ctrl_bench                         0 failures   0          (no corner)                         logic
+ctrl_reset                         0 outputs    0          (no corner)                         logic
+flow_setup_slack                   >= 0 ns      0.089 ns   slow Liberty corner                 routed
+flow_hold_slack                    >= 0 ns      0.235 ns   fast Liberty corner                 routed
+flow_route_violations              0            0                                              routed
+write_margin_no_assist (stretch)   >= 150 mV    438 mV     288 mV (fs_hot, 1.4 V, -40 C)       extracted
+standby_leakage_stretch (stretch)  <= 3 uA                 1.59 uA (ff_hot only)               extracted
+function_words (project)           >= 256 bits  256        (tt only)                           extracted
+rowdec_rows (project)              >= 16 rows   16         16 at every corner                  schematic
+write_margin_1v51 (project)        >= 100 mV               362 mV (fs_hot, 1.51 V, -40 C)      extracted
+assist_nbl_min (project)           >= -0.40 V   -0.344 V   -0.361 V (ff_hot, 1.5 V, 125 C)     extracted
+read_kept (project)                >= 1         (not run)  1 in all 40 samples (sf, fs)        extracted
+sense_pair_centroid (project)      <= 0.005 um  0 um       0 um for each of the three pairs    drawn
+array_tap_distance (project)       <= 15 um     1.335 um   (tt only)                           drawn
+write_margin_mim_low (project)     >= 250 mV               522 mV (fs_cold_mim_low)            extracted
+model_bitline_error_pct (project)  <= 15%       13.3%      13.7% (ff_hot)                      model
+model_ctrl_failures (project)      0 failures   0          0 at every corner                   logic
+=================================  ===========  =========  ==================================  ===============
 
 The write margins, read SNM and offset are the worst of 20 (30 for the offset's sigma) mismatch
 samples at each corner, and read_kept holds for each of 20 samples at sf and at fs, 1.95 V, 125 C.
-The bitcell is always the schematic, so "extracted" here means the schematic array and decoder with
-the extracted column. Each write-margin trial writes a value and then its inverse, so the figure is
+Each write-margin trial writes a value and then its inverse, so the figure is
 the worse of the two writes, and the assist rows take the lower of the two bitlines (design notes
 4.12). The write margins are the middles of 75 mV intervals (18.75 mV for write_margin_mim_low, at
 the project corner fs, 1.4 V, -40 C, MIM low) and the offsets of 3.75 mV intervals (design notes
-5.1). The assist adds 206 to 375 mV on every sample of every write-margin corner (design notes
+5.1). The assist adds 150 to 300 mV on every sample of every write-margin corner (design notes
 3.17). The offset of each sample is searched after a decision of 0 and after one of 1, and the row
-takes the one of larger magnitude. Its sigma over 30 samples is 4.24 mV at tt, 4.12 mV at ss_cold,
-4.23 mV at ff_hot, 4.45 mV at sf_cold and 4.43 mV at fs_hot. The NBL node inside the write driver
+takes the one of larger magnitude. Its sigma over 30 samples is 4.07 mV at tt, 4.22 mV at ss_cold,
+4.57 mV at ff_hot, 4.31 mV at sf_cold and 4.64 mV at fs_hot. The NBL node inside the write driver
 lies up to 52 mV below the written bitline (design notes 3.14). The controller in every
 whole-macro bench is the routed netlist of the OpenROAD flow (design notes 9.3).
 
@@ -222,23 +225,23 @@ is positive, and a read below 48 mV of differential returns X. The model also ca
 of the assist block run and flags the assist bounds and the controller's protocol slips. Its read
 access against a whole-path transistor read at each corner, and its bitline development (word
 line at 50% to a bitline split of half the supply) against the same interval in that read, are
-given below (``model`` bench, CI run of commit c837baa).
+given below (``model`` bench, CI run of commit 083710f).
 
 ==========  ==========  ===========  ======  ==========  ===========  ======
 Corner      Model       Transistors  Error   Model BL    Transistors  Error
                                              (ps)        BL (ps)
 ==========  ==========  ===========  ======  ==========  ===========  ======
-tt          3.860 ns    4.057 ns     4.8%    217.0       232.9        6.8%
-ss_cold     6.856 ns    6.971 ns     1.7%    421.2       442.6        4.8%
-ff_hot      3.638 ns    3.752 ns     3.0%    196.5       212.9        7.7%
-sf_cold     6.468 ns    6.437 ns     0.5%    298.3       300.3        0.7%
-fs_hot      3.704 ns    3.817 ns     3.0%    260.2       280.4        7.2%
+tt          3.827 ns    4.081 ns     6.2%    237.0       273.5        13.3%
+ss_cold     6.612 ns    7.047 ns     6.2%    463.1       512.7        9.7%
+ff_hot      3.626 ns    3.762 ns     3.6%    214.2       248.4        13.7%
+sf_cold     6.283 ns    6.679 ns     5.9%    328.6       354.2        7.2%
+fs_hot      3.677 ns    3.849 ns     4.5%    283.2       325.2        12.9%
 ==========  ==========  ===========  ======  ==========  ===========  ======
 
-The model reads early by 1.7 to 4.8% at four corners and late by 0.5% at sf_cold, and develops its
-bitlines early by 0.7 to 7.7%. It leaves out the kickback on the high bitline and the worst of 16
-DOUT bits. At a split of 10% of the supply it misses the transistors by more than 15% at ff_hot and
-sf_cold, a shortfall of the bitline block that stays open (design notes 8.5). The controller's bench
+The model reads early by 3.6 to 6.2% at every corner and develops its bitlines early by 7.2 to
+13.7%, closest to the 15% limit at ff_hot. It leaves out the kickback on the high bitline and the
+worst of 16 DOUT bits. At a split of 10% of the supply it misses the transistors by more than 15% at
+tt and fs_hot, a shortfall of the bitline block that stays open (design notes 8.5). The controller's bench
 also runs on each corner's fitted figures, with no failure at any corner (design notes 8.6).
 
 The boost-capacitor slip of ``tests/faults/boost_cap_slip.patch`` (the divider capacitor left out)
@@ -250,15 +253,15 @@ moves the model's assist depth at ss_cold from -0.240 V to -0.319 V (design note
 The controller is ``rtl/antler_ctrl.sv``. Its self-checking testbench against the model and its
 reset test in Icarus form the ``ctrl`` bench, and ``flow/run_flow.sh`` takes it through the kit's
 stock OpenROAD flow (sky130hd) with a slow (ss_n40C_1v40) and a fast (ff_100C_1v95) Liberty corner
-and a 5% derate. The figures are given below (CI run of commit c837baa).
+and a 5% derate. The figures are given below (CI run of commit 083710f).
 
 ==================================  ===========  ==========
 Figure                              Limit        Result
 ==================================  ===========  ==========
 Testbench failures                  0            0
 Outputs unknown after reset         0            0
-Setup slack, worst corner           >= 0 ns      0.133 ns
-Hold slack, worst corner            >= 0 ns      0.219 ns
+Setup slack, worst corner           >= 0 ns      0.089 ns
+Hold slack, worst corner            >= 0 ns      0.235 ns
 Routing violations                  0            0
 ==================================  ===========  ==========
 
@@ -338,13 +341,15 @@ The design carries a 6T macro with an NBL assist onto SKY130 with the following 
   such pitches wide and is to be redrawn as a tile two pitches wide in two tiers.
 - Junction limit when hot. The written bitline's n+ junctions (write driver and access devices)
   forward-bias below about -0.40 V at 125 C, which bounds the kick at the hot corners. The deepest
-  written bitline over every corner and supply with ASSIST as pinned is -0.313 V, and of the NBL
-  node inside the write driver -0.365 V, both at ff_hot, 1.5 V, 125 C.
+  written bitline over every corner and supply with ASSIST as pinned is -0.309 V, and of the NBL
+  node inside the write driver -0.361 V, both at ff_hot, 1.5 V, 125 C.
 
 11 Open items
 =============
 
-``signoff/pending``, which CI prints, holds one row: the CI runs of commits c837baa and 26cab2d,
-whose benches are the same, took 190.1 and 200.0 CPU-minutes against a budget of 200 and a target of
-170 (design notes 5.1). The column is still about 11 bitcell pitches wide (V2 of the review), and
-the routed PRE_N delays the read word line (V11).
+``signoff/pending``, which CI prints, holds two rows. The CI run of commit 083710f took 208.5
+CPU-minutes, over the project's ceiling of 200 and its target of 170 (design notes 5.1). The dummy
+edge cell is drawn and clean in the kit's KLayout deck, and its Magic DRC and LVS come with the
+assembled macro. The column periphery is still about 11 bitcell pitches wide and is to be redrawn as
+a tile two pitches wide with the control-line drivers (V2, P2, P3 and V12 of the review), and the
+routed PRE_N delays the read word line (V11).

@@ -646,30 +646,33 @@ the kit's transistors carries its own model and a body-resistance network (24,54
 job count of ``signoff run`` is therefore set by ``.ci/run`` from the memory available, at 3.6 GB a
 job and at most one a core.
 
-The CI run of commit c837baa (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
-``signoff run -j 6``) took 2706 s of wall time and 190.1 CPU-minutes of children, within the budget
-of 200 but above the 170 that keep a 2-core run well inside its 120 minutes. Its runs divide as
+The CI run of commit 083710f (``.ci/run`` in a fresh clone with an empty HOME, 8 cores,
+``signoff run -j 6``) took 2863 s of wall time and 208.5 CPU-minutes of children, over the ceiling
+of 200 and the target of 170 that keep a 2-core run well inside its 120 minutes. Its runs divide as
 below (sums of each run's wall time, which ran single-threaded beside five others).
 
 ==========================================  ==============  ==================================
 Bench                                       Runs            CPU-minutes
 ==========================================  ==============  ==================================
-macro                                       5 corners       106 (19 to 23 a corner)
-saoff                                       150 samples     23 (about 9 s a sample)
-wm, wm_noassist                             260 samples     18 (about 4 s a sample)
+macro                                       5 corners       106 (about 21 a corner)
+saoff                                       150 samples     31 (about 12.6 s a sample)
+wm, wm_noassist                             260 samples     20 (about 4.5 s a sample)
 words                                       tt              10
 model                                       5 corners       8, and 12 in its controller fault
 boost_cap_slip fault (assist, layout)       30 points       6
 read_kept                                   40 samples      5
 power, leak                                 tt, ff_hot      4 and 2
-assist, snm, rowdec, rowdec fault           142 runs        6 together
+assist, snm, rowdec, rowdec fault           142 runs        7 together
+bitcell, array and column configurations    9 runs          about 1.5 with their extractions
 ==========================================  ==============  ==================================
 
-The figure moves from run to run on this machine: the CI run of commit 26cab2d, whose benches are
-those of c837baa, took 2827 s and 200.0 CPU-minutes, every bench about 5% slower. Two earlier pairs
-of runs of the same benches took 206.2 and 235.8 CPU-minutes (commits 1ac16ee and 97d7eb6) and
-201.1 and 211.0 (a070105 and 39d4a07). The whole macro is not slowed much by its neighbours (200 ns of it at tt took 178
-CPU-seconds alone and 162 to 194 with three to five side by side), so the spread is the machine's.
+The same benches cost more on this machine than in the recorded runs of earlier releases. Three
+offset samples at tt took 38.3 CPU-seconds on the release 2c2901f and 37.9 on this commit
+(``signoff sim`` with the column's extraction), 12.7 s a sample against the 9 s of the CI run of
+commit c837baa, whose benches are those of 2c2901f. That run took 190.1 CPU-minutes and a second
+run of the same benches (26cab2d) 200.0, and two earlier pairs 206.2 and 235.8 (commits 1ac16ee
+and 97d7eb6) and 201.1 and 211.0 (a070105 and 39d4a07). The whole macro is not slowed much by its
+neighbours (six copies of 400 ns of it at tt took 349 to 355 CPU-seconds each against 334 alone).
 
 The whole macro spends its time in device evaluation. Over its first 200 ns at tt (0.1 ns source
 edges), ngspice took 12,708 Newton iterations on 2,309 time points, 337 of them rejected, and 162 of
@@ -701,6 +704,8 @@ first write failed, trial ends          the second slot is not simulated, figure
 offset: 4 halvings over 60 mV           two trials less than 6 over 120 mV, the same 3.75 mV
                                         interval (below)
 leak without bypass                     none, its figure no longer depends on the step (5.2)
+KLU in wm, assist and read_kept         a write-margin sample 4.4 against 6.3 CPU-seconds, the
+                                        same figures (below)
 ======================================  ===========================================================
 
 Each search value is set with ``alter`` on a DC source (the bitline difference through a gated
@@ -759,6 +764,12 @@ model_ctrl_failures                         the fault ctrl_sae_rising_corners (t
                                             5 corners)
 routed controller                           about 30% more on every bench that holds it (macro,
                                             words, power, leak, the model's read), note 9.3
+drawn bitcell in every bench                none on the whole macro (3.5% less over 400 ns at tt)
+signoff/bitcell.toml                        about 10 CPU-seconds (DRC, LVS, three SNM runs, fault)
+signoff/array.toml                          about 80 CPU-seconds (DRC, LVS, extraction, three
+                                            split runs, the load comparison, fault)
+array_tap_distance                          11 CPU-seconds, one run of ``scripts/tap_distance.py``
+floorplan wire loads                        no measurable change
 ==========================================  ======================================================
 
 The levers below were measured and not taken, each on an edited copy of a deck that ``signoff sim``
@@ -796,8 +807,6 @@ wrote, run by ngspice with signoff's start-up file.
   behavioural source beside a PWL source that marks each edge), took 19% less and read 3.617 ns,
   6.5% fast against the finer step, where the bench as used reads 2.3% slow. Clock ramps of
   0.6 ns took 2% more. None is taken.
-* Six copies of that 400 ns deck side by side took 349 to 355 CPU-seconds each, against 334 alone,
-  so a lower job count in CI would save about 5%.
 * KLU in the single-column benches was checked against the CI run of commit 9421bfd, with the same
   seeds. A write-margin sample at fs_hot took 4.4 against 6.3 CPU-seconds, and all 60 write-margin
   figures at fs_hot and fs_cold_mim_low were identical. The 30 assist points were identical within
@@ -1155,32 +1164,35 @@ of 100 mV, tried first, ends about 30 ps after the word line at ff_hot, on the w
 where the read's time points lie about 50 ps apart. It read 27.2 ps at the read's 250 ps step and
 31.2 ps at a 62.5 ps step, against 33.4 ps in the model, so it was dropped.
 
-The figures below come from the model bench of the CI run of commit c837baa, the model against the
-transistor read (schematic cells and row decoder, extracted column). The model develops its
-bitlines early at every corner at the 50% point, and at the 10% point it misses by more than 15%
-at ff_hot (early) and sf_cold (late). The 10% point lies on the word line's own edge, and between
-the runs of commits ce3d8b8 and c837baa, which differ in the stimulus edges of the read, its
-transistor figure at sf_cold moved from 110.0 to 92.1 ps.
+The figures below come from the model bench of the CI run of commit 083710f, the model against the
+transistor read (extracted bitcell and column, schematic row decoder, the floorplan's wire loads).
+The model develops its bitlines early at every corner at the 50% point, and at the 10% point it
+misses by more than 15% at tt and fs_hot (early). The drawn cell's word line is about twice as
+heavy as the schematic cell's (1.84 against 0.90 fF a cell), which both the block and the read
+now carry, and the 50% error grew from 0.7 to 7.7% to 7.2 to 13.7%. The 10% point lies on the
+word line's own edge, and between the runs of commits ce3d8b8 and c837baa, which differ in the
+stimulus edges of the read, its transistor figure at sf_cold moved from 110.0 to 92.1 ps.
 
 =========  ===============  ===============  ===============  ===============  ==========
 Corner     Model, 10%       Read, 10%        Model, 50%       Read, 50%        Error, 50%
 =========  ===============  ===============  ===============  ===============  ==========
-tt         54.3 ps          60.0 ps          217.0 ps         232.9 ps         6.8%
-ss_cold    145.1 ps         147.0 ps         421.2 ps         442.6 ps         4.8%
-ff_hot     47.0 ps          56.3 ps          196.5 ps         212.9 ps         7.7%
-sf_cold    107.4 ps         92.1 ps          298.3 ps         300.3 ps         0.7%
-fs_hot     60.5 ps          69.8 ps          260.2 ps         280.4 ps         7.2%
+tt         59.8 ps          74.0 ps          237.0 ps         273.5 ps         13.3%
+ss_cold    162.3 ps         180.0 ps         463.1 ps         512.7 ps         9.7%
+ff_hot     51.3 ps          60.2 ps          214.2 ps         248.4 ps         13.7%
+sf_cold    120.2 ps         106.9 ps         328.6 ps         354.2 ps         7.2%
+fs_hot     66.2 ps          83.9 ps          283.2 ps         325.2 ps         12.9%
 =========  ===============  ===============  ===============  ===============  ==========
 
 The read of commit ce3d8b8 was run again by hand with a 62.5 ps step at ss_cold and ff_hot (about 65
 CPU-seconds each against about 40). The 50% interval moved from 439.4 to 437.2 ps and from 211.1 to
 208.2 ps, the 10% interval from 149.5 to 152.4 ps and from 54.8 to 54.5 ps, and the read access from
 6.8326 to 6.7360 ns and from 3.7359 to 3.6504 ns. Both intervals are therefore known to about 2%,
-and the errors of the 10% point at tt (22.4%) and fs_hot (19.7%) belong to the model. Two causes
-were found in the bitline block and not corrected in this release. Its word line carries 25 fF for
-the other 15 cells of the row but not the 7.2 fF of word-line wire in ``netlists/array.sp``, and
-with that wire the block's 10% interval at tt grew from 54.0 to 57.6 ps. Its column reads a 1, while
-the read's slowest columns read a 0 (69.6 ps against 66.1 ps for the columns that read a 1, at tt).
+and the errors of the 10% point belong to the model. Two causes were found in the bitline block.
+Its word line lacked the array's word-line wire, and with that wire the block's 10% interval at tt
+grew from 54.0 to 57.6 ps. The block's word line now carries 15 extracted cells and the dummy
+column (28.6 fF). Its column still reads a 1, while the read's slowest columns read a 0 (69.6 ps
+against 66.1 ps for the columns that read a 1, at tt, on the schematic cell), which waits for the
+column tile.
 
 With the fitted figures of ss_cold and ff_hot, a bitline block scaled by 2 or by 0.5, and TAU_BL
 alone scaled either way, move the judged interval by more than 15% (``tests/test_run_model.py``).

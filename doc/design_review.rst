@@ -554,10 +554,11 @@ named as such.
    * - V13
      - serious
      - CI took 185.9 to 200.0 CPU-minutes on 8 cores and 98 of its 120 minutes on 2 cores.
-     - None found this release. Clock sources without breakpoints, with one breakpoint an edge and
-       with 0.6 ns ramps were measured and none held the read access within 2% (design notes 5.1).
-       The drawn bitcell costs the whole-macro benches nothing, and the two new configurations and
-       the tap-distance row about 1.7 CPU-minutes.
+     - Not met. KLU in the write-margin, assist and read_kept benches took back about 5
+       CPU-minutes with the same figures. Clock sources without breakpoints, with one breakpoint an
+       edge and with 0.6 ns ramps were measured and none held the read access within 2%. The drawn
+       bitcell costs the whole-macro benches nothing, and the two new configurations and their rows
+       about 1.7 CPU-minutes. The CI run of 083710f took 208.5 CPU-minutes (design notes 5.1).
      - ``.ci/run``'s CPU-time line, and ci:cpu_budget in ``signoff/pending``.
    * - V14
      - minor

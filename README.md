@@ -39,49 +39,58 @@ the negative bitline.
 ## 2 Results
 
 Every row of the specification and every row of the project's own is listed below with its limit and
-its worst figure over the corners, samples and points that `signoff run` judges. All figures are from the CI run of commit 9421bfd (`.ci/run` in a fresh clone with an empty HOME), except those of the model bench, which failed at ss_cold there and are from `signoff sim signoff/antler_buffer.toml model --corner ss_cold,tt` on the mended sense block (design notes 8.8). The
+its worst figure over the corners, samples and points that `signoff run` judges. All figures are from the CI run of commit 083710f (`.ci/run` in a fresh clone with an empty HOME), whose verdict is SIGNOFF PASS on all four configurations, and the run column names the configuration that judged each row. The
 source says where a figure comes from: "extracted" is the drawn bitcell and column periphery
 extracted by Magic (capacitance) in the hand-written array, row decoder and macro netlists with the
 floorplan's wire loads and the routed controller, "schematic" the hand-written netlists alone,
 "model" the real-number model, "logic" the RTL in Icarus, "routed" the controller after the
 OpenROAD flow, and "drawn" the GDS.
 
-| row | limit | worst (corner) | source |
-|---|---|---|---|
-| function_tt | at least 512 bits | 512 (tt) | extracted |
-| function | at least 512 bits | 512 at every corner | extracted |
-| read_access | at most 8 ns | 7.09 ns (ss_cold); 4.09 ns at tt | extracted |
-| write_margin | at least 250 mV | 587.5 mV (fs_hot, 1.4 V, -40 C) | extracted |
-| read_snm | at least 120 mV | 270.7 mV (sf_cold, 1.95 V, 125 C) | extracted |
-| assist_wl_minus_bl | at most 1.98 V | 1.965 V (ss_cold, 1.95 V, -40 C) | extracted |
-| assist_bl_min | at least -0.40 V | -0.309 V (ff_hot, 1.5 V, 125 C) | extracted |
-| unselected_kept | at least 15 cells | 15 at all 30 points | extracted |
-| sa_offset_sigma | at most 8 mV | 4.64 mV (fs_hot, sigma of 30) | extracted |
-| standby_leakage | at most 10 uA | 1.59 uA (ff_hot) | extracted |
-| supply_power | at most 0.6 mW | 0.490 mW (tt) | extracted |
-| model_read_access | at most 15% | 6.2% (tt) | model |
-| ctrl_bench | 0 failures | 0 | logic |
-| ctrl_reset | 0 outputs | 0 | logic |
-| flow_setup_slack | at least 0 ns | +0.089 ns (slow Liberty corner) | routed |
-| flow_hold_slack | at least 0 ns | +0.235 ns (fast Liberty corner) | routed |
-| flow_route_violations | 0 | 0 | routed |
-| write_margin_no_assist (stretch) | at least 150 mV | 287.5 mV (fs_hot, 1.4 V, -40 C) | extracted |
-| standby_leakage_stretch (stretch) | at most 3 uA | 1.59 uA (ff_hot) | extracted |
-| function_words (project) | at least 256 bits | 256 (tt) | extracted |
-| rowdec_rows (project) | at least 16 rows | 16 at every corner | schematic |
-| write_margin_1v51 (project) | at least 100 mV | 362.5 mV (fs_hot, 1.51 V, -40 C) | extracted |
-| write_margin_mim_low (project) | at least 250 mV | 521.9 mV (fs_cold_mim_low) | extracted |
-| assist_nbl_min (project) | at least -0.40 V | -0.361 V (ff_hot, 1.5 V, 125 C) | extracted |
-| read_kept (project) | at least 1 | 1 in all 40 samples (sf and fs, 1.95 V, 125 C) | extracted |
-| sense_pair_centroid_input, _latch_n, _latch_p (project) | at most 0.005 um | 0 um each | drawn |
-| array_tap_distance (project) | at most 15 um | 1.335 um | drawn |
-| model_bitline_error_pct (project) | at most 15% | 13.3% (tt) | model |
-| model_ctrl_failures (project) | 0 failures | 0 at every corner | logic, model |
-| bitcell read_snm (`bitcell.toml`) | at least 120 mV | 347.8 mV (ff_hot, 1.95 V, 125 C) | extracted cell |
-| array_bitline_split (`array.toml`) | at least 50 mV | 1350.5 mV (ss_cold) | extracted array |
-| array_bitline_load (`array.toml`) | at most 10% | 4.1% (BL0) | extracted array |
-| array_word_line_load (`array.toml`) | at most 10% | 5.0% (WL0, WL15) | extracted array |
-| column_bl_min (`column.toml`) | at least -0.40 V | -0.207 V (ss_cold) | extracted column |
+| row | limit | worst (corner) | source | run |
+|---|---|---|---|---|
+| function_tt | at least 512 bits | 512 (tt) | extracted | 083710f, antler_buffer |
+| function | at least 512 bits | 512 at every corner | extracted | 083710f, antler_buffer |
+| read_access | at most 8 ns | 7.09 ns (ss_cold); 4.09 ns at tt | extracted | 083710f, antler_buffer |
+| write_margin | at least 250 mV | 587.5 mV (fs_hot, 1.4 V, -40 C) | extracted | 083710f, antler_buffer |
+| read_snm | at least 120 mV | 270.7 mV (sf_cold, 1.95 V, 125 C) | extracted | 083710f, antler_buffer |
+| assist_wl_minus_bl | at most 1.98 V | 1.965 V (ss_cold, 1.95 V, -40 C) | extracted | 083710f, antler_buffer |
+| assist_bl_min | at least -0.40 V | -0.309 V (ff_hot, 1.5 V, 125 C) | extracted | 083710f, antler_buffer |
+| unselected_kept | at least 15 cells | 15 at all 30 points | extracted | 083710f, antler_buffer |
+| sa_offset_sigma | at most 8 mV | 4.64 mV (fs_hot, sigma of 30) | extracted | 083710f, antler_buffer |
+| standby_leakage | at most 10 uA | 1.59 uA (ff_hot) | extracted | 083710f, antler_buffer |
+| supply_power | at most 0.6 mW | 0.490 mW (tt) | extracted | 083710f, antler_buffer |
+| model_read_access | at most 15% | 6.2% (tt) | model | 083710f, antler_buffer |
+| ctrl_bench | 0 failures | 0 | logic | 083710f, antler_buffer |
+| ctrl_reset | 0 outputs | 0 | logic | 083710f, antler_buffer |
+| flow_setup_slack | at least 0 ns | +0.089 ns (slow Liberty corner) | routed | 083710f, antler_buffer |
+| flow_hold_slack | at least 0 ns | +0.235 ns (fast Liberty corner) | routed | 083710f, antler_buffer |
+| flow_route_violations | 0 | 0 | routed | 083710f, antler_buffer |
+| write_margin_no_assist (stretch) | at least 150 mV | 287.5 mV (fs_hot, 1.4 V, -40 C) | extracted | 083710f, antler_buffer |
+| standby_leakage_stretch (stretch) | at most 3 uA | 1.59 uA (ff_hot) | extracted | 083710f, antler_buffer |
+| function_words (project) | at least 256 bits | 256 (tt) | extracted | 083710f, antler_buffer |
+| rowdec_rows (project) | at least 16 rows | 16 at every corner | schematic | 083710f, antler_buffer |
+| write_margin_1v51 (project) | at least 100 mV | 362.5 mV (fs_hot, 1.51 V, -40 C) | extracted | 083710f, antler_buffer |
+| write_margin_mim_low (project) | at least 250 mV | 521.9 mV (fs_cold_mim_low) | extracted | 083710f, antler_buffer |
+| assist_nbl_min (project) | at least -0.40 V | -0.361 V (ff_hot, 1.5 V, 125 C) | extracted | 083710f, antler_buffer |
+| read_kept (project) | at least 1 | 1 in all 40 samples (sf and fs, 1.95 V, 125 C) | extracted | 083710f, antler_buffer |
+| sense_pair_centroid_input, _latch_n, _latch_p (project) | at most 0.005 um | 0 um each | drawn | 083710f, antler_buffer |
+| array_tap_distance (project) | at most 15 um | 1.335 um | drawn | 083710f, antler_buffer |
+| model_bitline_error_pct (project) | at most 15% | 13.7% (ff_hot) | model | 083710f, antler_buffer |
+| model_ctrl_failures (project) | 0 failures | 0 at every corner | logic, model | 083710f, antler_buffer |
+| bitcell read_snm (`bitcell.toml`) | at least 120 mV | 347.8 mV (ff_hot, 1.95 V, 125 C) | extracted cell | 083710f, bitcell |
+| array_bitline_split (`array.toml`) | at least 50 mV | 1350.5 mV (ss_cold) | extracted array | 083710f, array |
+| array_bitline_load (`array.toml`) | at most 10% | 4.1% (BL0) | extracted array | 083710f, array |
+| array_word_line_load (`array.toml`) | at most 10% | 5.0% (WL0, WL15) | extracted array | 083710f, array |
+| column_bl_min (`column.toml`) | at least -0.40 V | -0.207 V (ss_cold) | extracted column | 083710f, column |
+
+The planted faults failed their checks in the same run: the decoder slip
+(`tests/faults/rowdec_predecode_slip.patch`) in rowdec_rows, the boost-capacitor slip
+(`tests/faults/boost_cap_slip.patch`, the divider capacitor left out) in assist_bl_min (-0.428 V),
+the controller's sense-enable slip (`tests/faults/ctrl_sae_rising.patch`) in ctrl_bench and, at
+every corner, in model_ctrl_failures, and the layout faults in LVS: the column's BLB open
+(`tests/faults/column_layout_blb_open.patch`), the bitcell's open q band
+(`tests/faults/bitcell_layout_q_open.patch`) and the array's misplaced cell
+(`tests/faults/array_tile_unmirrored.patch`).
 
 ## 3 Blocks
 
@@ -195,11 +204,14 @@ module, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit und
 
 ## 7 Run time
 
-The CI runs of commits c837baa and 26cab2d, whose benches are the same, took 2706 s and 2827 s of
-wall time on 8 cores (`signoff run -j 6`, set by `.ci/run` from the 22 GB available at 3.6 GB a job)
-and 190.1 and 200.0 CPU-minutes of their children. That is within the budget of 200 but not near the
-170 that keep a 2-core run well inside its 120 minutes, and the figure moves by up to 15% from run
-to run on this machine, so the budget stands in `signoff/pending`. The whole-macro runs take about
-120 CPU-minutes, because the routed controller costs about 30% more to simulate than the synthesised
-one. The levers taken and those measured and not taken are listed in design notes 5.1. `.ci/run`
+The CI run of commit 083710f took 2863 s of wall time on 8 cores (`signoff run -j 6`, set by
+`.ci/run` from the memory available at 3.6 GB a job) and 208.5 CPU-minutes of its children, over
+the ceiling of 200 and the target of 170. The whole-macro runs take about 110
+CPU-minutes at their five corners, the offset samples about 31 and the write-margin samples about
+20, and the planted faults about 20. The same benches cost more on this machine than in the
+recorded runs of earlier releases (an offset sample 12.7 CPU-seconds against 9, the same deck
+before and after this change). The drawn bitcell costs the whole-macro benches nothing, the two
+new configurations and the tap-distance row add about 1.7 CPU-minutes, and KLU in the
+single-column benches took back about a third of a write-margin sample. The budget therefore stands in
+`signoff/pending`, and the levers measured and not taken are listed in design notes 5.1. `.ci/run`
 prints its wall time and CPU time as its last lines.
