@@ -817,7 +817,8 @@ wrote, run by ngspice with signoff's start-up file.
   ended one interval lower.
 * The extracted bitcell in place of the schematic one changed the same 400 ns by -3.5% (3511
   against 3579 time points) and the first read from 3.955 to 3.936 ns, so drawing the cell cost
-  the whole-macro benches nothing.
+  the whole-macro benches nothing. That run held 3.37 GB at most (resident set), within the 3.6 GB
+  a job from which ``.ci/run`` sets its job count, so the count is unchanged.
 
 5.2 Convergence of the stepped benches
 --------------------------------------
